@@ -1,0 +1,63 @@
+# blesize
+
+blesize sizes and generates multiport register files on the sky130A low-threshold devices
+(`sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt`) at 1.2 V. It reads a spec file and the kit's device
+models, characterises the devices at every corner of the spec, sizes each cell by equation, and writes the cell's
+size report, xschem schematic and symbol, SPICE netlist and Magic layout script. Magic turns the script into the
+layout.
+
+The tool is proven on rf16x8, a register file of 16 words of 8 bits with write ports A and B and two single-ended
+dynamic read ports. Its specification is `signoff/rf16x8.limits.toml`, a copy of the locked file. So far the
+bitcell rf_bitcell is built and signed off; every other cell, bench, fault and view of the macro stands in
+`signoff/pending`.
+
+## Set-up
+
+On a fresh machine two commands do the whole set-up:
+
+    make        # device table, sizing and every view, into build/
+    make test   # the Tcl unit tests, then signoff run signoff/rf16x8.toml
+
+`make test` builds first where the build is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make views` | copies the rebuilt views of build/ over the committed ones in cells/ |
+| `make mc` | 500 mismatch samples of the bitcell bench at tt_m40 and tt_85 with `signoff sim` |
+| `make crosscheck` | the second-method checks of the hold SNM and write margin on the extracted bitcell at tt_85 |
+| `make budget` | the ngspice timing of a generated stand-in netlist of about 3,000 devices |
+| `make clean` | removes build/ |
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | device table, benches |
+| Magic | layout from the generated script, extraction and DRC under signoff |
+| netgen | LVS under signoff |
+| xschem | netlisting the generated schematics |
+| KLayout | the kit's DRC deck under signoff |
+| tclsh 8.6 with tcllib | blesize itself (`package require sha256`) |
+| signoff | the project's sign-off, installed on the machine |
+
+The kit is found through `PDK_ROOT`, and the spec names it (`kit sky130A`). CI (`.ci/run`) installs the Debian
+packages tcl, tcllib, make and patch, checks that the tools above are on the image, runs `make test` and prints
+`signoff/pending`. CACE is not installed yet, because no CACE datasheet exists yet; it comes with the
+datasheets.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell` |
+| `lib/blesize/` | the Tcl package: spec reader, device table, ngspice runs, xschem and Magic writers, bench measurements |
+| `lib/blesize/cells/` | one sizing and layout recipe for each cell |
+| `spec/rf16x8.spec` | the spec of rf16x8 |
+| `cells/` | committed views that blesize generated, held to the rebuilt ones by signoff |
+| `benches/` | ngspice benches and their helper scripts |
+| `signoff/` | sign-off configuration, the locked limits and the open list |
+| `tests/` | unit tests, own test inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | design notes, the CI budget and the design review table |
