@@ -6,14 +6,14 @@ namespace eval ::blesize::crosscheck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-proc ::blesize::crosscheck::Corner {name} {
+proc ::blesize::crosscheck::corner_of {name} {
     if {![regexp {^(tt|ss|ff|sf|fs)_(m?)([0-9]+)$} $name -> process minus temp]} {
         error "corner '$name' is not of the form PROCESS_TEMP (tt_85, ss_m40)"
     }
     return [dict create process $process temp [expr {$minus eq "m" ? -$temp : $temp}]]
 }
 
-proc ::blesize::crosscheck::Run {folder args} {
+proc ::blesize::crosscheck::run_tool {folder args} {
     file mkdir $folder
     set log [file join $folder run.log]
     set status [catch {exec {*}$args >& $log} message]
@@ -24,14 +24,14 @@ proc ::blesize::crosscheck::Run {folder args} {
 }
 
 # SIGNOFF BENCH
-proc ::blesize::crosscheck::Bench {config corner schematic work} {
+proc ::blesize::crosscheck::run_bench {config corner schematic work} {
     set out [file join $work sim]
     set command [list signoff sim $config bitcell --corner $corner --samples 0 -j 1 --out $out]
     if {$schematic} {
         lappend command --schematic
     }
     # signoff sim exits non-zero on a missed row too, which still has its figures to compare.
-    lassign [Run $work {*}$command] status message text
+    lassign [run_tool $work {*}$command] status message text
     if {![regexp "bitcell $corner: hold_snm_mv=(\[-0-9.e+\]+), write_margin_mv=(\[-0-9.e+\]+)" $text -> snm margin]} {
         error "signoff sim printed no figures for bitcell at $corner ($message):\n$text"
     }
@@ -43,7 +43,7 @@ proc ::blesize::crosscheck::Bench {config corner schematic work} {
 }
 
 # TRANSIENT DECKS
-proc ::blesize::crosscheck::Header {title netlist corner rail} {
+proc ::blesize::crosscheck::header {title netlist corner rail} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -65,7 +65,7 @@ proc ::blesize::crosscheck::Header {title netlist corner rail} {
 
 # One cell for each write: the bitline source comes from the caller, the other port is off with its
 # bitline at the old value, and the cell starts in the old state.
-proc ::blesize::crosscheck::Cell {index port value rail} {
+proc ::blesize::crosscheck::cell_lines {index port value rail} {
     set other [expr {$value ? "low" : "high"}]
     if {$port eq "a"} {
         set ports "on onb low high low low bl$index $other high high vdd vss"
@@ -77,15 +77,15 @@ proc ::blesize::crosscheck::Cell {index port value rail} {
     return [join [list "x$index $ports rf_bitcell" ".ic v(x$index.q)=$q v(x$index.qb)=$qb"] \n]
 }
 
-proc ::blesize::crosscheck::HoldDeck {netlist corner rail writes} {
-    set lines [list [Header "bitcell write held inside and outside the margin" $netlist $corner $rail]]
+proc ::blesize::crosscheck::hold_deck {netlist corner rail writes} {
+    set lines [list [header "bitcell write held inside and outside the margin" $netlist $corner $rail]]
     lappend lines "Von on 0 PWL(0 0 1n 0 1.05n {vdd} 201n {vdd} 201.05n 0)"
     lappend lines "Vonb onb 0 PWL(0 {vdd} 1n {vdd} 1.05n 0 201n 0 201.05n {vdd})"
     set index 0
     foreach write $writes {
         incr index
         lappend lines "Vbl$index bl$index 0 [dict get $write level]"
-        lappend lines [Cell $index [dict get $write port] [dict get $write value] $rail]
+        lappend lines [cell_lines $index [dict get $write port] [dict get $write value] $rail]
     }
     lappend lines ".control" "tran 0.05n 220n"
     for {set i 1} {$i <= $index} {incr i} {
@@ -100,8 +100,8 @@ proc ::blesize::crosscheck::HoldDeck {netlist corner rail writes} {
 
 # The ramp crosses only a window about the flip point, which keeps it slow at a modest run time; the
 # cell starts held at the near edge of the window, which the transient hold has shown to hold.
-proc ::blesize::crosscheck::RampDeck {netlist corner rail writes window span} {
-    set lines [list [Header "bitcell write by a slow bitline ramp" $netlist $corner $rail]]
+proc ::blesize::crosscheck::ramp_deck {netlist corner rail writes window span} {
+    set lines [list [header "bitcell write by a slow bitline ramp" $netlist $corner $rail]]
     lappend lines "Von on 0 PWL(0 0 1n 0 1.05n {vdd})"
     lappend lines "Vonb onb 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)"
     set index 0
@@ -111,7 +111,7 @@ proc ::blesize::crosscheck::RampDeck {netlist corner rail writes window span} {
         set from [expr {[dict get $write flip] - $toward * $window}]
         set to [expr {[dict get $write flip] + $toward * $window}]
         lappend lines "Vbl$index bl$index 0 PWL(0 $from 2n $from [expr {2 + $span}]n $to)"
-        lappend lines [Cell $index [dict get $write port] [dict get $write value] $rail]
+        lappend lines [cell_lines $index [dict get $write port] [dict get $write value] $rail]
     }
     lappend lines ".control" "tran 0.2n [expr {4 + $span}]n"
     for {set i 1} {$i <= $index} {incr i} {
@@ -122,7 +122,7 @@ proc ::blesize::crosscheck::RampDeck {netlist corner rail writes window span} {
     return [join $lines \n]\n
 }
 
-proc ::blesize::crosscheck::Spice {folder deck} {
+proc ::blesize::crosscheck::simulate {folder deck} {
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
@@ -134,7 +134,7 @@ proc ::blesize::crosscheck::Spice {folder deck} {
 
     set here [pwd]
     cd $folder
-    set status [catch {Run . ngspice -b check.spice} outcome]
+    set status [catch {run_tool . ngspice -b check.spice} outcome]
     cd $here
     if {$status} {
         error $outcome
@@ -158,7 +158,7 @@ proc ::blesize::crosscheck::Spice {folder deck} {
 }
 
 # COMPARISONS
-proc ::blesize::crosscheck::CompareSnm {folder step} {
+proc ::blesize::crosscheck::compare_snm {folder step} {
     set rows {}
     set failures {}
     foreach side {0 1} {
@@ -183,7 +183,7 @@ proc ::blesize::crosscheck::CompareSnm {folder step} {
     return [list $rows $failures]
 }
 
-proc ::blesize::crosscheck::Writes {folder} {
+proc ::blesize::crosscheck::writes_of {folder} {
     set measured [::blesize::measure::bitcell $folder]
     set writes {}
     foreach {case value} $::blesize::measure::write_cases {
@@ -196,8 +196,8 @@ proc ::blesize::crosscheck::Writes {folder} {
     return $writes
 }
 
-proc ::blesize::crosscheck::CompareHold {folder work netlist corner offset} {
-    set writes [Writes $folder]
+proc ::blesize::crosscheck::compare_hold {folder work netlist corner offset} {
+    set writes [writes_of $folder]
     set rail [dict get [lindex $writes 0] rail]
     set cells {}
     foreach write $writes {
@@ -207,7 +207,7 @@ proc ::blesize::crosscheck::CompareHold {folder work netlist corner offset} {
                 level [expr {[dict get $write flip] + $sign * $toward * $offset}]]]
         }
     }
-    set results [Spice [file join $work hold] [HoldDeck $netlist $corner $rail $cells]]
+    set results [simulate [file join $work hold] [hold_deck $netlist $corner $rail $cells]]
 
     set rows {}
     set failures {}
@@ -235,10 +235,10 @@ proc ::blesize::crosscheck::CompareHold {folder work netlist corner offset} {
     return [list $rows $failures]
 }
 
-proc ::blesize::crosscheck::CompareRamp {folder work netlist corner window span lag} {
-    set writes [Writes $folder]
+proc ::blesize::crosscheck::compare_ramp {folder work netlist corner window span lag} {
+    set writes [writes_of $folder]
     set rail [dict get [lindex $writes 0] rail]
-    set results [Spice [file join $work ramp] [RampDeck $netlist $corner $rail $writes $window $span]]
+    set results [simulate [file join $work ramp] [ramp_deck $netlist $corner $rail $writes $window $span]]
 
     set rows {}
     set failures {}
@@ -277,7 +277,7 @@ proc ::blesize::crosscheck::main {argv} {
         dict set options $key $value
     }
     set corner [dict get $options -corner]
-    set conditions [Corner $corner]
+    set conditions [corner_of $corner]
     cd $root
 
     set extracted build/extracted/rf_bitcell.spice
@@ -289,7 +289,7 @@ proc ::blesize::crosscheck::main {argv} {
     set work [file normalize build/bitcell_crosscheck/$corner]
     file delete -force $work
 
-    set bench [Bench [dict get $options -config] $corner $schematic $work]
+    set bench [run_bench [dict get $options -config] $corner $schematic $work]
     set folder [dict get $bench folder]
 
     # The transients take the cells from the bench's run folder, since the cell may be rebuilt meanwhile.
@@ -304,9 +304,9 @@ proc ::blesize::crosscheck::main {argv} {
         }
     }
 
-    lassign [CompareSnm $folder [dict get $options -step]] snm_rows snm_failures
-    lassign [CompareHold $folder $work $netlist $conditions [dict get $options -offset]] hold_rows hold_failures
-    lassign [CompareRamp $folder $work $netlist $conditions [dict get $options -window] \
+    lassign [compare_snm $folder [dict get $options -step]] snm_rows snm_failures
+    lassign [compare_hold $folder $work $netlist $conditions [dict get $options -offset]] hold_rows hold_failures
+    lassign [compare_ramp $folder $work $netlist $conditions [dict get $options -window] \
         [dict get $options -ramp_ns] [dict get $options -lag]] ramp_rows ramp_failures
     lappend failures {*}$snm_failures {*}$hold_failures {*}$ramp_failures
 

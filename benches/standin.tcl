@@ -441,6 +441,11 @@ proc ::blesize::standin::variants {timing} {
         standin_ic_short $short $step {} 1]
 }
 
+# Pairs of decks whose waveforms should agree
+proc ::blesize::standin::comparisons {} {
+    return {standin standin_klu standin_klu standin_klu_coarse}
+}
+
 proc ::blesize::standin::long {timing} {
     return [lmap {name span step solver start} [variants $timing] {
         if {$span eq "" || $span <= [dict get $timing short_ns]} continue
@@ -536,7 +541,7 @@ proc ::blesize::standin::run_all {folder runs jobs} {
     while {[llength $runs] > 0 || [dict size $running] > 0} {
         while {[llength $runs] > 0 && [dict size $running] < $jobs} {
             set runs [lassign $runs deck repeat]
-            set channel [start $folder $deck.spice]
+            set channel [start [file join $folder run$repeat] $deck.spice]
             dict set running $channel [list $deck $repeat {}]
             fileevent $channel readable [list set ::blesize::standin::event $channel]
         }
@@ -551,7 +556,7 @@ proc ::blesize::standin::run_all {folder runs jobs} {
         fconfigure $channel -blocking 1
         set failed [expr {[catch {close $channel} message] ? $message : ""}]
         dict unset running $channel
-        if {[catch {finish $folder $deck.spice $output $failed} figures]} {
+        if {[catch {finish [file join $folder run$repeat] $deck.spice $output $failed} figures]} {
             lappend failures $figures
             continue
         }
@@ -578,6 +583,7 @@ proc ::blesize::standin::statistics {deck text} {
     foreach {key label} {
         analysis {Total analysis time \(seconds\)}
         transient {Transient analysis time}
+        iterations {Total iterations}
         points {Transient timepoints}
         rejected {Rejected timepoints}
         equations {Circuit Equations}
@@ -676,21 +682,29 @@ proc ::blesize::standin::shift {reference other} {
 proc ::blesize::standin::measure {folder repeats jobs devices} {
     set timing [timing]
     set decks [list one {*}[lmap {name span step solver start} [variants $timing] {set name}]]
+
+    # RUN FOLDERS
     set runs {}
     for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
+        set run [file join $folder run$repeat]
+        file delete -force $run
+        file mkdir $run
+        file copy [file join $folder .spiceinit] $run
         foreach deck $decks {
+            file copy [file join $folder $deck.spice] $run
             lappend runs $deck $repeat
         }
     }
     set results [run_all $folder $runs $jobs]
 
-    set report [list "| Deck | Run | CPU s | Elapsed at analysis s | Elapsed at end s | Analysis s | Timepoints |" \
-        "|---|---|---|---|---|---|---|"]
+    set report [list "| Deck | Run | CPU s | Elapsed at analysis s | Elapsed at end s | Analysis s | Iterations |\
+        Timepoints |" "|---|---|---|---|---|---|---|---|"]
     foreach deck $decks {
         for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
             set figures [dict get $results $deck $repeat]
             lappend report "| $deck | $repeat | [number [dict get $figures cpu]] | [dict get $figures loaded] |\
-                [dict get $figures finished] | [number [dict get $figures analysis]] | [dict get $figures points] |"
+                [dict get $figures finished] | [number [dict get $figures analysis]] | [dict get $figures iterations] |\
+                [dict get $figures points] |"
         }
     }
 
@@ -712,10 +726,9 @@ proc ::blesize::standin::measure {folder repeats jobs devices} {
     foreach {label formula} $figures {
         set row "| $label |"
         for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
-            foreach deck $decks {
-                set $deck [dict get $results $deck $repeat cpu]
-            }
-            append row " [number [expr $formula]] |"
+            set values [lmap deck $decks {dict get $results $deck $repeat cpu}]
+            set value [apply [list [list devices stop {*}$decks] [list expr $formula]] $devices $stop {*}$values]
+            append row " [number $value] |"
         }
         lappend report $row
     }
@@ -724,23 +737,37 @@ proc ::blesize::standin::measure {folder repeats jobs devices} {
     set counts [dict create]
     set crossings [dict create]
     foreach deck $long {
-        set found [activity [file join $folder activity_$deck.txt] [dict get $timing vdd]]
-        dict for {class entry} [dict get $found classes] {
-            dict set counts $class nodes [dict get $entry nodes]
-            dict set counts $class $deck [dict get $entry edges]
+        for {set repeat 1} {$repeat <= $repeats} {incr repeat} {
+            set found [activity [file join $folder run$repeat activity_$deck.txt] [dict get $timing vdd]]
+            dict set crossings $deck $repeat [dict get $found crossings]
+            if {$repeat == 1} {
+                dict for {class entry} [dict get $found classes] {
+                    dict set counts $class nodes [dict get $entry nodes]
+                    dict set counts $class $deck [dict get $entry edges]
+                }
+            }
         }
-        dict set crossings $deck [dict get $found crossings]
     }
-    lappend report "" "| Watched nodes | Count | [join [lmap deck $long {string cat "Edges in $stop ns, " $deck}] { | }] |" \
+    lappend report "" "| Watched nodes | Count | [join [lmap deck $long {string cat "Edges in $stop ns, " $deck ", run 1"}] { | }] |" \
         "|---|---|[string repeat ---| [llength $long]]"
     dict for {class entry} $counts {
         lappend report "| $class | [dict get $entry nodes] | [join [lmap deck $long {dict get $entry $deck}] { | }] |"
     }
-    set reference [lindex $long 0]
-    lappend report "" "| Against $reference | Largest crossing shift ps | Nodes crossing unequally often |" "|---|---|---|"
-    foreach deck [lrange $long 1 end] {
-        lassign [shift [dict get $crossings $reference] [dict get $crossings $deck]] largest unequal
-        lappend report "| $deck | [number $largest] | $unequal |"
+
+    # SAME WAVEFORMS
+    set pairs {}
+    foreach deck $long {
+        for {set repeat 2} {$repeat <= $repeats} {incr repeat} {
+            lappend pairs $deck 1 $deck $repeat
+        }
+    }
+    foreach {reference other} [comparisons] {
+        lappend pairs $reference 1 $other 1
+    }
+    lappend report "" "| Run | Against | Largest crossing shift ps | Nodes crossing unequally often |" "|---|---|---|---|"
+    foreach {reference first other second} $pairs {
+        lassign [shift [dict get $crossings $reference $first] [dict get $crossings $other $second]] largest unequal
+        lappend report "| $other, run $second | $reference, run $first | [number $largest] | $unequal |"
     }
     return [join $report \n]\n
 }

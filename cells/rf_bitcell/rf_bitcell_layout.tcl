@@ -6,65 +6,65 @@ cellname create rf_bitcell
 load rf_bitcell
 
 # PLACE DEVICES
-box values 0.180um 2.290um 0.465um 2.710um
+box values 0.180um 2.310um 0.465um 2.730um
 paint ndiff
-box values 0.615um 2.290um 1.095um 2.710um
+box values 0.615um 2.310um 1.095um 2.730um
 paint ndiff
-box values 4.085um 2.290um 4.370um 2.710um
+box values 4.085um 2.310um 4.370um 2.730um
 paint ndiff
-box values 0.465um 2.290um 0.615um 2.710um
+box values 0.465um 2.310um 0.615um 2.730um
 paint ndiff
-box values 0.465um 2.160um 0.615um 2.840um
+box values 0.465um 2.180um 0.615um 2.860um
 paint poly
-box values 0.465um 2.290um 0.615um 2.710um
+box values 0.465um 2.310um 0.615um 2.730um
 paint nfetlvt
-box values 1.095um 2.290um 4.085um 2.710um
+box values 1.095um 2.310um 4.085um 2.730um
 paint ndiff
-box values 1.095um 2.160um 4.085um 2.840um
+box values 1.095um 2.180um 4.085um 2.860um
 paint poly
-box values 1.095um 2.290um 4.085um 2.710um
+box values 1.095um 2.310um 4.085um 2.730um
 paint nfetlvt
-box values 0.240um 2.430um 0.410um 2.650um
+box values 0.240um 2.450um 0.410um 2.670um
 paint ndc
-box values 0.240um 2.350um 0.410um 2.730um
+box values 0.240um 2.370um 0.410um 2.750um
 paint li
-box values 0.670um 2.430um 0.840um 2.650um
+box values 0.670um 2.450um 0.840um 2.670um
 paint ndc
-box values 0.670um 2.350um 0.840um 2.730um
+box values 0.670um 2.370um 0.840um 2.750um
 paint li
-box values 4.140um 2.430um 4.310um 2.650um
+box values 4.140um 2.450um 4.310um 2.670um
 paint ndc
-box values 4.140um 2.350um 4.310um 2.730um
+box values 4.140um 2.370um 4.310um 2.750um
 paint li
-box values 0.180um 3.645um 0.465um 4.065um
+box values 0.180um 3.665um 0.465um 4.085um
 paint pdiff
-box values 0.815um 3.645um 1.095um 4.065um
+box values 0.815um 3.665um 1.095um 4.085um
 paint pdiff
-box values 1.475um 3.645um 1.760um 4.065um
+box values 1.475um 3.665um 1.760um 4.085um
 paint pdiff
-box values 0.465um 3.645um 0.815um 4.065um
+box values 0.465um 3.665um 0.815um 4.085um
 paint pdiff
-box values 0.465um 3.515um 0.815um 4.195um
+box values 0.465um 3.535um 0.815um 4.215um
 paint poly
-box values 0.465um 3.645um 0.815um 4.065um
+box values 0.465um 3.665um 0.815um 4.085um
 paint pfetlvt
-box values 1.095um 3.645um 1.475um 4.065um
+box values 1.095um 3.665um 1.475um 4.085um
 paint pdiff
-box values 1.095um 3.515um 1.475um 4.195um
+box values 1.095um 3.535um 1.475um 4.215um
 paint poly
-box values 1.095um 3.645um 1.475um 4.065um
+box values 1.095um 3.665um 1.475um 4.085um
 paint pfetlvt
-box values 0.240um 3.705um 0.410um 4.005um
+box values 0.240um 3.725um 0.410um 4.025um
 paint pdc
-box values 0.240um 3.625um 0.410um 4.085um
+box values 0.240um 3.645um 0.410um 4.105um
 paint li
-box values 0.870um 3.705um 1.040um 4.005um
+box values 0.870um 3.725um 1.040um 4.025um
 paint pdc
-box values 0.870um 3.625um 1.040um 4.085um
+box values 0.870um 3.645um 1.040um 4.105um
 paint li
-box values 1.530um 3.705um 1.700um 4.005um
+box values 1.530um 3.725um 1.700um 4.025um
 paint pdc
-box values 1.530um 3.625um 1.700um 4.085um
+box values 1.530um 3.645um 1.700um 4.105um
 paint li
 box values 2.590um 1.030um 2.875um 1.450um
 paint ndiff
@@ -96,121 +96,121 @@ box values 3.510um 1.090um 3.680um 1.390um
 paint ndc
 box values 3.510um 1.010um 3.680um 1.470um
 paint li
-box values 2.590um 3.645um 2.875um 4.405um
+box values 2.590um 3.665um 2.875um 4.425um
 paint pdiff
-box values 3.225um 3.645um 3.505um 4.405um
+box values 3.225um 3.665um 3.505um 4.425um
 paint pdiff
-box values 3.855um 3.645um 4.140um 4.405um
+box values 3.855um 3.665um 4.140um 4.425um
 paint pdiff
-box values 2.875um 3.645um 3.225um 4.405um
+box values 2.875um 3.665um 3.225um 4.425um
 paint pdiff
-box values 2.875um 3.515um 3.225um 4.535um
+box values 2.875um 3.535um 3.225um 4.555um
 paint poly
-box values 2.875um 3.645um 3.225um 4.405um
+box values 2.875um 3.665um 3.225um 4.425um
 paint pfetlvt
-box values 3.505um 3.645um 3.855um 4.405um
+box values 3.505um 3.665um 3.855um 4.425um
 paint pdiff
-box values 3.505um 3.515um 3.855um 4.535um
+box values 3.505um 3.535um 3.855um 4.555um
 paint poly
-box values 3.505um 3.645um 3.855um 4.405um
+box values 3.505um 3.665um 3.855um 4.425um
 paint pfetlvt
-box values 2.650um 3.705um 2.820um 4.345um
+box values 2.650um 3.725um 2.820um 4.365um
 paint pdc
-box values 2.650um 3.625um 2.820um 4.425um
+box values 2.650um 3.645um 2.820um 4.445um
 paint li
-box values 3.280um 3.705um 3.450um 4.345um
+box values 3.280um 3.725um 3.450um 4.365um
 paint pdc
-box values 3.280um 3.625um 3.450um 4.425um
+box values 3.280um 3.645um 3.450um 4.445um
 paint li
-box values 3.910um 3.705um 4.080um 4.345um
+box values 3.910um 3.725um 4.080um 4.365um
 paint pdc
-box values 3.910um 3.625um 4.080um 4.425um
+box values 3.910um 3.645um 4.080um 4.445um
 paint li
-box values 0.450um 1.030um 0.735um 1.450um
+box values 0.450um 1.030um 0.735um 1.470um
 paint ndiff
-box values 0.885um 1.030um 1.095um 1.450um
+box values 0.885um 1.030um 1.095um 1.470um
 paint ndiff
-box values 1.245um 1.030um 1.525um 1.450um
+box values 1.245um 1.030um 1.525um 1.470um
 paint ndiff
-box values 1.675um 1.030um 1.885um 1.450um
+box values 1.675um 1.030um 1.885um 1.470um
 paint ndiff
-box values 2.035um 1.030um 2.320um 1.450um
+box values 2.035um 1.030um 2.320um 1.470um
 paint ndiff
-box values 0.735um 1.030um 0.885um 1.450um
+box values 0.735um 1.030um 0.885um 1.470um
 paint ndiff
-box values 0.735um 0.900um 0.885um 1.580um
+box values 0.735um 0.900um 0.885um 1.600um
 paint poly
-box values 0.735um 1.030um 0.885um 1.450um
+box values 0.735um 1.030um 0.885um 1.470um
 paint nfetlvt
-box values 1.095um 1.030um 1.245um 1.450um
+box values 1.095um 1.030um 1.245um 1.470um
 paint ndiff
-box values 1.095um 0.900um 1.245um 1.580um
+box values 1.095um 0.900um 1.245um 1.600um
 paint poly
-box values 1.095um 1.030um 1.245um 1.450um
+box values 1.095um 1.030um 1.245um 1.470um
 paint nfetlvt
-box values 1.525um 1.030um 1.675um 1.450um
+box values 1.525um 1.030um 1.675um 1.470um
 paint ndiff
-box values 1.525um 0.900um 1.675um 1.580um
+box values 1.525um 0.900um 1.675um 1.600um
 paint poly
-box values 1.525um 1.030um 1.675um 1.450um
+box values 1.525um 1.030um 1.675um 1.470um
 paint nfetlvt
-box values 1.885um 1.030um 2.035um 1.450um
+box values 1.885um 1.030um 2.035um 1.470um
 paint ndiff
-box values 1.885um 0.900um 2.035um 1.580um
+box values 1.885um 0.900um 2.035um 1.600um
 paint poly
-box values 1.885um 1.030um 2.035um 1.450um
+box values 1.885um 1.030um 2.035um 1.470um
 paint nfetlvt
-box values 0.510um 1.090um 0.680um 1.390um
+box values 0.510um 1.090um 0.680um 1.410um
 paint ndc
-box values 0.510um 1.010um 0.680um 1.470um
+box values 0.510um 1.010um 0.680um 1.490um
 paint li
-box values 1.300um 1.090um 1.470um 1.390um
+box values 1.300um 1.090um 1.470um 1.410um
 paint ndc
-box values 1.300um 1.010um 1.470um 1.470um
+box values 1.300um 1.010um 1.470um 1.490um
 paint li
-box values 2.090um 1.090um 2.260um 1.390um
+box values 2.090um 1.090um 2.260um 1.410um
 paint ndc
-box values 2.090um 1.010um 2.260um 1.470um
+box values 2.090um 1.010um 2.260um 1.490um
 paint li
 
 # CONNECT GATES
-box values 0.465um 2.710um 0.615um 3.645um
+box values 0.465um 2.730um 0.615um 3.665um
 paint poly
-box values 0.465um 3.160um 0.880um 3.515um
+box values 0.465um 3.180um 0.880um 3.535um
 paint poly
-box values 0.660um 3.240um 0.830um 3.410um
+box values 0.660um 3.260um 0.830um 3.430um
 paint pc
-box values 0.580um 3.240um 0.910um 3.410um
+box values 0.580um 3.260um 0.910um 3.430um
 paint li
-box values 1.095um 2.710um 1.475um 3.645um
+box values 1.095um 2.730um 1.475um 3.665um
 paint poly
-box values 1.095um 2.820um 1.475um 3.150um
+box values 1.095um 2.840um 1.475um 3.170um
 paint poly
-box values 1.145um 2.900um 1.315um 3.070um
+box values 1.145um 2.920um 1.315um 3.090um
 paint pc
-box values 1.065um 2.900um 1.395um 3.070um
+box values 1.065um 2.920um 1.395um 3.090um
 paint li
-box values 1.095um 2.010um 1.675um 2.160um
+box values 1.095um 2.030um 1.675um 2.180um
 paint poly
-box values 1.095um 1.450um 1.245um 2.160um
+box values 1.095um 1.470um 1.245um 2.180um
 paint poly
-box values 1.525um 1.450um 1.675um 2.160um
+box values 1.525um 1.470um 1.675um 2.180um
 paint poly
 
 # ROUTE STORAGE
-box values 0.240um 2.350um 0.410um 3.705um
+box values 0.240um 2.370um 0.410um 3.725um
 paint li
-box values 0.240um 2.900um 1.395um 3.070um
+box values 0.240um 2.920um 1.395um 3.090um
 paint li
-box values 1.530um 3.240um 1.700um 3.705um
+box values 1.530um 3.260um 1.700um 3.725um
 paint li
-box values 3.280um 3.240um 3.450um 3.705um
+box values 3.280um 3.260um 3.450um 3.725um
 paint li
-box values 0.580um 3.240um 4.310um 3.410um
+box values 0.580um 3.260um 4.310um 3.430um
 paint li
-box values 4.140um 2.350um 4.310um 2.730um
+box values 4.140um 2.370um 4.310um 2.750um
 paint li
-box values 4.140um 0.670um 4.310um 3.410um
+box values 4.140um 0.670um 4.310um 3.430um
 paint li
 box values 3.080um 0.670um 3.250um 1.090um
 paint li
@@ -248,65 +248,65 @@ box values 1.875um 0.270um 2.165um 0.500um
 paint m1
 box values 0.000um 0.270um 4.510um 0.500um
 paint m1
-box values 2.875um 1.450um 3.025um 1.560um
+box values 2.875um 1.450um 3.025um 1.580um
 paint poly
-box values 2.755um 1.560um 3.025um 1.890um
+box values 2.755um 1.580um 3.025um 1.910um
 paint poly
-box values 2.805um 1.640um 2.975um 1.810um
+box values 2.805um 1.660um 2.975um 1.830um
 paint pc
-box values 2.725um 1.640um 3.055um 1.810um
+box values 2.725um 1.660um 3.055um 1.830um
 paint li
-box values 2.805um 1.640um 2.975um 1.810um
+box values 2.805um 1.660um 2.975um 1.830um
 paint mcon
-box values 2.745um 1.610um 3.035um 1.840um
+box values 2.745um 1.630um 3.035um 1.860um
 paint m1
-box values 0.000um 1.610um 4.510um 1.840um
+box values 0.000um 1.630um 4.510um 1.860um
 paint m1
-box values 3.305um 1.450um 3.455um 1.560um
+box values 3.305um 1.450um 3.455um 1.580um
 paint poly
-box values 3.305um 1.560um 3.575um 1.890um
+box values 3.305um 1.580um 3.575um 1.910um
 paint poly
-box values 3.355um 1.640um 3.525um 1.810um
+box values 3.355um 1.660um 3.525um 1.830um
 paint pc
-box values 3.275um 1.640um 3.605um 1.810um
+box values 3.275um 1.660um 3.605um 1.830um
 paint li
-box values 3.355um 1.640um 3.525um 2.180um
+box values 3.355um 1.660um 3.525um 2.200um
 paint li
-box values 3.355um 2.010um 3.525um 2.180um
+box values 3.355um 2.030um 3.525um 2.200um
 paint mcon
-box values 3.295um 1.980um 3.585um 2.210um
+box values 3.295um 2.000um 3.585um 2.230um
 paint m1
-box values 0.000um 1.980um 4.510um 2.210um
+box values 0.000um 2.000um 4.510um 2.230um
 paint m1
-box values 2.875um 4.405um 3.225um 4.560um
+box values 2.875um 4.425um 3.225um 4.580um
 paint poly
-box values 2.875um 4.560um 3.225um 4.890um
+box values 2.875um 4.580um 3.225um 4.910um
 paint poly
-box values 3.005um 4.640um 3.175um 4.810um
+box values 3.005um 4.660um 3.175um 4.830um
 paint pc
-box values 2.925um 4.640um 3.255um 4.810um
+box values 2.925um 4.660um 3.255um 4.830um
 paint li
-box values 3.005um 4.640um 3.175um 4.810um
+box values 3.005um 4.660um 3.175um 4.830um
 paint mcon
-box values 2.945um 4.610um 3.235um 4.840um
+box values 2.945um 4.630um 3.235um 4.860um
 paint m1
-box values 0.000um 4.610um 4.510um 4.840um
+box values 0.000um 4.630um 4.510um 4.860um
 paint m1
-box values 3.505um 4.405um 3.855um 4.560um
+box values 3.505um 4.425um 3.855um 4.580um
 paint poly
-box values 3.505um 4.560um 3.855um 4.890um
+box values 3.505um 4.580um 3.855um 4.910um
 paint poly
-box values 3.555um 4.640um 3.725um 4.810um
+box values 3.555um 4.660um 3.725um 4.830um
 paint pc
-box values 3.475um 4.640um 3.805um 4.810um
+box values 3.475um 4.660um 3.805um 4.830um
 paint li
-box values 3.555um 4.640um 3.725um 5.180um
+box values 3.555um 4.660um 3.725um 5.200um
 paint li
-box values 3.555um 5.010um 3.725um 5.180um
+box values 3.555um 5.030um 3.725um 5.200um
 paint mcon
-box values 3.495um 4.980um 3.785um 5.210um
+box values 3.495um 5.000um 3.785um 5.230um
 paint m1
-box values 0.000um 4.980um 4.510um 5.210um
+box values 0.000um 5.000um 4.510um 5.230um
 paint m1
 
 # ROUTE BITLINES
@@ -318,7 +318,7 @@ box values 0.465um 1.110um 0.725um 1.370um
 paint via1
 box values 0.465um 1.080um 0.725um 1.400um
 paint m2
-box values 0.525um 0.000um 0.665um 5.480um
+box values 0.525um 0.000um 0.665um 5.500um
 paint m2
 box values 2.090um 1.155um 2.260um 1.325um
 paint mcon
@@ -328,7 +328,7 @@ box values 2.045um 1.110um 2.305um 1.370um
 paint via1
 box values 2.045um 1.080um 2.305um 1.400um
 paint m2
-box values 2.105um 0.000um 2.245um 5.480um
+box values 2.105um 0.000um 2.245um 5.500um
 paint m2
 box values 2.650um 1.155um 2.820um 1.325um
 paint mcon
@@ -338,15 +338,15 @@ box values 2.605um 1.110um 2.865um 1.370um
 paint via1
 box values 2.605um 1.080um 2.865um 1.400um
 paint m2
-box values 2.650um 3.770um 2.820um 3.940um
+box values 2.650um 3.790um 2.820um 3.960um
 paint mcon
-box values 2.605um 3.695um 2.865um 4.015um
+box values 2.605um 3.715um 2.865um 4.035um
 paint m1
-box values 2.605um 3.725um 2.865um 3.985um
+box values 2.605um 3.745um 2.865um 4.005um
 paint via1
-box values 2.605um 3.695um 2.865um 4.015um
+box values 2.605um 3.715um 2.865um 4.035um
 paint m2
-box values 2.665um 0.000um 2.805um 5.480um
+box values 2.665um 0.000um 2.805um 5.500um
 paint m2
 box values 3.510um 1.155um 3.680um 1.325um
 paint mcon
@@ -356,15 +356,15 @@ box values 3.465um 1.110um 3.725um 1.370um
 paint via1
 box values 3.465um 1.080um 3.725um 1.400um
 paint m2
-box values 3.910um 3.770um 4.080um 3.940um
+box values 3.910um 3.790um 4.080um 3.960um
 paint mcon
-box values 3.865um 3.695um 4.125um 4.015um
+box values 3.865um 3.715um 4.125um 4.035um
 paint m1
-box values 3.865um 3.725um 4.125um 3.985um
+box values 3.865um 3.745um 4.125um 4.005um
 paint via1
-box values 3.865um 3.695um 4.125um 4.015um
+box values 3.865um 3.715um 4.125um 4.035um
 paint m2
-box values 3.925um 0.000um 4.065um 5.480um
+box values 3.925um 0.000um 4.065um 5.500um
 paint m2
 box values 3.465um 1.080um 4.065um 1.400um
 paint m2
@@ -372,15 +372,15 @@ paint m2
 # ROUTE SUPPLIES
 box values 0.000um -0.130um 4.510um 0.130um
 paint m1
-box values 0.000um 5.350um 4.510um 5.610um
+box values 0.000um 5.370um 4.510um 5.630um
 paint m1
-box values 0.670um 1.640um 0.840um 2.430um
+box values 0.670um 1.660um 0.840um 2.450um
 paint li
-box values 0.670um 1.640um 1.470um 1.810um
+box values 0.670um 1.660um 1.470um 1.830um
 paint li
-box values 1.300um -0.085um 1.470um 1.810um
+box values 1.300um -0.085um 1.470um 1.830um
 paint li
-box values 0.870um 4.005um 1.040um 5.395um
+box values 0.870um 4.025um 1.040um 5.415um
 paint li
 
 # TIE WELLS
@@ -392,34 +392,34 @@ box values 1.220um -0.085um 1.550um 0.085um
 paint li
 box values 1.300um -0.085um 1.470um 0.085um
 paint mcon
-box values 0.750um 5.335um 1.160um 5.625um
+box values 0.750um 5.355um 1.160um 5.645um
 paint nsd
-box values 0.870um 5.395um 1.040um 5.565um
+box values 0.870um 5.415um 1.040um 5.585um
 paint nsc
-box values 0.790um 5.395um 1.120um 5.565um
+box values 0.790um 5.415um 1.120um 5.585um
 paint li
-box values 0.870um 5.395um 1.040um 5.565um
+box values 0.870um 5.415um 1.040um 5.585um
 paint mcon
-box values 0.000um 3.465um 4.510um 5.805um
+box values 0.000um 3.485um 4.510um 5.825um
 paint nwell
 
 # LABEL PORTS
-box values 0.040um 1.655um 0.180um 1.795um
+box values 0.040um 1.675um 0.180um 1.815um
 label WWLA c m1
 port make 1
 port use signal
 port class bidirectional
-box values 0.040um 4.655um 0.180um 4.795um
+box values 0.040um 4.675um 0.180um 4.815um
 label WWLAB c m1
 port make 2
 port use signal
 port class bidirectional
-box values 0.040um 2.025um 0.180um 2.165um
+box values 0.040um 2.045um 0.180um 2.185um
 label WWLB c m1
 port make 3
 port use signal
 port class bidirectional
-box values 0.040um 5.025um 0.180um 5.165um
+box values 0.040um 5.045um 0.180um 5.185um
 label WWLBB c m1
 port make 4
 port use signal
@@ -454,7 +454,7 @@ label RBL1 c m2
 port make 10
 port use signal
 port class bidirectional
-box values 0.040um 5.380um 0.180um 5.460um
+box values 0.040um 5.400um 0.180um 5.480um
 label VDD c m1
 port make 11
 port use power
@@ -464,21 +464,21 @@ label VSS c m1
 port make 12
 port use ground
 port class default
-box values 4.140um 3.240um 4.310um 3.410um
+box values 4.140um 3.260um 4.310um 3.430um
 paint mcon
-box values 4.050um 3.180um 4.340um 3.470um
+box values 4.050um 3.200um 4.340um 3.490um
 paint m1
-box values 4.090um 3.260um 4.300um 3.390um
+box values 4.090um 3.280um 4.300um 3.410um
 label Q c m1
-box values 0.240um 2.900um 0.410um 3.070um
+box values 0.240um 2.920um 0.410um 3.090um
 paint mcon
-box values 0.210um 2.840um 0.500um 3.130um
+box values 0.210um 2.860um 0.500um 3.150um
 paint m1
-box values 0.250um 2.920um 0.460um 3.050um
+box values 0.250um 2.940um 0.460um 3.070um
 label QB c m1
 
 # SAVE
-box values 0.000um 0.000um 4.510um 5.480um
+box values 0.000um 0.000um 4.510um 5.500um
 property FIXED_BBOX [box values]
 set here [pwd]
 cd .

@@ -13,7 +13,7 @@ proc ::blesize::build::magic_command {script} {
 # Sizes are searched once for each device table, setting and sizing source, since the search takes a minute.
 proc ::blesize::build::sized {spec table folder cell} {
     set sources {}
-    foreach part [list devices.tcl cells/$cell.tcl] {
+    foreach part [list devices.tcl cells/$cell.tcl cells/${cell}_layout.tcl] {
         append sources [::blesize::read_file [file join $::blesize::library $part]]
     }
     package require sha256
@@ -80,8 +80,13 @@ proc ::blesize::build::run {spec_path build} {
     puts "$cell: [llength $devices] transistors"
     puts [format "%s: predicted write margin %.0f mV, write of %s on port %s at %s (%.0f mV at the %s sigma guard point)" \
         $cell [expr {$nominal * 1000}] $data $port $corner [expr {$guarded * 1000}] [dict get $settings guard_sigma]]
-    puts [format "%s: predicted write margin with the passgate test sizes %.0f mV, write of %s on port %s at %s" \
-        $cell [expr {$weak * 1000}] $weak_data $weak_port $weak_corner]
+    if {$weak < 0} {
+        puts "$cell: predicted write margin with the passgate test sizes below zero: no bitline voltage up to the rail\
+              writes a $weak_data through port $weak_port at $weak_corner"
+    } else {
+        puts [format "%s: predicted write margin with the passgate test sizes %.0f mV, write of %s on port %s at %s" \
+            $cell [expr {$weak * 1000}] $weak_data $weak_port $weak_corner]
+    }
     puts "rf16x8: [expr {128 * [llength $devices]}] transistors in the array so far; the periphery is not built yet"
 }
 

@@ -30,13 +30,14 @@ proc ::blesize::devices::table {spec build} {
         }
         lappend wanted $corner $cache [file join $folder run_[dict get $corner name]]
     }
+    set fresh [lmap job $jobs {lindex $job 0}]
     if {[llength $jobs] > 0} {
         ::blesize::ngspice::run_all $jobs
     }
 
     set table [dict create]
     foreach {corner cache run} $wanted {
-        if {![file readable $cache]} {
+        if {$run in $fresh} {
             set entry [parse $spec $corner $run]
             ::blesize::write_file $cache [list blesize_device_table $entry]\n
         }
@@ -90,7 +91,7 @@ proc ::blesize::devices::deck {spec corner} {
             foreach l [dict get $lengths $type] {
                 set index [llength $meters]
                 lappend lines "vi$index $drain x$index 0" \
-                    "xm$index x$index $gate 0 $bulk [dict get $models $type] w=$w l=$l"
+                    "xm$index x$index $gate 0 $bulk [dict get $models $type] w=$w l=$l [diffusion $w]"
                 lappend meters "i(vi$index)"
             }
         }
@@ -100,9 +101,9 @@ proc ::blesize::devices::deck {spec corner} {
     foreach type {nfet pfet} sign {1 -1} {
         set l [dict get $::blesize::devices::minimum $type l]
         lappend lines "vcg$type g$type 0 pwl(0 0 1n [expr {$sign * $vdd}])" \
-            "xcg$type 0 g$type 0 0 [dict get $models $type] w=1 l=$l" \
+            "xcg$type 0 g$type 0 0 [dict get $models $type] w=1 l=$l [diffusion 1]" \
             "vcj$type j$type 0 pwl(0 0 1n [expr {$sign * $vdd}])" \
-            "xcj$type j$type 0 0 0 [dict get $models $type] w=1 l=$l"
+            "xcj$type j$type 0 0 0 [dict get $models $type] w=1 l=$l [diffusion 1]"
     }
 
     set points [expr {round($vdd / $step)}]
@@ -120,6 +121,13 @@ proc ::blesize::devices::deck {spec corner} {
         "meas tran cj_pfet integ i(vcjpfet) from=0 to=1n" \
         ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# Source and drain of one finger with a contact, as the kit's schematic symbols draw them.
+proc ::blesize::devices::diffusion {w} {
+    set area [format %.4g [expr {0.29 * $w}]]
+    set perimeter [format %.4g [expr {2 * ($w + 0.29)}]]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
 proc ::blesize::devices::parse {spec corner run} {

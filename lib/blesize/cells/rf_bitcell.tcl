@@ -31,8 +31,7 @@ proc ::blesize::rf_bitcell::defaults {} {
         sense_trip 0.7 \
         keeper_share 0.2 \
         step_um 0.01 \
-        longest_um 3.0 \
-        height_um 5.0]
+        longest_um 3.0]
 }
 
 proc ::blesize::rf_bitcell::check {sizes} {
@@ -242,6 +241,9 @@ proc ::blesize::rf_bitcell::margin {entry sizes port data {shifts {}}} {
 # alone can nearly write a 1. Returns {sigma guarded}.
 proc ::blesize::rf_bitcell::margin_spread {spec entry sizes port data guard} {
     variable connections
+    if {$guard == 0} {
+        return [list 0.0 [margin_of $entry $sizes $port $data]]
+    }
     set prefix [expr {$port eq "A" ? "wa" : "wb"}]
     set delta 0.02
     set parts [dict create]
@@ -256,7 +258,7 @@ proc ::blesize::rf_bitcell::margin_spread {spec entry sizes port data guard} {
         set sum [expr {$sum + $part ** 2}]
     }
     set spread [expr {sqrt($sum)}]
-    if {$spread == 0 || $guard == 0} {
+    if {$spread == 0} {
         return [list $spread [margin_of $entry $sizes $port $data]]
     }
     set shifts [dict create]
@@ -265,10 +267,6 @@ proc ::blesize::rf_bitcell::margin_spread {spec entry sizes port data guard} {
         dict set shifts $name [expr {-$guard * $sigma * $part / $spread}]
     }
     return [list $spread [margin_of $entry $sizes $port $data $shifts]]
-}
-
-proc ::blesize::rf_bitcell::margin_sigma {spec entry sizes port data} {
-    return [lindex [margin_spread $spec $entry $sizes $port $data 0] 0]
 }
 
 # Worst guarded margin over ports, data values and corners: {value corner port data nominal sigma}.
@@ -444,6 +442,11 @@ proc ::blesize::rf_bitcell::stack_current {entry sizes vbl} {
     }
     set voltages [dict merge [rails $entry] [dict create RBL0 $vbl RWL0 $vdd N0 [expr {($low + $high) / 2}] QB $vdd]]
     return [through $entry $sizes r0_b $voltages]
+}
+
+# Height of the tile in um, from the layout's floorplan, which sets the read bitline's wire per word.
+proc ::blesize::rf_bitcell::tile_height {sizes} {
+    return [expr {[dict get [tile::plan [tile::check_sizes $sizes]] height] / 1000.0}]
 }
 
 proc ::blesize::rf_bitcell::bitline_time {entry sizes settings height} {
@@ -626,7 +629,7 @@ proc ::blesize::rf_bitcell::size {spec table {settings {}}} {
     while 1 {
         set worst {}
         dict for {corner entry} $table {
-            set timing [bitline_time $entry $sizes $settings [dict get $settings height_um]]
+            set timing [bitline_time $entry $sizes $settings [tile_height $sizes]]
             if {$worst eq "" || [lindex $timing 0] > [lindex $worst 0]} {
                 set worst [list {*}$timing $corner]
             }
@@ -667,8 +670,8 @@ proc ::blesize::rf_bitcell::margins {spec table sizes guard} {
 proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
     variable connections
     set vdd [dict get $spec vdd]
-    set limit [dict get $settings margin_mv]
-    set guard [dict get $settings guard_sigma]
+    set limit [format %g [dict get $settings margin_mv]]
+    set guard [format %g [dict get $settings guard_sigma]]
     set ps {apply {seconds {format %.0f [expr {$seconds * 1e12}]}}}
     set mv {apply {volts {format %.0f [expr {$volts * 1000}]}}}
     set ff {apply {farads {format %.2f [expr {$farads * 1e15}]}}}
@@ -686,7 +689,8 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
     set e1 [dict get $table $c1]
     lappend lines "" "## Passgates from the write time" "" \
         "The port must pull Q through the forward inverter's threshold V_M and the forward inverter must then turn QB\
-         over, within [dict get $settings write_share] of the narrowest wordline pulse of [dict get $settings pulse_ns] ns." \
+         over, within [format %g [expr {100 * [dict get $settings write_share]}]]% of the narrowest wordline pulse of\
+         [dict get $settings pulse_ns] ns." \
         "The feedback is taken as a constant current I_hold, the port's own current at Q = V_M with the bitline at the\
          margin limit of $limit mV, because the next step makes the feedback that strong." "" \
         "    t_write = sum over 8 steps of Q (C_Q * dV / (I_port(V_drive, V_Q) - I_hold)) + C_QB * VDD / 2 / I_fwd" \
@@ -715,7 +719,7 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
         "A_vt is [format %.3f [expr {[::blesize::devices::pelgrom $spec nfet] * 1000}]] mV um for the nfet and\
          [format %.3f [expr {[::blesize::devices::pelgrom $spec pfet] * 1000}]] mV um for the pfet, from the kit's\
          mismatch parameters. The sensitivities are taken by moving each threshold of the port, the feedback and the\
-         forward inverter by 10 mV." \
+         forward inverter by 20 mV either way." \
         "The feedback nfet sets the margin of a write of 1 and the feedback pfet that of a write of 0. Each gets the\
          least length whose guarded margin meets the limit at every corner. The length is capped at\
          [dict get $settings longest_um] um because the device runs along the tile width; where the cap is reached, the\
@@ -734,7 +738,7 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
         $leaky, the corner of the table with the largest off-current, the two off ports lift a stored 0 to\
         [{*}$mv $lift] mV with the write bitlines at VDD. The hold SNM predicted from the table's transfer curves is\
         [{*}$mv $snm] mV there with the write bitlines at $wbl V, the worse level, and [{*}$mv $guarded] mV at the\
-        guard point of $guard sigma (sigma [{*}$mv $sigma] mV), against the limit of [dict get $settings snm_mv] mV." "" \
+        guard point of $guard sigma (sigma [{*}$mv $sigma] mV), against the limit of [format %g [dict get $settings snm_mv]] mV." "" \
         "| corner | predicted hold SNM, write bitlines at 0 (mV) | at VDD (mV) |" "|---|---|---|"
     dict for {corner entry} $table {
         lappend lines "| $corner | [{*}$mv [predicted_snm $entry $sizes 0.0]] | [{*}$mv [predicted_snm $entry $sizes $vdd]] |"
@@ -748,9 +752,9 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
          access budget, with [dict get $settings keeper_share] of the stack current taken by the keeper." "" \
         "    C_RBL = words * C_drain(r_t) + words * height * C_wire + C_head" \
         "    t_bl = C_RBL * (1 - trip) * VDD / ((1 - keeper share) * I_stack) <= [dict get $settings discharge_ns] ns" "" \
-        "At $corner, the slowest corner, C_RBL is [{*}$ff $load] fF with a cell height of\
-         [dict get $settings height_um] um and [dict get $settings wire_ff_per_um] fF/um of wire, the mean stack\
-         current is [{*}$ua $current] uA, and t_bl is [{*}$ps $seconds] ps." \
+        "At $corner, the slowest corner, C_RBL is [{*}$ff $load] fF with the tile height of\
+         [format %.2f [tile_height $sizes]] um from the layout's floorplan and [dict get $settings wire_ff_per_um] fF/um\
+         of wire, the mean stack current is [{*}$ua $current] uA, and t_bl is [{*}$ps $seconds] ps." \
         "The forward inverter drives only gates, and the read ports do not load QB, so it stays at the least size.\
          It would widen only where the write time asked for it."
 
@@ -765,8 +769,14 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
     # PASSGATE TEST
     set weak [with_weak_passgates $sizes]
     lassign [worst_margin $spec $table $weak 0] value corner port data
-    lappend lines "" "## Passgates at minimum width and twice the least length" "" \
-        "With the passgates of the passgate test (nfet W 0.42 L 0.30, pfet W 0.42 L 0.70), the least predicted\
-         margin without guard is [{*}$mv $value] mV, a write of $data on port $port at $corner."
+    lappend lines "" "## Passgates at minimum width and twice the least length" ""
+    if {$value < 0} {
+        lappend lines "With the passgates of the passgate test (nfet W 0.42 L 0.30, pfet W 0.42 L 0.70), no bitline\
+            voltage up to the rail writes a $data through port $port at $corner, so the predicted margin there is\
+            below zero."
+    } else {
+        lappend lines "With the passgates of the passgate test (nfet W 0.42 L 0.30, pfet W 0.42 L 0.70), the least\
+            predicted margin without guard is [{*}$mv $value] mV, a write of $data on port $port at $corner."
+    }
     return [join $lines \n]\n
 }

@@ -1,0 +1,112 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require blesize
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests bitcell]
+file mkdir $scratch
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+proc two_corners {} {
+    set spec [::blesize::spec::read [file join $::root spec rf16x8.spec] $::root]
+    dict set spec corners [lmap corner [dict get $spec corners] {
+        if {[dict get $corner name] ni {tt_85 ss_m40}} continue
+        set corner
+    }]
+    return $spec
+}
+
+proc changed {sizes name key value} {
+    dict set sizes $name $key $value
+    return $sizes
+}
+
+proc reversed {table} {
+    set other [dict create]
+    foreach name [lreverse [dict keys $table]] {
+        dict set other $name [dict get $table $name]
+    }
+    return $other
+}
+
+# The sizes that the committed size report gives.
+set sizes [::blesize::rf_bitcell::minimum_sizes]
+foreach {name w l} {fb_n 0.42 2.99 fb_p 0.42 0.38 wa_p 0.76 0.35 wb_p 0.76 0.35} {
+    dict set sizes $name [dict create w $w l $l]
+}
+
+# SIZE CHECKS
+test bitcell-1.1 {a width below the least fails naming the device} -body {
+    ::blesize::rf_bitcell::check [changed $sizes r1_b w 0.41]
+} -returnCodes error -result {rf_bitcell: device r1_b has W 0.41 and L 0.15, below the least W 0.42 and L 0.15}
+
+test bitcell-1.2 {a pfet length below the least fails} -body {
+    ::blesize::rf_bitcell::check [changed $sizes fb_p l 0.34]
+} -returnCodes error -match glob -result {rf_bitcell: device fb_p has W 0.42 and L 0.34*}
+
+test bitcell-1.3 {a missing device fails} -body {
+    ::blesize::rf_bitcell::check [dict remove $sizes wb_n]
+} -returnCodes error -result {rf_bitcell: device wb_n has no size}
+
+test bitcell-1.4 {the passgate test sizes are the least width at twice the least length} -body {
+    set weak [::blesize::rf_bitcell::with_weak_passgates $sizes]
+    list [dict get $weak wa_n] [dict get $weak wb_p] [dict get $weak fb_n]
+} -result {{w 0.42 l 0.3} {w 0.42 l 0.7} {w 0.42 l 2.99}}
+
+test bitcell-1.5 {the devices carry the twelve transistors with their nets} -body {
+    set devices [::blesize::rf_bitcell::devices $sizes]
+    set first [lindex $devices 0]
+    list [llength $devices] [dict get $first name] [dict get $first d] [dict get $first g] [dict get $first model]
+} -result {12 fwd_n QB Q nfet_01v8_lvt}
+
+# PREDICTIONS
+test bitcell-2.1 {a longer feedback nfet raises the predicted margin of a write of 1} -constraints ngspice -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+    set short [::blesize::rf_bitcell::margin $entry [changed $sizes fb_n l 1.0] A 1]
+    set long [::blesize::rf_bitcell::margin $entry $sizes A 1]
+    expr {$long > $short + 0.05}
+} -result 1
+
+test bitcell-2.2 {the passgate test sizes lower the predicted margin at every corner of the table} -constraints ngspice -body {
+    set table [::blesize::devices::table [two_corners] $scratch]
+    set weak [::blesize::rf_bitcell::with_weak_passgates $sizes]
+    lmap corner {tt_85 ss_m40} {
+        expr {[::blesize::rf_bitcell::margin [dict get $table $corner] $weak A 1] < [::blesize::rf_bitcell::margin [dict get $table $corner] $sizes A 1]}
+    }
+} -result {1 1}
+
+test bitcell-2.3 {the predicted hold SNM at tt_85 lies within 10% of the bench's 356.7 mV on the extracted cell} -constraints ngspice -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+    set snm [expr {min([::blesize::rf_bitcell::predicted_snm $entry $sizes 0.0], [::blesize::rf_bitcell::predicted_snm $entry $sizes 1.2])}]
+    expr {abs($snm / 0.3567 - 1) < 0.1}
+} -result 1
+
+test bitcell-2.4 {the predicted write margin at tt_85 lies within 10% of the bench's 406.5 mV on the extracted cell} -constraints ngspice -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+    set margin [expr {min([::blesize::rf_bitcell::margin $entry $sizes A 1], [::blesize::rf_bitcell::margin $entry $sizes A 0])}]
+    expr {abs($margin / 0.4065 - 1) < 0.1}
+} -result 1
+
+# WORST CASES
+test bitcell-3.1 {the least margin is picked in either order of the corners} -constraints ngspice -body {
+    set table [::blesize::devices::table [two_corners] $scratch]
+    list [lrange [::blesize::rf_bitcell::worst_margin {} $table $sizes 0] 1 3] \
+        [lrange [::blesize::rf_bitcell::worst_margin {} [reversed $table] $sizes 0] 1 3]
+} -result {{ss_m40 A 1} {ss_m40 A 1}}
+
+test bitcell-3.2 {the slowest write is picked in either order of the corners} -constraints ngspice -body {
+    set table [::blesize::devices::table [two_corners] $scratch]
+    set first [lindex [::blesize::rf_bitcell::slowest_write $table $sizes 1 0.2] 1]
+    set second [lindex [::blesize::rf_bitcell::slowest_write [reversed $table] $sizes 1 0.2] 1]
+    list [expr {$first eq $second}] [expr {$first in {tt_85 ss_m40}}]
+} -result {1 1}
+
+test bitcell-3.3 {the leakiest corner is picked in either order} -constraints ngspice -body {
+    set table [::blesize::devices::table [two_corners] $scratch]
+    set script {expr {[dict get $entry pfet ioff] + [dict get $entry nfet ioff]}}
+    list [lindex [::blesize::devices::worst $table $script greatest] 0] [lindex [::blesize::devices::worst [reversed $table] $script greatest] 0]
+} -result {tt_85 tt_85}
+
+cleanupTests

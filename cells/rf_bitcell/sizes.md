@@ -6,27 +6,27 @@ The cell is sized in three steps, each from blesize's device table of the 1.2 V 
 
 ## Passgates from the write time
 
-The port must pull Q through the forward inverter's threshold V_M and the forward inverter must then turn QB over, within 0.5 of the narrowest wordline pulse of 0.5 ns.
-The feedback is taken as a constant current I_hold, the port's own current at Q = V_M with the bitline at the margin limit of 200.0 mV, because the next step makes the feedback that strong.
+The port must pull Q through the forward inverter's threshold V_M and the forward inverter must then turn QB over, within 50% of the narrowest wordline pulse of 0.5 ns.
+The feedback is taken as a constant current I_hold, the port's own current at Q = V_M with the bitline at the margin limit of 200 mV, because the next step makes the feedback that strong.
 
     t_write = sum over 8 steps of Q (C_Q * dV / (I_port(V_drive, V_Q) - I_hold)) + C_QB * VDD / 2 / I_fwd
     t_write <= 0.25 ns
 
 | write | slowest corner | V_M (mV) | C_Q (fF) | C_QB (fF) | I_hold (uA) | t_write (ps) |
 |---|---|---|---|---|---|---|
-| 1 | ss_85 | 682 | 2.54 | 2.98 | 6.7 | 131 |
-| 0 | sf_m40 | 537 | 2.29 | 2.79 | 51.6 | 122 |
+| 1 | ss_85 | 682 | 3.46 | 3.29 | 6.7 | 172 |
+| 0 | ss_85 | 682 | 3.46 | 3.29 | 23.8 | 139 |
 
 The write time alone asks for passgates of nfet W 0.42 um and pfet W 0.42 um.
 
 ## Feedback from the write margin
 
-A port writes the cell at the bitline voltage V_BL where the old state disappears: at every point of Q that could hold the old state, with QB taken from the forward inverter's transfer curve, the port's current into Q exceeds that of the feedback inverter. The margin is VDD - V_BL for a write of 1 and V_BL for a write of 0. The mismatch guard moves every threshold against the margin along its sensitivity, so that together they make 4.0 sigma, and the margin must meet the limit there.
+A port writes the cell at the bitline voltage V_BL where the old state disappears: at every point of Q that could hold the old state, with QB taken from the forward inverter's transfer curve, the port's current into Q exceeds that of the feedback inverter. The margin is VDD - V_BL for a write of 1 and V_BL for a write of 0. The mismatch guard moves every threshold against the margin along its sensitivity, so that together they make 4 sigma, and the margin must meet the limit there.
 
     sigma_M^2 = sum over devices of (dM/dVt_i * sigma_Vt_i)^2,  sigma_Vt_i = A_vt / sqrt(W_i L_i)
-    M(Vt_i - 4.0 * sigma_Vt_i * (dM/dVt_i * sigma_Vt_i) / sigma_M) >= 200.0 mV
+    M(Vt_i - 4 * sigma_Vt_i * (dM/dVt_i * sigma_Vt_i) / sigma_M) >= 200 mV
 
-A_vt is 5.456 mV um for the nfet and 10.890 mV um for the pfet, from the kit's mismatch parameters. The sensitivities are taken by moving each threshold of the port, the feedback and the forward inverter by 10 mV.
+A_vt is 5.456 mV um for the nfet and 10.890 mV um for the pfet, from the kit's mismatch parameters. The sensitivities are taken by moving each threshold of the port, the feedback and the forward inverter by 20 mV either way.
 The feedback nfet sets the margin of a write of 1 and the feedback pfet that of a write of 0. Each gets the least length whose guarded margin meets the limit at every corner. The length is capped at 3.0 um because the device runs along the tile width; where the cap is reached, the passgate device of that write widens.
 
 | corner | V_M (mV) | write 1: M, sigma, at the guard point (mV) | write 0: M, sigma, at the guard point (mV) |
@@ -44,7 +44,7 @@ The feedback nfet sets the margin of a write of 1 and the feedback pfet that of 
 
 The least guarded margin is 200 mV, a write of 1 on port A at ss_m40.
 
-The lower bound on the feedback is the hold of the cell against the leakage of both off ports. At fs_85, the corner of the table with the largest off-current, the two off ports lift a stored 0 to 85 mV with the write bitlines at VDD. The hold SNM predicted from the table's transfer curves is 241 mV there with the write bitlines at 1.2 V, the worse level, and 191 mV at the guard point of 4.0 sigma (sigma 12 mV), against the limit of 150.0 mV.
+The lower bound on the feedback is the hold of the cell against the leakage of both off ports. At fs_85, the corner of the table with the largest off-current, the two off ports lift a stored 0 to 85 mV with the write bitlines at VDD. The hold SNM predicted from the table's transfer curves is 241 mV there with the write bitlines at 1.2 V, the worse level, and 191 mV at the guard point of 4 sigma (sigma 12 mV), against the limit of 150 mV.
 
 | corner | predicted hold SNM, write bitlines at 0 (mV) | at VDD (mV) |
 |---|---|---|
@@ -66,7 +66,7 @@ The read bitline of 16 words must fall to the sense inverter's trip at 0.7 VDD w
     C_RBL = words * C_drain(r_t) + words * height * C_wire + C_head
     t_bl = C_RBL * (1 - trip) * VDD / ((1 - keeper share) * I_stack) <= 0.40 ns
 
-At ss_85, the slowest corner, C_RBL is 21.43 fF with a cell height of 5.0 um and 0.2 fF/um of wire, the mean stack current is 22.1 uA, and t_bl is 348 ps.
+At ss_85, the slowest corner, C_RBL is 25.90 fF with the tile height of 5.50 um from the layout's floorplan and 0.2 fF/um of wire, the mean stack current is 23.4 uA, and t_bl is 399 ps.
 The forward inverter drives only gates, and the read ports do not load QB, so it stays at the least size. It would widen only where the write time asked for it.
 
 ## Sizes
@@ -81,13 +81,13 @@ The forward inverter drives only gates, and the read ports do not load QB, so it
 | wa_p | pfet | WBLA WWLAB Q VDD | 0.76 | 0.35 |
 | wb_n | nfet | WBLB WWLB Q VSS | 0.42 | 0.15 |
 | wb_p | pfet | WBLB WWLBB Q VDD | 0.76 | 0.35 |
-| r0_t | nfet | RBL0 RWL0 N0 VSS | 0.42 | 0.15 |
-| r0_b | nfet | N0 QB VSS VSS | 0.42 | 0.15 |
-| r1_t | nfet | RBL1 RWL1 N1 VSS | 0.42 | 0.15 |
-| r1_b | nfet | N1 QB VSS VSS | 0.42 | 0.15 |
+| r0_t | nfet | RBL0 RWL0 N0 VSS | 0.44 | 0.15 |
+| r0_b | nfet | N0 QB VSS VSS | 0.44 | 0.15 |
+| r1_t | nfet | RBL1 RWL1 N1 VSS | 0.44 | 0.15 |
+| r1_b | nfet | N1 QB VSS VSS | 0.44 | 0.15 |
 
 The cell holds 12 transistors.
 
 ## Passgates at minimum width and twice the least length
 
-With the passgates of the passgate test (nfet W 0.42 L 0.30, pfet W 0.42 L 0.70), the least predicted margin without guard is -1 mV, a write of 1 on port A at ss_m40.
+With the passgates of the passgate test (nfet W 0.42 L 0.30, pfet W 0.42 L 0.70), no bitline voltage up to the rail writes a 1 through port A at ss_m40, so the predicted margin there is below zero.
