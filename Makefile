@@ -31,3 +31,7 @@ crosscheck: all
 
 clean:
 	rm -rf $(BUILD)
+
+# About 40 minutes of wall time, so it stays out of CI.
+budget:
+	tclsh benches/standin.tcl $(BUILD)/standin -time 2 -jobs 2

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-package require Tcl 8.6
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require blesize
 
 namespace eval ::blesize::standin {}
 
@@ -291,7 +292,8 @@ proc ::blesize::standin::top {timing} {
     foreach port {a b} {
         for {set bit 0} {$bit < 4} {incr bit} {
             lappend lines \
-                "Xw${port}_receiver$bit w${port}_addr_$bit w${port}_true_$bit w${port}_complement_$bit vdd vss standin_receiver" \
+                "Xw${port}_receiver$bit w${port}_addr_$bit w${port}_true_$bit w${port}_complement_$bit vdd vss\
+                    standin_receiver" \
                 "Xw${port}_rail$bit wats_d w${port}_true_$bit w${port}_complement_$bit w${port}_rail_true_$bit\
                     w${port}_rail_complement_$bit vdd vss standin_dual_rail"
         }
@@ -309,7 +311,8 @@ proc ::blesize::standin::top {timing} {
                 lappend lines "Xwb_wordline$word wats_d $decode enable wwlb_$word wwlbb_$word vdd vss\
                     standin_write_wordline2"
             }
-            lappend lines "Cwwl${port}_$word wwl${port}_$word vss $wordline" "Cwwl${port}b_$word wwl${port}b_$word vss $wordline"
+            lappend lines "Cwwl${port}_$word wwl${port}_$word vss $wordline" \
+                "Cwwl${port}b_$word wwl${port}b_$word vss $wordline"
         }
         for {set bit 0} {$bit < 8} {incr bit} {
             lappend lines \
@@ -464,7 +467,10 @@ proc ::blesize::standin::decks {pdk} {
     set decks [dict create one [single $pdk $timing]]
     foreach {name span step solver start} [variants $timing] {
         set title "stand-in register file, $devices devices,\
-            [expr {$span eq "" ? "loading only" : "$span ns in steps of $step ns"}][expr {$solver eq "" ? "" : ", $solver"}]"
+            [expr {$span eq "" ? "loading only" : "$span ns in steps of $step ns"}]"
+        if {$solver ne ""} {
+            append title ", $solver"
+        }
         set lines [header $title $pdk $timing]
         if {$solver ne ""} {
             lappend lines ".option $solver"
@@ -499,8 +505,7 @@ proc ::blesize::standin::generate {folder} {
     }
     lassign [decks $::env(PDK_ROOT)] decks devices
     file mkdir $folder
-    write [file join $folder .spiceinit] \
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+    write [file join $folder .spiceinit] [::blesize::ngspice::init_text]
     dict for {name text} $decks {
         write [file join $folder $name.spice] $text
     }
@@ -632,7 +637,8 @@ proc ::blesize::standin::activity {path vdd} {
             if {$last ne ""} {
                 set before [lindex $last $index+1]
                 if {($before - $vdd / 2) * ($value - $vdd / 2) < 0} {
-                    set at [expr {[lindex $last 0] + ($time - [lindex $last 0]) * ($vdd / 2 - $before) / ($value - $before)}]
+                    set then [lindex $last 0]
+                    set at [expr {$then + ($time - $then) * ($vdd / 2 - $before) / ($value - $before)}]
                     lset crossings $index [list {*}[lindex $crossings $index] $at]
                 }
             }
@@ -748,7 +754,8 @@ proc ::blesize::standin::measure {folder repeats jobs devices} {
             }
         }
     }
-    lappend report "" "| Watched nodes | Count | [join [lmap deck $long {string cat "Edges in $stop ns, " $deck ", run 1"}] { | }] |" \
+    set columns [lmap deck $long {string cat "Edges in $stop ns, " $deck ", run 1"}]
+    lappend report "" "| Watched nodes | Count | [join $columns { | }] |" \
         "|---|---|[string repeat ---| [llength $long]]"
     dict for {class entry} $counts {
         lappend report "| $class | [dict get $entry nodes] | [join [lmap deck $long {dict get $entry $deck}] { | }] |"
@@ -764,7 +771,8 @@ proc ::blesize::standin::measure {folder repeats jobs devices} {
     foreach {reference other} [comparisons] {
         lappend pairs $reference 1 $other 1
     }
-    lappend report "" "| Run | Against | Largest crossing shift ps | Nodes crossing unequally often |" "|---|---|---|---|"
+    lappend report "" "| Run | Against | Largest crossing shift ps | Nodes crossing unequally often |" \
+        "|---|---|---|---|"
     foreach {reference first other second} $pairs {
         lassign [shift [dict get $crossings $reference $first] [dict get $crossings $other $second]] largest unequal
         lappend report "| $other, run $second | $reference, run $first | [number $largest] | $unequal |"

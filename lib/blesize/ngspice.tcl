@@ -7,6 +7,11 @@ namespace eval ::blesize::ngspice {
     }
 }
 
+proc ::blesize::ngspice::init_text {} {
+    variable init
+    return [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]\n
+}
+
 proc ::blesize::ngspice::cores {} {
     if {[info exists ::env(BLESIZE_JOBS)] && [string is integer -strict $::env(BLESIZE_JOBS)] && $::env(BLESIZE_JOBS) > 0} {
         return $::env(BLESIZE_JOBS)
@@ -20,7 +25,6 @@ proc ::blesize::ngspice::cores {} {
 # Writes each deck into its own run folder with the same init file that signoff uses, and runs up to the
 # core count of them at once. Returns the log texts in the order of the jobs; a failed run raises an error.
 proc ::blesize::ngspice::run_all {jobs {cores {}}} {
-    variable init
     if {$cores eq ""} {
         set cores [cores]
     }
@@ -32,7 +36,7 @@ proc ::blesize::ngspice::run_all {jobs {cores {}}} {
         lassign $job folder deck
         file mkdir $folder
         file delete -force [file join $folder status] [file join $folder run.log]
-        ::blesize::write_file [file join $folder .spiceinit] [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]\n
+        ::blesize::write_file [file join $folder .spiceinit] [init_text]
         ::blesize::write_file [file join $folder run.sp] $deck
         lappend waiting $folder
     }

@@ -32,7 +32,7 @@ The write of a 1 at ss_m40 binds. The feedback nfet came out at L 2.99 um, near 
 width sets, and the pfet passgates widened to 0.76 um. The forward inverter stays at the least size, because QB
 drives gates only.
 
-The layout is a tile of the array, 4.52 um wide and 5.50 um high. Wordlines and rails run in metal1 across the
+The layout is a tile of the array, 4.51 um wide and 5.50 um high, 24.8 um2. Wordlines and rails run in metal1 across the
 cell and the bitlines in metal2 down it. Rows mirror about the rails and columns abut. The n-well and the
 substrate are tied inside the cell. Signoff gives a bounding box of 27.49 um2, which holds the half rails, taps
 and well shared with the mirrored rows.

@@ -1,0 +1,202 @@
+# Simulation budget on a stand-in netlist
+
+The CI budget of the plan rests on three estimates: an ngspice run of the sky130A library takes about 7 s before
+it simulates anything, each transistor adds about 45 ms of loading, and the pattern bench costs about 1.9 s of
+analysis per simulated ns for 3,000 transistors. Together they give about 5 CPU-minutes for one 80 ns pattern
+run and 50 for the ten corners. We measured all three on a generated stand-in of 3,082 devices at tt_85 before
+the macro exists.
+
+Loading is far cheaper than estimated and the transient far dearer. With the deck written as a plain ngspice
+deck, one 80 ns pattern run costs 17 to 18 CPU-minutes, more than three times the plan's figure. With
+`.option klu` and a 50 ps time step it costs 2.3 to 2.7 CPU-minutes, and the pattern line fits its budget with
+room to spare.
+
+## The stand-in
+
+`benches/standin.tcl` writes the stand-in and its variant decks; the decks are generated and not committed.
+Every device is `sky130_fd_pr__nfet_01v8_lvt` or `sky130_fd_pr__pfet_01v8_lvt`, with pfet L of at least
+0.35 um and W of at least 0.42 um on both, and drain and source areas as Magic would extract them. The cells
+have the structure of the plan's cells but not their signed-off sizes.
+
+| Part | Instances | Devices each | Devices |
+|---|---|---|---|
+| 12-transistor cell: cross-coupled pair, two passgates, two read stacks | 128 (16 x 8) | 12 | 1,536 |
+| address receiver (true and complement) | 16 | 4 | 64 |
+| dual-rail footed domino of a write address bit | 8 | 12 | 96 |
+| dynamic NOR4 write decoder with keeper | 32 | 8 | 256 |
+| write wordline, footed domino and driver chain (port A, port B) | 16, 16 | 12, 11 | 368 |
+| write bitline driver | 16 | 4 | 64 |
+| static 2-to-4 read predecoder | 4 | 24 | 96 |
+| read wordline, footed domino and driver chain | 32 | 11 | 352 |
+| read bitline precharge, keeper and sense inverter | 16 | 4 | 64 |
+| clocked output latch with buffer | 16 | 10 | 160 |
+| clock, enable and latch clock chains | 4 | 2 to 8 | 26 |
+| Total | | | 3,082 |
+
+Pulse sources drive a 4 ns cycle for 20 cycles (80 ns): RCLK at 0.2 ns for 1.8 ns, WATS at 1.0 ns for 1.4 ns.
+Port A writes word n in cycle n and port B word 15 - n, so each word gets a value and later its complement.
+Read port 0 reads what port A wrote a cycle before, and port 1 what port B wrote. Bitlines carry a lumped
+15 fF, wordlines 8 fF and clock nets 30 fF. The extracted macro will carry more parasitic elements than these
+lumped capacitors, so its figures may come out higher.
+
+In one 80 ns run of the default deck, the watched nodes switched as below (run 1 of the command in the next
+section). Each write and read wordline pulsed once per cycle on the addressed word, and each write bitline
+switched in 19 of the 20 cycles.
+
+| Watched nodes | Count | Edges in 80 ns |
+|---|---|---|
+| write wordlines, port A and port B | 16, 16 | 40, 40 |
+| read wordlines, port 0 and port 1 | 16, 16 | 40, 40 |
+| write bitlines, port A and port B | 8, 8 | 152, 152 |
+| read bitlines, port 0 and port 1 | 8, 8 | 168, 168 |
+| output latches, port 0 and port 1 | 8, 8 | 164, 164 |
+| storage nodes Q | 128 | 256 |
+
+## How we measured
+
+One command generates the decks and times them:
+
+    tclsh benches/standin.tcl build/standin -time 2 -jobs 2
+
+It writes `build/standin/.spiceinit` with `set num_threads=1`, `set ng_nomodcheck`, `set norefvalue` and
+`set ngbehavior=hsa`, as signoff does, and runs each deck twice, each repeat in its own folder, as
+`ngspice -b DECK.spice > DECK.log`. Every deck includes
+`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (expanded when written) and `.temp 85`, and
+VDD is 1.2 V. No more than two runs went at once, on 8 cores shared with other workers. The command prints
+the tables of the next section and writes them to `build/standin/budget.md`.
+
+Every deck calls `rusage all` before and after its analysis. In ngspice-45, `rusage` reports wall time, not CPU
+time: a deck that ran `shell sleep 2` between two `rusage all` reported 2.003 s since the last call. The CPU
+time of each run is therefore taken from the shell's `times` (user plus system of the ngspice process), and the
+`rusage` figures are given beside it.
+
+| Deck | Contents |
+|---|---|
+| one | the library and one nfet, `op` |
+| standin_load | the stand-in, no analysis |
+| standin_short | the stand-in, `tran 0.01n 0.01n` (setup, operating point and 59 time points) |
+| standin | the stand-in, `tran 0.01n 80n` |
+| standin_klu_short, standin_klu | the same two with `.option klu` |
+| standin_klu_coarse | `.option klu` and `tran 0.05n 80n` |
+| standin_ic_short | standin_short with `.ic` on Q and QB of all 128 cells |
+
+ngspice 45 in this build uses Sparse 1.3 unless the deck asks for KLU. It takes the time step of `tran` as the
+largest step too, so `tran 0.01n 80n` cannot take fewer than 8,000 time points.
+
+## Results
+
+Both runs of the command above, at tt_85.
+
+| Deck | Run | CPU s | rusage at analysis s | rusage at end s | Analysis s | Iterations | Time points |
+|---|---|---|---|---|---|---|---|
+| one | 1, 2 | 5.38, 4.48 | 5.37, 4.47 | 5.37, 4.47 | 0.0002, 0.0003 | 6 | 0 |
+| standin_load | 1, 2 | 10.98, 10.38 | 10.72, 10.14 | 10.72, 10.14 | 0 | 0 | 0 |
+| standin_short | 1, 2 | 26.24, 26.06 | 10.10, 9.71 | 26.00, 25.84 | 15.9, 16.1 | 303 | 59 |
+| standin | 1, 2 | 1,105, 994 | 10.31, 9.83 | 1,104.6, 992.9 | 1,094, 983 | 28,746 | 8,602 |
+| standin_klu_short | 1, 2 | 15.36, 13.45 | 11.63, 9.91 | 15.04, 13.17 | 3.42, 3.25 | 200 | 59 |
+| standin_klu | 1, 2 | 448.6, 421.3 | 10.86, 9.28 | 447.7, 420.6 | 436.9, 411.3 | 28,648 | 8,602 |
+| standin_klu_coarse | 1, 2 | 161.8, 139.9 | 10.32, 9.11 | 161.3, 139.5 | 151.0, 130.4 | 9,897 | 2,322 |
+| standin_ic_short | 1, 2 | 223.0, 193.2 | 9.78, 8.97 | 222.8, 193.0 | 213.0, 184.0 | 297 | 59 |
+
+| Figure, CPU | Run 1 | Run 2 | From |
+|---|---|---|---|
+| library load | 5.4 s | 4.5 s | one |
+| loading per transistor | 1.8 ms | 1.9 ms | (standin_load - one) / 3,081 |
+| loading of the 3,082-device stand-in | 11.0 s | 10.4 s | standin_load |
+| setup and operating point, Sparse | 15.3 s | 15.7 s | standin_short - standin_load |
+| setup and operating point, KLU | 4.4 s | 3.1 s | standin_klu_short - standin_load |
+| transient per simulated ns, Sparse, 10 ps step | 13.5 s | 12.1 s | (standin - standin_short) / 80 |
+| transient per simulated ns, KLU, 10 ps step | 5.4 s | 5.1 s | (standin_klu - standin_klu_short) / 80 |
+| transient per simulated ns, KLU, 50 ps step | 1.8 s | 1.6 s | (standin_klu_coarse - standin_klu_short) / 80 |
+| `.ic` on 256 storage nodes | 197 s | 167 s | standin_ic_short - standin_short |
+
+The two runs differ by up to 20%, since other workers shared the machine. A first pass of the same command,
+made before the repeats had their own folders, gave 1,213 and 1,281 s for the default deck and 483 and 503 s
+with KLU. The repeats of each deck gave identical waveforms.
+
+In run 1 of the default deck, ngspice spent 459 s of its 1,081 s transient in the device load, 411 s in
+factoring and 157 s in solving. With KLU, at nearly the same count of iterations, it took 320 s of load, 45 s
+of factoring and 10 s of solving. The device load dominates once KLU is used, so the next saving comes from
+fewer time points.
+
+The 50 ps step moved no watched node's half-supply crossing by more than 14 ps against the 10 ps step with the
+same solver, and no read output or wordline by more than 9 ps, and every node crossed equally often.
+
+## Against the plan's estimates
+
+| Estimate | Plan | Measured, runs 1 and 2 |
+|---|---|---|
+| library load | about 7 s | 5.4 s, 4.5 s |
+| loading per transistor | about 45 ms | 1.8 ms, 1.9 ms |
+| loading of a 3,000-transistor run | about 2.4 min | 11.0 s, 10.4 s |
+| analysis per simulated ns, 3,000 transistors | about 1.9 s | 13.5 s, 12.1 s (Sparse, 10 ps); 5.4 s, 5.1 s (KLU, 10 ps); 1.8 s, 1.6 s (KLU, 50 ps) |
+| one 80 ns pattern run | about 5 CPU-min | 18.4, 16.6 (Sparse, 10 ps); 7.5, 7.0 (KLU, 10 ps); 2.7, 2.3 (KLU, 50 ps) CPU-min |
+
+## Against the budget table
+
+CPU-minutes at tt_85, from runs 1 and 2, for the two pattern lines of the table and the three ways of writing
+the deck. The other corners were not measured, and the pattern at 0.9 V is taken as one run at 1.2 V. The
+total keeps the plan's figures for every other line.
+
+| Item | Runs | Plan | Sparse, 10 ps | KLU, 10 ps | KLU, 50 ps |
+|---|---|---|---|---|---|
+| pattern at every corner, 80 ns each | 10 | 50 | 184, 166 | 75, 70 | 27, 23 |
+| pattern at 0.9 V (stretch) | 1 | 5 | 18, 17 | 7.5, 7.0 | 2.7, 2.3 |
+| CI total | | 120 | 268, 247 | 147, 142 | 95, 91 |
+
+The other simulation lines pay the library load once for every ngspice run before any analysis. The faults no
+longer re-run the pattern: the chopper and priority faults each re-run the write bench at ten corners, the
+passgate fault the bitcell bench ten times and the keeper fault the droop bench once. Rebuild and extraction,
+which we did not measure, take the rest of the fault line.
+
+| Item | Runs | Plan CPU-min | Library load alone, CPU-min | Run time of one bench |
+|---|---|---|---|---|
+| faults (rebuild, extraction and their rows) | 31 bench runs | 20 | 2.8, 2.3 | not measured |
+| bitcell mismatch and corners | 90 | 13 | 8.1, 6.7 | 2.9 to 3.1 s CPU, whole run |
+| write bench at every corner | 10 | 8 | 0.9, 0.75 | not measured |
+
+The bitcell bench was timed on the extracted cell at tt_85 by repeating the deck that `signoff run` wrote
+for that corner, with signoff's init file: the whole ngspice run took 2.9 and 3.1 s of CPU, and
+`signoff sim signoff/rf16x8.toml bitcell --corner tt_85 --samples 0 -j 1` took 4.1 and 4.3 s of wall time.
+The 90 runs of a CI pass therefore cost about 4.5 CPU-minutes against the 13 of the table, and most of each run
+is the library load. The library load alone of the one-device deck took 3.5 and 3.8 s when we repeated it with
+the machine quieter than during the runs above, so the load figures of the tables may read up to a third high.
+
+## What this means for CI
+
+The wall times below use the plan's own ratios: 120 CPU-minutes take about 20 minutes on 8 cores and about 60
+on 2.
+
+| Pattern deck | CI CPU-min | 8 cores | 2 cores |
+|---|---|---|---|
+| plain deck (Sparse, 10 ps) | 247 to 268 | 41 to 45 min | 124 to 134 min, over the 120 min limit of a CI run |
+| `.option klu`, 10 ps | 142 to 147 | 24 to 25 min | 71 to 74 min, over the planned 60 |
+| `.option klu`, 50 ps | 91 to 95 | 15 to 16 min | 45 to 48 min |
+
+On 8 cores the eleven pattern runs of the plain deck, 17 to 18 minutes each, also need two waves, so that deck
+cannot finish in under about 35 minutes. On a 2-core machine it would not finish inside the 120 minutes of a CI
+run, and no submission would land. With KLU and a 50 ps step the pattern line comes to about half of its 50
+CPU-minutes, and the budget keeps 25 to 29 CPU-minutes of headroom for the corners that run slower than tt_85
+and for the extracted parasitics.
+
+We take four points for the pattern bench and every macro-sized deck from this:
+
+- Ask for KLU with `.option klu`. At this size the default Sparse solver spends more time factoring and
+  solving than evaluating the devices.
+- Give `tran` a 50 ps step, which allows about 2,300 time points in 80 ns where 10 ps forces over 8,000, and
+  moves no crossing by more than 14 ps.
+- Set no `.ic` on many inner nodes. On 256 storage nodes it cost 167 to 197 s in the operating point
+  alone (the matrix load time of the operating point rose from 5 s to 203 s). The pattern writes its
+  background through the ports instead.
+- Write every cell before checking a read. Without `.ic`, Sparse started all 128 cells at Q = 0, while KLU
+  started 44 at 1 and 12 at 0.63 V, so the two solvers gave different waveforms for 68 watched nodes.
+  The plan's pattern already writes a background and its complement first.
+
+The figures hold for tt_85 only. The slow and cold corners, the 0.9 V stretch and the extracted macro each
+need one run of their own before the table is final.
+
+## The CI run as it stands
+
+`.ci/run` on a clean clone with an empty HOME, with one other worker using two of the 8 cores, took about
+7 minutes of wall time. It ran the unit tests, `make` (device table, bitcell sizing, views and layout) and
+`signoff run`, whose bitcell rows took 49 s and whose passgate fault, with its rebuild, took 128 s.
