@@ -18,8 +18,8 @@ On a fresh machine two commands do the whole set-up:
     make        # device table, sizing and every view, into build/
     make test   # the Tcl unit tests, then signoff run signoff/rf16x8.toml
 
-`make test` builds first where the build is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+`make test` runs the unit tests, then `make` (which reuses the cached device table and sizes where nothing
+changed), then `signoff run`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
 Other targets:
 
@@ -45,7 +45,8 @@ Other targets:
 
 The kit is found through `PDK_ROOT`, and the spec names it (`kit sky130A`). CI (`.ci/run`) installs the Debian
 packages tcl, tcllib, make and patch, checks that the tools above are on the image, runs `make test` and prints
-`signoff/pending`. CACE is not installed yet, because no CACE datasheet exists yet; it comes with the
+`signoff/pending`. Every package named here is served by Debian's registry or lies on the machine's image, so
+none stands in for another. CACE is not installed yet, because no CACE datasheet exists yet; it comes with the
 datasheets.
 
 ## Layout of the repository
