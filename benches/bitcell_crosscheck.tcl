@@ -125,12 +125,8 @@ proc ::blesize::crosscheck::ramp_deck {netlist corner rail writes window span} {
 proc ::blesize::crosscheck::simulate {folder deck} {
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset num_threads=1"
-    close $channel
-    set channel [open [file join $folder check.spice] w]
-    puts -nonewline $channel $deck
-    close $channel
+    ::blesize::write_file [file join $folder .spiceinit] [::blesize::ngspice::init_text]
+    ::blesize::write_file [file join $folder check.spice] $deck
 
     set here [pwd]
     cd $folder

@@ -7,8 +7,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join $root build tests bitcell]
 file mkdir $scratch
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-
 proc two_corners {} {
     set spec [::blesize::spec::read [file join $::root spec rf16x8.spec] $::root]
     dict set spec corners [lmap corner [dict get $spec corners] {
@@ -62,14 +60,14 @@ test bitcell-1.5 {the devices carry the twelve transistors with their nets} -bod
 } -result {12 fwd_n QB Q nfet_01v8_lvt}
 
 # PREDICTIONS
-test bitcell-2.1 {a longer feedback nfet raises the predicted margin of a write of 1} -constraints ngspice -body {
+test bitcell-2.1 {a longer feedback nfet raises the predicted margin of a write of 1} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     set short [::blesize::rf_bitcell::margin $entry [changed $sizes fb_n l 1.0] A 1]
     set long [::blesize::rf_bitcell::margin $entry $sizes A 1]
     expr {$long > $short + 0.05}
 } -result 1
 
-test bitcell-2.2 {the passgate test sizes lower the predicted margin at every corner of the table} -constraints ngspice -body {
+test bitcell-2.2 {the passgate test sizes lower the predicted margin at every corner of the table} -body {
     set table [::blesize::devices::table [two_corners] $scratch]
     set weak [::blesize::rf_bitcell::with_weak_passgates $sizes]
     lmap corner {tt_85 ss_m40} {
@@ -77,33 +75,35 @@ test bitcell-2.2 {the passgate test sizes lower the predicted margin at every co
     }
 } -result {1 1}
 
-test bitcell-2.3 {the predicted hold SNM at tt_85 lies within 10% of the bench's 356.7 mV on the extracted cell} -constraints ngspice -body {
+test bitcell-2.3 {the predicted hold SNM at tt_85 lies within 10% of the bench's 356.7 mV on the extracted cell} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     set snm [expr {min([::blesize::rf_bitcell::predicted_snm $entry $sizes 0.0], [::blesize::rf_bitcell::predicted_snm $entry $sizes 1.2])}]
     expr {abs($snm / 0.3567 - 1) < 0.1}
 } -result 1
 
-test bitcell-2.4 {the predicted write margin at tt_85 lies within 10% of the bench's 406.5 mV on the extracted cell} -constraints ngspice -body {
+test bitcell-2.4 {the predicted write margin at tt_85 lies within 10% of the bench's 406.5 mV on the extracted cell} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     set margin [expr {min([::blesize::rf_bitcell::margin $entry $sizes A 1], [::blesize::rf_bitcell::margin $entry $sizes A 0])}]
     expr {abs($margin / 0.4065 - 1) < 0.1}
 } -result 1
 
 # WORST CASES
-test bitcell-3.1 {the least margin is picked in either order of the corners} -constraints ngspice -body {
+test bitcell-3.1 {the least margin is picked in either order of the corners} -body {
     set table [::blesize::devices::table [two_corners] $scratch]
     list [lrange [::blesize::rf_bitcell::worst_margin {} $table $sizes 0] 1 3] \
         [lrange [::blesize::rf_bitcell::worst_margin {} [reversed $table] $sizes 0] 1 3]
 } -result {{ss_m40 A 1} {ss_m40 A 1}}
 
-test bitcell-3.2 {the slowest write is picked in either order of the corners} -constraints ngspice -body {
+test bitcell-3.2 {the slowest write is picked in either order of the corners} -body {
     set table [::blesize::devices::table [two_corners] $scratch]
+    set times [lmap corner {tt_85 ss_m40} {::blesize::rf_bitcell::write_time [dict get $table $corner] $sizes A 1 0.2}]
+    set slower [expr {[lindex $times 0] > [lindex $times 1] ? "tt_85" : "ss_m40"}]
     set first [lindex [::blesize::rf_bitcell::slowest_write $table $sizes 1 0.2] 1]
     set second [lindex [::blesize::rf_bitcell::slowest_write [reversed $table] $sizes 1 0.2] 1]
-    list [expr {$first eq $second}] [expr {$first in {tt_85 ss_m40}}]
-} -result {1 1}
+    list [expr {[lindex $times 0] != [lindex $times 1]}] [expr {$first eq $slower}] [expr {$second eq $slower}]
+} -result {1 1 1}
 
-test bitcell-3.3 {the leakiest corner is picked in either order} -constraints ngspice -body {
+test bitcell-3.3 {the leakiest corner is picked in either order} -body {
     set table [::blesize::devices::table [two_corners] $scratch]
     set script {expr {[dict get $entry pfet ioff] + [dict get $entry nfet ioff]}}
     list [lindex [::blesize::devices::worst $table $script greatest] 0] [lindex [::blesize::devices::worst [reversed $table] $script greatest] 0]

@@ -8,8 +8,6 @@ set scratch [file join $root build tests devices]
 file delete -force $scratch
 file mkdir $scratch
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-
 # Two corners of the spec, characterised once into the scratch folder.
 proc two_corners {} {
     set spec [::blesize::spec::read [file join $::root spec rf16x8.spec] $::root]
@@ -27,13 +25,13 @@ proc second_simulation {spec deck} {
 }
 
 # CHARACTERISATION
-test devices-1.1 {the table holds both corners with positive on-currents} -constraints ngspice -body {
+test devices-1.1 {the table holds both corners with positive on-currents} -body {
     set spec [two_corners]
     set table [::blesize::devices::table $spec $scratch]
     list [lsort [dict keys $table]] [expr {[dict get $table tt_85 nfet ion] > 0}] [expr {[dict get $table ss_m40 pfet ion] > 0}]
 } -result {{ss_m40 tt_85} 1 1}
 
-test devices-1.2 {on- and off-current at tt_85 equal a separate operating point of a 1 um device} -constraints ngspice -body {
+test devices-1.2 {on- and off-current at tt_85 equal a separate operating point of a 1 um device} -body {
     set spec [two_corners]
     set entry [dict get [::blesize::devices::table $spec $scratch] tt_85]
     set values [second_simulation $spec [join [list "* second simulation" \
@@ -48,14 +46,14 @@ test devices-1.2 {on- and off-current at tt_85 equal a separate operating point 
         [expr {abs([dict get $entry pfet ion] / [dict get $values pon] - 1) < 0.01}]
 } -result {1 1 1}
 
-test devices-1.3 {the gate capacitance at tt_85 lies within 20% of Cox W L at the kit's oxide} -constraints ngspice -body {
+test devices-1.3 {the gate capacitance at tt_85 lies within 20% of Cox W L at the kit's oxide} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     set cox [expr {3.9 * 8.854e-12 / 4.148e-9}]
     set hand [expr {$cox * 1e-6 * 0.15e-6}]
     expr {abs([dict get $entry nfet cg] / $hand - 1) < 0.2}
 } -result 1
 
-test devices-1.4 {the drain capacitance at tt_85 lies within 25% of a small-signal drain capacitance at VDD/2} -constraints ngspice -body {
+test devices-1.4 {the drain capacitance at tt_85 lies within 25% of a small-signal drain capacitance at VDD/2} -body {
     set spec [two_corners]
     set entry [dict get [::blesize::devices::table $spec $scratch] tt_85]
     set values [second_simulation $spec [join [list "* second simulation" \
@@ -65,7 +63,7 @@ test devices-1.4 {the drain capacitance at tt_85 lies within 25% of a small-sign
     expr {abs([dict get $entry nfet cj] / [dict get $values cd] - 1) < 0.25}
 } -result 1
 
-test devices-1.5 {a garbled cache file is characterised again} -constraints ngspice -body {
+test devices-1.5 {a garbled cache file is characterised again} -body {
     set spec [two_corners]
     ::blesize::devices::table $spec $scratch
     set cache [lindex [glob -directory [file join $scratch devices] *.tcl] 0]
@@ -74,7 +72,7 @@ test devices-1.5 {a garbled cache file is characterised again} -constraints ngsp
     list [dict size $table] [llength [::blesize::read_file $cache]]
 } -result {2 2}
 
-test devices-1.6 {a grid file with a missing row fails the parse} -constraints ngspice -body {
+test devices-1.6 {a grid file with a missing row fails the parse} -body {
     set spec [two_corners]
     set corner [lindex [dict get $spec corners] 0]
     ::blesize::devices::table $spec $scratch
@@ -88,14 +86,14 @@ test devices-1.6 {a grid file with a missing row fails the parse} -constraints n
 } -returnCodes error -match glob -result {*grid_0.txt holds 624 rows, not 625}
 
 # LOOKUP
-test devices-2.1 {a pfet that conducts draws current out of its drain, and swapping source and drain turns the sign} -constraints ngspice -body {
+test devices-2.1 {a pfet that conducts draws current out of its drain, and swapping source and drain turns the sign} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     set forward [::blesize::devices::current $entry pfet 0.42 0.35 0.0 0.0 1.2 1.2]
     set reverse [::blesize::devices::current $entry pfet 0.42 0.35 0.0 1.2 0.0 1.2]
     list [expr {$forward < 0}] [expr {abs($forward + $reverse) < 1e-12}]
 } -result {1 1}
 
-test devices-2.2 {a length outside the characterised range fails} -constraints ngspice -body {
+test devices-2.2 {a length outside the characterised range fails} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     ::blesize::devices::current $entry nfet 0.42 9.0 1.2 1.2 0 0
 } -returnCodes error -match glob -result {nfet length 9.0 um lies outside the characterised range*}
@@ -120,7 +118,7 @@ test devices-3.2 {the greatest figure is picked in either order of the corners} 
 } -result {{b 7.0} {b 7.0}}
 
 # NGSPICE RUNS
-test devices-4.1 {a deck that ngspice cannot run fails the batch} -constraints ngspice -body {
+test devices-4.1 {a deck that ngspice cannot run fails the batch} -body {
     ::blesize::ngspice::run_all [list [list [file join $scratch broken] "* broken\nxm 1 2 nomodel\n.end\n"]] 1
 } -returnCodes error -match glob -result {ngspice failed in 1 of 1 runs*}
 

@@ -78,8 +78,10 @@ proc ::blesize::build::run {spec_path build} {
     lassign $worst guarded corner port data nominal sigma
     lassign $weak weak weak_corner weak_port weak_data
     puts "$cell: [llength $devices] transistors"
-    puts [format "%s: predicted write margin %.0f mV, write of %s on port %s at %s (%.0f mV at the %s sigma guard point)" \
-        $cell [expr {$nominal * 1000}] $data $port $corner [expr {$guarded * 1000}] [format %g [dict get $settings guard_sigma]]]
+    set sigmas [format %g [dict get $settings guard_sigma]]
+    set at_guard [expr {$guarded < 0 ? "no write up to the rail" : [format "%.0f mV" [expr {$guarded * 1000}]]}]
+    puts [format "%s: predicted write margin %.0f mV, write of %s on port %s at %s (%s at the %s sigma guard point)" \
+        $cell [expr {$nominal * 1000}] $data $port $corner $at_guard $sigmas]
     if {$weak < 0} {
         puts "$cell: predicted write margin with the passgate test sizes below zero: no bitline voltage up to the rail\
               writes a $weak_data through port $weak_port at $weak_corner"
