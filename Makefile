@@ -3,8 +3,9 @@ BUILD := build
 CONFIG := signoff/rf16x8.toml
 TCLSH := tclsh
 VIEWS := rf_bitcell.sch rf_bitcell.sym rf_bitcell.spice rf_bitcell_layout.tcl sizes.md
+ARRAY_VIEWS := rf_array.sch rf_array.sym rf_array.spice rf_array_layout.tcl
 
-.PHONY: all test unit signoff views mc crosscheck budget clean
+.PHONY: all test unit signoff views mc crosscheck coupling budget clean
 
 all:
 	$(TCLSH) bin/blesize build --spec $(SPEC) --build $(BUILD)
@@ -20,6 +21,8 @@ signoff:
 # Copies the rebuilt views over the committed ones, which signoff's rebuilt check holds equal.
 views: all
 	cp $(addprefix $(BUILD)/cells/rf_bitcell/,$(VIEWS)) cells/rf_bitcell/
+	mkdir -p cells/rf_array
+	cp $(addprefix $(BUILD)/cells/rf_array/,$(ARRAY_VIEWS)) cells/rf_array/
 
 mc: all
 	signoff sim $(CONFIG) bitcell --corner tt_m40 --samples 500
@@ -28,6 +31,11 @@ mc: all
 crosscheck: all
 	signoff extract $(CONFIG) rf_bitcell
 	$(TCLSH) benches/bitcell_crosscheck.tcl -corner tt_85
+
+# The read bitline coupling study on the extracted array at tt_85, outside CI.
+coupling: all
+	signoff extract $(CONFIG) rf_array
+	$(TCLSH) benches/coupling.tcl -corner tt_85
 
 clean:
 	rm -rf $(BUILD)

@@ -1,14 +1,17 @@
 Design review of rf16x8
 =======================
 
-This is our own table of the findings made on the plan of rf16x8. The first sixteen rows are the findings of the
-first design review of the plan. The rows headed R2 are the cases of the second review, which was made by
-reading the plan and the specification. Each row says what was found, how serious it is, what we do about it,
-which test or run covers it and where it stands now.
+This is our own table of the findings of "Design review of the rf16x8 plan", one row for each finding and
+numbered as the review numbers them, so that row n follows section n of the review. Rows 1 to 16 are the
+findings of the first review of the plan. Rows 17 to 22 come from a second reading of the plan against the
+specification, and rows 25 to 28 from the review of the revision that answered them. Rows 23, 24 and 29 come
+from checks of the landed bitcell, alone and as an array. Each row says what fails, how serious it is, what we
+do about it, which test or run covers it and where it stands now. The two points that the review notes without
+counting them have no row.
 
 A status of *done* means that the fix is in the built cells and the named check runs in CI. *Open* means that
-the fix belongs to a cell that is not built yet; such rows stand in ``signoff/pending`` under the name
-``unbuilt``.
+the fix belongs to a part that is not built yet. Every such part stands in ``signoff/pending`` under a name that
+begins with ``unbuilt:``, and an open row names the part or its pending row.
 
 First review
 ------------
@@ -68,8 +71,9 @@ First review
    * - 8
      - The write reset does not complete on its own.
      - serious
-     - READY gates the timing pulse, powers up low and is set by a replica node and the last chopper stage.
-     - write bench: WATS during reset, idle WATS, A-only write, forced wrong start
+     - READY powers up low and CUT powers up set, so a reset runs first. READY rises when a replica node and
+       the last chopper stage read precharged. Since finding 25 a write starts only on GO.
+     - write cases bench, with a WATS during reset, an idle WATS, an A-only write and a forced wrong start
      - open, in rf_write_control
    * - 9
      - The latch close races the bitline precharge.
@@ -94,8 +98,8 @@ First review
      - The transistor count and the macro runs were left out of the budget.
      - serious
      - The cells are recounted and blesize prints each count; Liberty is characterised outside CI.
-     - stand-in run; blesize's count of the bitcell
-     - bitcell count done; macro count open
+     - stand-in run; blesize's counts of the bitcell and of rf_array
+     - bitcell and array counts done; macro count open
    * - 13
      - The spec file's corners were not tied to the locked corners.
      - minor
@@ -121,8 +125,8 @@ First review
      - the stand-in netlist and the benches draw every instance
      - done
 
-Second review
--------------
+Second review and review of the revision
+----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -134,50 +138,133 @@ Second review
      - Fix, or reason for none
      - Covered by
      - Status
-   * - R2.1
-     - Precharged nodes of the write path and the read wordlines float while idle, since READY clears RESET.
-       A decoder node leaks low within microseconds and a later write is lost, or a wordline rises unasked.
+   * - 17
+     - Between writes every precharge device is off, so the precharged nodes of the write path and of the read
+       wordlines float through an idle of any length. A decoder node leaks low within about 11 us at ff_85, and
+       a wordline node that leaks low raises a wordline that no write asked for.
      - serious
-     - A half-latch keeper on every precharged node of the write path and the read wordlines, sized against the
-       largest nfet leakage of the device table, and a 100 us idle before a write and a read in the write bench.
-     - write bench with the idle
-     - open; ``unbuilt:case_idle_keepers``
-   * - R2.2
-     - READY's fall is not defined, so a wide WATS can start a second write, or a second WATS merges with the first.
+     - A half-latch keeper, a pfet driven by the node's own output inverter, on every precharged node of the
+       write path and of the read wordlines. It is sized against the leakage of the off pull-down devices at the
+       leakiest corner of the device table and bounded by its contention.
+     - write cases bench and read slice, each after an idle of 100 us
+     - open, pending as ``unbuilt:case_idle_keepers``
+   * - 18
+     - READY's fall is not defined. If it falls with the last chopper stage, a WATS of 10 ns starts the timing
+       pulse again after the reset and writes twice. If it falls only with RESET, a second WATS during the
+       wordline pulse merges with the first and is never written.
      - serious
-     - READY falls at write start and rises at the end of reset. The timing pulse is latched until CUT, and a new
-       start needs WATS_D to have been low.
-     - write bench, every WATS width, with the pulse count taken per WATS
-     - open; ``unbuilt:case_ready_fall``
-   * - R2.3
-     - A WATS that ends just after READY rises gives a runt pulse that discharges some rails, and the next write
-       is lost.
+     - The rising edge of WATS_D sets a pending flag through a pulse of fixed width made inside the macro, so one
+       WATS gives one request. The start latch holds TP until CUT_A rises. READY's fall is settled by finding 25.
+     - write bench with a WATS of 10 ns, and the write cases bench
+     - open, pending as ``unbuilt:case_ready_fall``
+   * - 19
+     - A WATS of 0.3 ns late in the reset overlaps READY by about 60 ps. Some rails of one word discharge while
+       the enable replica does not fire, so CUT and RESET never rise and the next write finds both rails of a bit
+       active.
      - serious
-     - WATS_D AND READY sets a latch that drives the timing pulse until CUT, so a start is whole or absent.
-     - write bench sweeping the WATS edge across READY's rise in small steps
-     - open; ``unbuilt:case_runt_start``
-   * - R2.4
-     - The write bench loads the shared nets with 2 words instead of 16, so the wordline width can read 0.52 ns
-       where the macro gives 0.47 ns.
+     - A write starts only from the pending flag and GO, so it is either whole or delayed, never partial.
+     - write cases bench, with both edges of WATS stepped across GO's rise
+     - open, pending as ``unbuilt:case_runt_start``
+   * - 20
+     - The write bench loaded WEA, WEB1, CUT_A, CUT_B and RESET with two words, although each of them serves 16.
+       WEB1 also drives the inhibit gates, so its delay and that of CUT_B do not cancel, and a wordline width of
+       0.52 ns on the bench can be 0.47 ns in the macro.
      - serious
-     - The write bench loads WEA, WEB1, CUT_A, CUT_B and RESET with the gates of the other 14 words and the wire
-       capacitance extracted from the macro.
-     - write bench
-     - open; ``unbuilt:case_shared_net_load``
-   * - R2.5
-     - The write bench's special cases print no figure that can fail.
+     - The write bench holds the extracted write row periphery of all 16 words of both ports, as the column that
+       is placed in the macro, so that the shared nets carry their real gate and wire load. Bitcells sit on two
+       words.
+     - write bench, rows wordline_width_min and wordline_width_max
+     - open, pending as ``unbuilt:case_shared_net_load``
+   * - 21
+     - The special write cases print no figure that can fail. A WATS during reset that writes a wrong word, or an
+       idle WATS that raises a wordline, leaves every figure of the write bench good.
      - serious
-     - Every wrong stored value and every missing or extra wordline pulse of any write bench case counts in
-       collision_errors.
-     - write bench, row collision_errors
-     - open; ``unbuilt:case_special_errors``
-   * - R2.6
-     - Read access has no defined output load, so a bench with open pins can pass where a user's load misses 3 ns.
+     - The special cases run in a write cases bench of their own. Its errors, wrong stored values and missing or
+       extra wordline pulses, are held to 0 at every corner by an own row, write_case_errors. The write bench
+       counts the same errors into collision_errors.
+     - write cases bench, row write_case_errors, and the write bench, row collision_errors
+     - open, pending as ``unbuilt:case_special_errors``
+   * - 22
+     - Read access has no defined output load. With open pins a bench could read 2.9 ns at ss_85, and a user's
+       load of 100 fF behind an output buffer of 3 kOhm would add about 0.2 ns.
      - serious
-     - A maximum load and an input slew for R0_DATA and R1_DATA, used in the buffer sizing, the pattern bench and
-       the Liberty range.
-     - pattern bench and Liberty
-     - open; ``unbuilt:case_output_load``
+     - R0_DATA and R1_DATA each drive at most 50 fF, and every input has a transition of 0.2 ns. The output
+       buffers are sized for this load, the benches apply it, and Liberty covers loads from 2 to 50 fF.
+     - read slice, pattern bench and Liberty
+     - open, pending as ``unbuilt:case_output_load``
+   * - 23
+     - Abutted columns of the tile break the implant spacing. An array of the landed rf_bitcell gave nsdm and
+       psdm gaps below the 0.38 um rule at every column boundary in the kit's KLayout deck. Magic's full DRC
+       found none, because it derives the implants itself, and the lone cell was clean in both.
+     - blocking
+     - The tile draws its implants so that abutted tiles keep the spacing. The array rf_array, 16 rows by 8
+       columns of rf_bitcell placed by blesize with rows mirrored about the rails and columns abutted, is signed
+       off as a cell of its own. Each periphery strip is to be checked abutted in the same way when it is built.
+     - signoff's drc of rf_array, with the kit's KLayout deck and Magic's full rules
+     - done
+   * - 24
+     - Read bitline RBL1 runs beside write bitline WBLA. With 16 cells of the extracted tile at tt_85, a fall of
+       WBLA to 0 pulled a released RBL1 down by about a third of VDD. Write data may change while a read
+       evaluates, so a stored 1 can be read as 0.
+     - blocking
+     - A supply track in metal2 beside every read bitline, across the column boundary too, to keep the coupled
+       step of a read bitline below 3% of VDD.
+     - coupling study on the extracted rf_array at tt_85 (``make coupling``, run outside CI and reported in the
+       note "rf_bitcell"), and later the droop bench, which toggles every write bitline while one port reads a 1
+       and the other discharges its bitline in the same column
+     - Shielding done. The study gives a largest fall of 1.6% of VDD at tt_85, against 36.9% before the
+       shields. Droop bench open, pending as ``unbuilt:bench_droop``.
+   * - 25
+     - With the start latch set by WATS_D and READY, the READY edge that releases the reset also starts a write
+       that was held off. TP opens the rail feet while the release of RESET is still travelling to about 80
+       precharge devices, so an unselected far word can be written. READY's fall and the set condition of RESET
+       also race at every start.
+     - serious
+     - READY only clears CUT and RESET, and falls when TP is seen high at the RESET gate. GO is the only signal
+       that lets a write start. It rises when RESET has been released at the far end of its net and CUT_A is
+       low, and it falls when TP rises.
+     - write cases bench, back-to-back writes with the second WATS rising during the first reset
+     - open, in rf_write_control, pending as ``unbuilt:case_go_release``
+   * - 26
+     - The revised write bench does not fit the CI budget. It holds about 1,000 devices, and with every special
+       case in it and two faults running it again at ten corners the run came to 160 to 200 CPU-minutes.
+     - serious
+     - The write bench measures widths and collisions in one transient per corner with KLU and a stated step. The
+       special cases are a bench of their own that no fault runs again. The cost of each bench is measured with
+       its first version and entered in the budget table of "blesize architecture", section Budget.
+     - CI time, and the measured cost of the write bench and the write cases bench
+     - open, pending as ``unbuilt:bench_write`` and ``unbuilt:bench_write_cases``
+   * - 27
+     - Read addresses are held only while RCLK is high, but RCLK_D falls a receiver, a predecoder and a margin
+       later. A new address that reaches the predecoders in that window fires its word's domino, so a read
+       wordline pulses on a word that is not addressed.
+     - serious
+     - The foot of each read word domino is the word clock RCLK AND RCLK_D, which rises after the address has
+       settled and falls as soon as RCLK falls.
+     - read slice, and the pattern bench, which changes addresses with RCLK in both directions and counts every
+       pulse on an unaddressed word
+     - open, in rf_read_wordline and rf_read_control, pending as ``unbuilt:case_word_clock``
+   * - 28
+     - The boundary of the start latch gives a runt set, and the planned sweep misses it. The boundary is set by
+       the falling edge of WATS_D, while the sweep stepped only the rising edge of WATS in steps of 40 ps.
+     - minor
+     - The pending flag is set by a pulse of fixed width made inside the macro, so the width of WATS decides
+       nothing. The write cases bench steps the rising and then the falling edge of WATS across GO's rise in
+       steps of 25 ps over 0.2 ns.
+     - write cases bench
+     - open, pending as ``unbuilt:case_start_sweep``
+   * - 29
+     - The bitcell needs most of the shortest wordline pulse to write at ss_m40. The write time was computed with
+       the sizes of the first sizing step, before the feedback nfet grew and loaded QB. A transient write of the
+       extracted cell needs about 0.43 to 0.46 ns at ss_m40, and the worst of 100 mismatch samples came to
+       about 0.52 ns, past the shortest wordline pulse of 0.5 ns.
+     - serious
+     - blesize computes the write time with the final sizes, and its figure must follow a transient write within
+       20%. The cell is sized to write within 0.35 ns at every corner at the 4-sigma guard point with a wordline
+       edge of 0.1 ns.
+     - an own write-time row of the bitcell bench, to be added by a later change
+     - open, pending as ``unbuilt:bitcell_write_time``
 
-None of the second review's cases could be simulated yet, because each lies in a cell that is not built. The
-bitcell, the only cell built, takes part in none of them.
+Of rows 17 to 29, only 23 and the shielding of 24 are in built cells. Row 29 concerns the built bitcell, but the
+row of its bench that holds the write time is not written yet. Every other row waits for a cell or a bench that
+is not built.

@@ -111,6 +111,23 @@ namespace eval ::magic_test {
         ::blesize::magic::port VDD 11 m1 0 0 140 140 power
     } -result "box values 0.000um 0.000um 0.140um 0.140um\nlabel VDD c m1\nport make 11\nport use power\nport class default\n"
 
+    test magic-point "a point is a box of no size" -body {
+        ::blesize::magic::point 4520 -85
+    } -result "box values 4.520um -0.085um 4.520um -0.085um\n"
+
+    test magic-point-off-grid "a point off the 5 nm grid is refused" -body {
+        ::blesize::magic::point 4520 -83
+    } -returnCodes error -result {coordinate -83 nm is not on the 5 nm grid}
+
+    test magic-label-bracket "a bracketed name stays one Tcl word" -body {
+        set line [lindex [split [::blesize::magic::label {WWLA[3]} m1 0 0 140 140] \n] 1]
+        list $line [llength $line] [lindex $line 1]
+    } -result {{label {WWLA[3]} c m1} 4 {WWLA[3]}}
+
+    test magic-label-plain "a plain name is written as it is" -body {
+        ::blesize::magic::label VDD m1 0 0 140 140
+    } -result "box values 0.000um 0.000um 0.140um 0.140um\nlabel VDD c m1\n"
+
     test magic-mos-check-short "a transistor under the kit's length is refused" -body {
         catch {::blesize::magic::mos_check {type pfet_01v8_lvt l 150}} message
         set message
@@ -145,17 +162,22 @@ namespace eval ::magic_test {
             [::blesize::rf_bitcell::tile::notch_spans {{0 0 100 420} {100 0 725 600} {725 0 900 900}}]
     } -result {{{100 725}} {{100 725}} {}}
 
-    test magic-open-gap "a 625 nm notch of diffusion leaves the implant gap open" -body {
-        ::blesize::rf_bitcell::tile::open_gaps {rectangles {{0 0 100 900} {100 0 725 420} {725 0 900 900}} gates {}}
-    } -result {{100 725}}
+    test magic-open-gap "a 735 nm gap between gates leaves LVTN open; diffusion notches are left to the implant bands" -body {
+        ::blesize::rf_bitcell::tile::open_gaps {rectangles {{0 0 100 900} {100 0 725 420} {725 0 900 900}}
+            gates {a {0 0 100 420} b {835 0 985 420}}}
+    } -result {{100 835}}
 
-    test magic-read-strip-stretched "the read strip is stretched off a 625 nm notch" -body {
-        # r0_b of 0.475 um between wider devices would leave a notch of exactly 625 nm
-        set sizes [::blesize::rf_bitcell::tile::check_sizes [with r0_b l 0.475]]
-        set sizes [dict merge $sizes {r0_t {w 1000 l 150 type nfet_01v8_lvt} r1_b {w 1000 l 150 type nfet_01v8_lvt}}]
-        set strip [::blesize::rf_bitcell::tile::read_strip $sizes 0 0]
-        list [::blesize::rf_bitcell::tile::open_gaps $strip] [expr {[lindex [dict get $strip middles] 0 1] - [lindex [dict get $strip middles] 0 0]}]
-    } -result {{} 330}
+    test magic-read-strip "the read strip takes the least middle regions" -body {
+        variable provisional
+        set strip [::blesize::rf_bitcell::tile::read_strip [::blesize::rf_bitcell::tile::check_sizes $provisional] 0 0]
+        lmap middle [dict get $strip middles] {expr {[lindex $middle 1] - [lindex $middle 0]}}
+    } -result {210 280 210}
+
+    test magic-open-gap-channel "the channel of a 0.625 um gate is no gap in the diffusion" -body {
+        set sizes [::blesize::rf_bitcell::tile::check_sizes [with fwd_n l 0.625]]
+        set strip [::blesize::rf_bitcell::tile::strip $sizes nfet_01v8_lvt 180 0 140 {{end QB} {gate fwd_n} {contact VSS} {gate fb_n} {end Q}}]
+        list [::blesize::rf_bitcell::tile::open_gaps $strip] [dict exists [::blesize::rf_bitcell::tile::plan $sizes] width]
+    } -result {{} 1}
 
     # PLAN AND SCRIPT
     test magic-plan-provisional "the tile of the provisional sizes" -body {
@@ -198,7 +220,167 @@ port make 12} VSS 12} 1]
     test magic-script-steps "the recipe reads as named steps" -body {
         variable provisional
         regexp -all -inline -line {^# [A-Z ]+$} [::blesize::rf_bitcell::layout $provisional]
-    } -result {{# PLACE DEVICES} {# CONNECT GATES} {# ROUTE STORAGE} {# ROUTE WORDLINES} {# ROUTE BITLINES} {# ROUTE SUPPLIES} {# TIE WELLS} {# LABEL PORTS} {# SAVE}}
+    } -result {{# PLACE DEVICES} {# CONNECT GATES} {# ROUTE STORAGE} {# ROUTE WORDLINES} {# ROUTE BITLINES} {# SHIELD BITLINES} {# ROUTE SUPPLIES} {# TIE WELLS} {# MARK IMPLANTS} {# LABEL PORTS} {# SAVE}}
+
+    # SHIELDS
+    proc tile {sizes} {
+        return [::blesize::rf_bitcell::tile::plan [::blesize::rf_bitcell::tile::check_sizes $sizes]]
+    }
+
+    # Metal2 lines of the tile and of its neighbours on both sides, as name and centre.
+    proc lines {plan} {
+        set width [dict get $plan width]
+        set lines {}
+        foreach shift [list [expr {-$width}] 0 $width] {
+            dict for {bitline x} [dict get $plan columns] {
+                lappend lines [list $bitline [expr {$x + $shift}]]
+            }
+            foreach shield [dict get $plan shields] {
+                lassign $shield net x1 x2
+                lappend lines [list $net [expr {($x1 + $x2) / 2 + $shift}]]
+            }
+        }
+        return $lines
+    }
+
+    # The nearest metal2 line on the left and on the right of each read bitline.
+    proc sides {plan} {
+        set sides {}
+        foreach bitline {RBL0 RBL1} {
+            set x [dict get $plan columns $bitline]
+            set left {}
+            set right {}
+            foreach line [lines $plan] {
+                lassign $line name centre
+                if {$centre < $x && ($left eq "" || $centre > [lindex $left 1])} {
+                    set left $line
+                }
+                if {$centre > $x && ($right eq "" || $centre < [lindex $right 1])} {
+                    set right $line
+                }
+            }
+            lappend sides $bitline [list [lindex $left 0] [lindex $right 0]]
+        }
+        return $sides
+    }
+
+    # Shields closer than 140 nm to a bitline's via pad of 260 nm or its line of 140 nm, here or next door.
+    proc too_close {plan} {
+        set width [dict get $plan width]
+        set found {}
+        foreach shift [list [expr {-$width}] 0 $width] {
+            foreach shield [dict get $plan shields] {
+                lassign $shield net x1 x2
+                dict for {bitline x} [dict get $plan columns] {
+                    set x [expr {$x + $shift}]
+                    foreach {part half} {pad 130 line 70} {
+                        set gap [expr {max($x1 - ($x + $half), ($x - $half) - $x2)}]
+                        if {$gap < 140} {
+                            lappend found [list $net $x1 $bitline $x $part $gap]
+                        }
+                    }
+                }
+            }
+        }
+        return $found
+    }
+
+    test magic-shield-sides "a supply line lies on each side of each read bitline" -body {
+        variable provisional
+        sides [tile $provisional]
+    } -result {RBL0 {VSS VDD} RBL1 {VDD VSS}}
+
+    test magic-shield-edge "the left-edge shield keeps the metal2 space to the next tile's WBLB" -body {
+        variable provisional
+        set plan [tile $provisional]
+        set first [lindex [dict get $plan shields] 0]
+        list $first [expr {[dict get $plan columns WBLB] + 70 + 140 <= [dict get $plan width] + [lindex $first 1]}]
+    } -result {{VSS 0 140} 1}
+
+    test magic-shield-space "the shields keep the metal2 space from the bitlines' via pads and lines" -body {
+        variable provisional
+        too_close [tile $provisional]
+    } -result {}
+
+    test magic-shielded-pitch "a via pad, a shield and two spaces" -body {
+        ::blesize::rf_bitcell::tile::shielded_pitch
+    } -result 680
+
+    foreach {device lmin lmax} $ranges {
+        foreach {key value} [list w 0.42 w 1.5 l $lmin l $lmax] {
+            test magic-shield-$device-$key-$value "the tile with $device $key $value um keeps its shields" -body {
+                set plan [tile [with $device $key $value]]
+                list [sides $plan] [too_close $plan]
+            } -result {{RBL0 {VSS VDD} RBL1 {VDD VSS}} {}}
+        }
+    }
+
+    # IMPLANTS
+    # Each hint as name and box in nm.
+    proc hints {text} {
+        set hints {}
+        foreach {all x1 y1 x2 y2 name} [regexp -all -inline {box values (\S+)um (\S+)um (\S+)um (\S+)um\nproperty (MASKHINTS_\w+) \{\*\}\[box values\]\n} $text] {
+            lappend hints $name [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 1000)}}]
+        }
+        return $hints
+    }
+
+    test magic-implant-hints "both implant hints run from edge to edge of the tile, as separate words" -body {
+        variable provisional
+        set lines [split [::blesize::rf_bitcell::layout $provisional] \n]
+        set found {}
+        foreach index [lsearch -all $lines "property MASKHINTS_*"] {
+            lappend found [lindex $lines $index-1] [lindex $lines $index]
+        }
+        set found
+    } -result {{box values 0.000um 0.905um 4.520um 2.835um} {property MASKHINTS_NSDM {*}[box values]} {box values 0.000um 3.520um 4.520um 4.610um} {property MASKHINTS_PSDM {*}[box values]}}
+
+    test magic-implant-enclosure "the hints enclose the diffusion and gates of every strip by 125 nm" -body {
+        variable provisional
+        set wide [dict map {device size} $provisional {dict set size w 1.5}]
+        set short {}
+        foreach sizes [list $provisional $wide] {
+            set plan [tile $sizes]
+            set hints [hints [::blesize::rf_bitcell::layout $sizes]]
+            dict for {name strip} [dict get $plan strips] {
+                set hint [expr {[dict get $strip type] eq "nfet_01v8_lvt" ? "MASKHINTS_NSDM" : "MASKHINTS_PSDM"}]
+                lassign [dict get $hints $hint] - bottom - top
+                foreach box [concat [dict get $strip rectangles] [dict values [dict get $strip gates]]] {
+                    lassign $box - y1 - y2
+                    if {$y1 - $bottom < 125 || $top - $y2 < 125} {
+                        lappend short [list $name $hint $box]
+                    }
+                }
+            }
+        }
+        list [llength $hints] $short
+    } -result {4 {}}
+
+    # PINS
+    test magic-pin-layers "wordline pins are metal1 on their track, bitline pins metal2 on their column" -body {
+        variable provisional
+        set plan [tile $provisional]
+        set found {}
+        foreach port {WWLA WWLAB WWLB WWLBB RWL0 RWL1} {
+            lassign [::blesize::rf_bitcell::tile::pin $plan $port] layer x1 y1 x2 y2
+            lappend found $port $layer [expr {($y1 + $y2) / 2 == [dict get $plan tracks $port]}]
+        }
+        foreach port {WBLA WBLB RBL0 RBL1} {
+            lassign [::blesize::rf_bitcell::tile::pin $plan $port] layer x1 y1 x2 y2
+            lappend found $port $layer [expr {($x1 + $x2) / 2 == [dict get $plan columns $port]}]
+        }
+        set found
+    } -result {WWLA m1 1 WWLAB m1 1 WWLB m1 1 WWLBB m1 1 RWL0 m1 1 RWL1 m1 1 WBLA m2 1 WBLB m2 1 RBL0 m2 1 RBL1 m2 1}
+
+    test magic-pin-unknown "an unknown port is refused, naming it" -body {
+        variable provisional
+        ::blesize::rf_bitcell::tile::pin [tile $provisional] Q
+    } -returnCodes error -result {rf_bitcell: no port Q}
+
+    test magic-pin-unknown-wordline "an unknown wordline is refused, naming it" -body {
+        variable provisional
+        ::blesize::rf_bitcell::tile::pin [tile $provisional] WWLC
+    } -returnCodes error -match glob -result {*WWLC*}
 
     cleanupTests
 }

@@ -66,65 +66,65 @@ box values 1.530um 3.725um 1.700um 4.025um
 paint pdc
 box values 1.530um 3.645um 1.700um 4.105um
 paint li
-box values 2.590um 1.030um 2.875um 1.450um
+box values 2.710um 1.030um 2.995um 1.450um
 paint ndiff
-box values 3.025um 1.030um 3.305um 1.450um
+box values 3.145um 1.030um 3.425um 1.450um
 paint ndiff
-box values 3.455um 1.030um 3.740um 1.450um
+box values 3.575um 1.030um 3.860um 1.450um
 paint ndiff
-box values 2.875um 1.030um 3.025um 1.450um
+box values 2.995um 1.030um 3.145um 1.450um
 paint ndiff
-box values 2.875um 0.900um 3.025um 1.580um
+box values 2.995um 0.900um 3.145um 1.580um
 paint poly
-box values 2.875um 1.030um 3.025um 1.450um
+box values 2.995um 1.030um 3.145um 1.450um
 paint nfetlvt
-box values 3.305um 1.030um 3.455um 1.450um
+box values 3.425um 1.030um 3.575um 1.450um
 paint ndiff
-box values 3.305um 0.900um 3.455um 1.580um
+box values 3.425um 0.900um 3.575um 1.580um
 paint poly
-box values 3.305um 1.030um 3.455um 1.450um
+box values 3.425um 1.030um 3.575um 1.450um
 paint nfetlvt
-box values 2.650um 1.090um 2.820um 1.390um
+box values 2.770um 1.090um 2.940um 1.390um
 paint ndc
-box values 2.650um 1.010um 2.820um 1.470um
+box values 2.770um 1.010um 2.940um 1.470um
 paint li
-box values 3.080um 1.090um 3.250um 1.390um
+box values 3.200um 1.090um 3.370um 1.390um
 paint ndc
-box values 3.080um 1.010um 3.250um 1.470um
+box values 3.200um 1.010um 3.370um 1.470um
 paint li
-box values 3.510um 1.090um 3.680um 1.390um
+box values 3.630um 1.090um 3.800um 1.390um
 paint ndc
-box values 3.510um 1.010um 3.680um 1.470um
+box values 3.630um 1.010um 3.800um 1.470um
 paint li
-box values 2.590um 3.665um 2.875um 4.425um
+box values 2.710um 3.665um 2.995um 4.425um
 paint pdiff
-box values 3.225um 3.665um 3.505um 4.425um
+box values 3.345um 3.665um 3.625um 4.425um
 paint pdiff
-box values 3.855um 3.665um 4.140um 4.425um
+box values 3.975um 3.665um 4.260um 4.425um
 paint pdiff
-box values 2.875um 3.665um 3.225um 4.425um
+box values 2.995um 3.665um 3.345um 4.425um
 paint pdiff
-box values 2.875um 3.535um 3.225um 4.555um
+box values 2.995um 3.535um 3.345um 4.555um
 paint poly
-box values 2.875um 3.665um 3.225um 4.425um
+box values 2.995um 3.665um 3.345um 4.425um
 paint pfetlvt
-box values 3.505um 3.665um 3.855um 4.425um
+box values 3.625um 3.665um 3.975um 4.425um
 paint pdiff
-box values 3.505um 3.535um 3.855um 4.555um
+box values 3.625um 3.535um 3.975um 4.555um
 paint poly
-box values 3.505um 3.665um 3.855um 4.425um
+box values 3.625um 3.665um 3.975um 4.425um
 paint pfetlvt
-box values 2.650um 3.725um 2.820um 4.365um
+box values 2.770um 3.725um 2.940um 4.365um
 paint pdc
-box values 2.650um 3.645um 2.820um 4.445um
+box values 2.770um 3.645um 2.940um 4.445um
 paint li
-box values 3.280um 3.725um 3.450um 4.365um
+box values 3.400um 3.725um 3.570um 4.365um
 paint pdc
-box values 3.280um 3.645um 3.450um 4.445um
+box values 3.400um 3.645um 3.570um 4.445um
 paint li
-box values 3.910um 3.725um 4.080um 4.365um
+box values 4.030um 3.725um 4.200um 4.365um
 paint pdc
-box values 3.910um 3.645um 4.080um 4.445um
+box values 4.030um 3.645um 4.200um 4.445um
 paint li
 box values 0.450um 1.030um 0.735um 1.470um
 paint ndiff
@@ -204,7 +204,7 @@ box values 0.240um 2.920um 1.395um 3.090um
 paint li
 box values 1.530um 3.260um 1.700um 3.725um
 paint li
-box values 3.280um 3.260um 3.450um 3.725um
+box values 3.400um 3.260um 3.570um 3.725um
 paint li
 box values 0.580um 3.260um 4.310um 3.430um
 paint li
@@ -212,9 +212,9 @@ box values 4.140um 2.370um 4.310um 2.750um
 paint li
 box values 4.140um 0.670um 4.310um 3.430um
 paint li
-box values 3.080um 0.670um 3.250um 1.090um
+box values 3.200um 0.670um 3.370um 1.090um
 paint li
-box values 3.080um 0.670um 4.310um 0.840um
+box values 3.200um 0.670um 4.310um 0.840um
 paint li
 
 # ROUTE WORDLINES
@@ -248,63 +248,63 @@ box values 1.875um 0.270um 2.165um 0.500um
 paint m1
 box values 0.000um 0.270um 4.510um 0.500um
 paint m1
-box values 2.875um 1.450um 3.025um 1.580um
+box values 2.995um 1.450um 3.145um 1.580um
 paint poly
-box values 2.755um 1.580um 3.025um 1.910um
+box values 2.875um 1.580um 3.145um 1.910um
 paint poly
-box values 2.805um 1.660um 2.975um 1.830um
+box values 2.925um 1.660um 3.095um 1.830um
 paint pc
-box values 2.725um 1.660um 3.055um 1.830um
+box values 2.845um 1.660um 3.175um 1.830um
 paint li
-box values 2.805um 1.660um 2.975um 1.830um
+box values 2.925um 1.660um 3.095um 1.830um
 paint mcon
-box values 2.745um 1.630um 3.035um 1.860um
+box values 2.865um 1.630um 3.155um 1.860um
 paint m1
 box values 0.000um 1.630um 4.510um 1.860um
 paint m1
-box values 3.305um 1.450um 3.455um 1.580um
+box values 3.425um 1.450um 3.575um 1.580um
 paint poly
-box values 3.305um 1.580um 3.575um 1.910um
+box values 3.425um 1.580um 3.695um 1.910um
 paint poly
-box values 3.355um 1.660um 3.525um 1.830um
+box values 3.475um 1.660um 3.645um 1.830um
 paint pc
-box values 3.275um 1.660um 3.605um 1.830um
+box values 3.395um 1.660um 3.725um 1.830um
 paint li
-box values 3.355um 1.660um 3.525um 2.200um
+box values 3.475um 1.660um 3.645um 2.200um
 paint li
-box values 3.355um 2.030um 3.525um 2.200um
+box values 3.475um 2.030um 3.645um 2.200um
 paint mcon
-box values 3.295um 2.000um 3.585um 2.230um
+box values 3.415um 2.000um 3.705um 2.230um
 paint m1
 box values 0.000um 2.000um 4.510um 2.230um
 paint m1
-box values 2.875um 4.425um 3.225um 4.580um
+box values 2.995um 4.425um 3.345um 4.580um
 paint poly
-box values 2.875um 4.580um 3.225um 4.910um
+box values 2.995um 4.580um 3.345um 4.910um
 paint poly
-box values 3.005um 4.660um 3.175um 4.830um
+box values 3.125um 4.660um 3.295um 4.830um
 paint pc
-box values 2.925um 4.660um 3.255um 4.830um
+box values 3.045um 4.660um 3.375um 4.830um
 paint li
-box values 3.005um 4.660um 3.175um 4.830um
+box values 3.125um 4.660um 3.295um 4.830um
 paint mcon
-box values 2.945um 4.630um 3.235um 4.860um
+box values 3.065um 4.630um 3.355um 4.860um
 paint m1
 box values 0.000um 4.630um 4.510um 4.860um
 paint m1
-box values 3.505um 4.425um 3.855um 4.580um
+box values 3.625um 4.425um 3.975um 4.580um
 paint poly
-box values 3.505um 4.580um 3.855um 4.910um
+box values 3.625um 4.580um 3.975um 4.910um
 paint poly
-box values 3.555um 4.660um 3.725um 4.830um
+box values 3.675um 4.660um 3.845um 4.830um
 paint pc
-box values 3.475um 4.660um 3.805um 4.830um
+box values 3.595um 4.660um 3.925um 4.830um
 paint li
-box values 3.555um 4.660um 3.725um 5.200um
+box values 3.675um 4.660um 3.845um 5.200um
 paint li
-box values 3.555um 5.030um 3.725um 5.200um
+box values 3.675um 5.030um 3.845um 5.200um
 paint mcon
-box values 3.495um 5.000um 3.785um 5.230um
+box values 3.615um 5.000um 3.905um 5.230um
 paint m1
 box values 0.000um 5.000um 4.510um 5.230um
 paint m1
@@ -330,44 +330,74 @@ box values 2.045um 1.080um 2.305um 1.400um
 paint m2
 box values 2.105um 0.000um 2.245um 5.500um
 paint m2
-box values 2.650um 1.155um 2.820um 1.325um
+box values 2.770um 1.155um 2.940um 1.325um
 paint mcon
-box values 2.605um 1.080um 2.865um 1.400um
+box values 2.725um 1.080um 2.985um 1.400um
 paint m1
-box values 2.605um 1.110um 2.865um 1.370um
+box values 2.725um 1.110um 2.985um 1.370um
 paint via1
-box values 2.605um 1.080um 2.865um 1.400um
+box values 2.725um 1.080um 2.985um 1.400um
 paint m2
-box values 2.650um 3.790um 2.820um 3.960um
+box values 2.770um 3.790um 2.940um 3.960um
 paint mcon
-box values 2.605um 3.715um 2.865um 4.035um
+box values 2.725um 3.715um 2.985um 4.035um
 paint m1
-box values 2.605um 3.745um 2.865um 4.005um
+box values 2.725um 3.745um 2.985um 4.005um
 paint via1
-box values 2.605um 3.715um 2.865um 4.035um
+box values 2.725um 3.715um 2.985um 4.035um
 paint m2
-box values 2.665um 0.000um 2.805um 5.500um
+box values 2.785um 0.000um 2.925um 5.500um
 paint m2
-box values 3.510um 1.155um 3.680um 1.325um
+box values 3.630um 1.155um 3.800um 1.325um
 paint mcon
-box values 3.465um 1.080um 3.725um 1.400um
+box values 3.585um 1.080um 3.845um 1.400um
 paint m1
-box values 3.465um 1.110um 3.725um 1.370um
+box values 3.585um 1.110um 3.845um 1.370um
 paint via1
-box values 3.465um 1.080um 3.725um 1.400um
+box values 3.585um 1.080um 3.845um 1.400um
 paint m2
-box values 3.910um 3.790um 4.080um 3.960um
+box values 4.030um 3.790um 4.200um 3.960um
 paint mcon
-box values 3.865um 3.715um 4.125um 4.035um
+box values 3.985um 3.715um 4.245um 4.035um
 paint m1
-box values 3.865um 3.745um 4.125um 4.005um
+box values 3.985um 3.745um 4.245um 4.005um
 paint via1
-box values 3.865um 3.715um 4.125um 4.035um
+box values 3.985um 3.715um 4.245um 4.035um
 paint m2
-box values 3.925um 0.000um 4.065um 5.500um
+box values 4.045um 0.000um 4.185um 5.500um
 paint m2
-box values 3.465um 1.080um 4.065um 1.400um
+box values 3.585um 1.080um 4.185um 1.400um
 paint m2
+
+# SHIELD BITLINES
+box values 0.000um 0.000um 0.140um 5.500um
+paint m2
+box values 0.030um -0.130um 0.290um 0.130um
+paint via1
+box values 0.000um -0.130um 0.320um 0.130um
+paint m1
+box values 0.030um -0.160um 0.290um 0.160um
+paint m2
+box values 1.315um 0.000um 1.455um 5.500um
+paint m2
+box values 1.255um 5.370um 1.515um 5.630um
+paint via1
+box values 1.225um 5.370um 1.545um 5.630um
+paint m1
+box values 1.255um 5.340um 1.515um 5.660um
+paint m2
+box values 2.445um 0.000um 2.585um 5.500um
+paint m2
+box values 2.385um -0.130um 2.645um 0.130um
+paint via1
+box values 2.355um -0.130um 2.675um 0.130um
+paint m1
+box values 2.385um -0.160um 2.645um 0.160um
+paint m2
+box values 2.430um -0.085um 2.600um 1.470um
+paint li
+box values 2.430um -0.085um 2.600um 0.085um
+paint mcon
 
 # ROUTE SUPPLIES
 box values 0.000um -0.130um 4.510um 0.130um
@@ -403,6 +433,12 @@ paint mcon
 box values 0.000um 3.485um 4.510um 5.825um
 paint nwell
 
+# MARK IMPLANTS
+box values 0.000um 0.905um 4.510um 2.855um
+property MASKHINTS_NSDM {*}[box values]
+box values 0.000um 3.540um 4.510um 4.550um
+property MASKHINTS_PSDM {*}[box values]
+
 # LABEL PORTS
 box values 0.040um 1.675um 0.180um 1.815um
 label WWLA c m1
@@ -434,12 +470,12 @@ label RWL1 c m1
 port make 6
 port use signal
 port class bidirectional
-box values 2.665um 0.040um 2.805um 0.180um
+box values 2.785um 0.040um 2.925um 0.180um
 label WBLA c m2
 port make 7
 port use signal
 port class bidirectional
-box values 3.925um 0.040um 4.065um 0.180um
+box values 4.045um 0.040um 4.185um 0.180um
 label WBLB c m2
 port make 8
 port use signal

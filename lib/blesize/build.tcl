@@ -1,6 +1,4 @@
-namespace eval ::blesize::build {
-    variable cells {rf_bitcell}
-}
+namespace eval ::blesize::build {}
 
 proc ::blesize::build::magic_command {script} {
     set rc [file join [::blesize::spec::kit_root] sky130A libs.tech magic sky130A.magicrc]
@@ -35,6 +33,22 @@ proc ::blesize::build::sized {spec table folder cell} {
     return $result
 }
 
+# Runs a cell's layout script in its folder, where the script writes the .mag and the GDS.
+proc ::blesize::build::run_magic {folder cell} {
+    file delete -force [file join $folder $cell.gds] [file join $folder $cell.mag]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}[magic_command ${cell}_layout.tcl] < /dev/null >& magic.log} message]
+    cd $here
+    if {$failed || ![file exists [file join $folder $cell.gds]]} {
+        error "Magic did not write [file join $folder $cell.gds]; see [file join $folder magic.log]"
+    }
+    set log [::blesize::read_file [file join $folder magic.log]]
+    if {[regexp -line {^.*(Error|error:|couldn't|invalid command).*$} $log trouble]} {
+        error "Magic reported '$trouble'; see [file join $folder magic.log]"
+    }
+}
+
 proc ::blesize::build::run {spec_path build} {
     set spec [::blesize::spec::read $spec_path]
 
@@ -59,20 +73,20 @@ proc ::blesize::build::run {spec_path build} {
     ::blesize::xschem::netlist [file join $folder $cell.sch] $folder
 
     # LAYOUT
-    set script [file join $folder ${cell}_layout.tcl]
-    ::blesize::write_file $script [::blesize::rf_bitcell::layout $sizes .]
-    file delete -force [file join $folder $cell.gds] [file join $folder $cell.mag]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec {*}[magic_command ${cell}_layout.tcl] < /dev/null >& magic.log} message]
-    cd $here
-    if {$failed || ![file exists [file join $folder $cell.gds]]} {
-        error "Magic did not write [file join $folder $cell.gds]; see [file join $folder magic.log]"
-    }
-    set log [::blesize::read_file [file join $folder magic.log]]
-    if {[regexp -line {^.*(Error|error:|couldn't|invalid command).*$} $log trouble]} {
-        error "Magic reported '$trouble'; see [file join $folder magic.log]"
-    }
+    ::blesize::write_file [file join $folder ${cell}_layout.tcl] [::blesize::rf_bitcell::layout $sizes .]
+    run_magic $folder $cell
+
+    # ARRAY
+    set words [dict get $spec words]
+    set bits [dict get $spec bits]
+    set array [file join $build cells rf_array]
+    file mkdir $array
+    set ports [::blesize::rf_array::ports $words $bits]
+    ::blesize::write_file [file join $array rf_array.sch] [::blesize::rf_array::schematic $words $bits $note]
+    ::blesize::write_file [file join $array rf_array.sym] [::blesize::xschem::symbol rf_array $ports $note]
+    ::blesize::xschem::netlist [file join $array rf_array.sch] $array [list $folder]
+    ::blesize::write_file [file join $array rf_array_layout.tcl] [::blesize::rf_array::layout $sizes $words $bits .]
+    run_magic $array rf_array
 
     # SUMMARY
     lassign $worst guarded corner port data nominal sigma
@@ -89,7 +103,8 @@ proc ::blesize::build::run {spec_path build} {
         puts [format "%s: predicted write margin with the passgate test sizes %.0f mV, write of %s on port %s at %s" \
             $cell [expr {$weak * 1000}] $weak_data $weak_port $weak_corner]
     }
-    puts "rf16x8: [expr {128 * [llength $devices]}] transistors in the array so far; the periphery is not built yet"
+    puts "rf_array: $words words of $bits bits, [expr {$words * $bits * [llength $devices]}] transistors"
+    puts "rf16x8: [expr {$words * $bits * [llength $devices]}] transistors in the array so far; the periphery is not built yet"
 }
 
 proc ::blesize::measure_bitcell {folder} {

@@ -8,6 +8,7 @@ proc ::blesize::magic::rules {} {
         diff_space 270 diff_end 285 diff_overhang 250 contact 170 contact_gate 55 contact_end 60
         gate_contact_gate 280 gate_gate 210 jog_gate 325 endcap 130 pc_ndiff 190 pc_pdiff 235
         li_enclosure 80 mcon 170 m1_enclosure 30 m1_enclosure_end 60 via 260 via_enclosure_end 30
+        m2_width 140 m2_space 140 implant_enclosure 125
     }
 }
 
@@ -32,6 +33,11 @@ proc ::blesize::magic::box {x1 y1 x2 y2} {
     return "box values [um $x1] [um $y1] [um $x2] [um $y2]\n"
 }
 
+# A box of no size, which places a cell with its lower left corner there.
+proc ::blesize::magic::point {x y} {
+    return "box values [um $x] [um $y] [um $x] [um $y]\n"
+}
+
 proc ::blesize::magic::paint {layer x1 y1 x2 y2} {
     return "[box $x1 $y1 $x2 $y2]paint $layer\n"
 }
@@ -45,7 +51,7 @@ proc ::blesize::magic::paint_all {layer rectangles} {
 }
 
 proc ::blesize::magic::label {text layer x1 y1 x2 y2} {
-    return "[box $x1 $y1 $x2 $y2]label $text c $layer\n"
+    return "[box $x1 $y1 $x2 $y2]label [list $text] c $layer\n"
 }
 
 proc ::blesize::magic::port {text index layer x1 y1 x2 y2 {use signal}} {

@@ -155,14 +155,10 @@ proc ::blesize::xschem::device_text {device x y} {
     return $text
 }
 
-proc ::blesize::xschem::schematic {cell ports devices {note ""}} {
+# The schematic's pins in a column at the left, in port order.
+proc ::blesize::xschem::port_pins {ports} {
     variable directions
-    check_cell $cell
-    check_ports $ports
-    check_devices $devices
-    set text [header $note]
-
-    # ports
+    set text ""
     set y 0
     set index 0
     foreach port $ports {
@@ -170,6 +166,16 @@ proc ::blesize::xschem::schematic {cell ports devices {note ""}} {
         append text "C {devices/[dict get $directions $direction].sym} 0 $y 0 0 {name=p[incr index] lab=$name}\n"
         incr y 40
     }
+    return $text
+}
+
+proc ::blesize::xschem::schematic {cell ports devices {note ""}} {
+    check_cell $cell
+    check_ports $ports
+    check_devices $devices
+    set text [header $note]
+
+    append text [port_pins $ports]
 
     # devices, one column per group
     set columns {}
@@ -190,39 +196,51 @@ proc ::blesize::xschem::schematic {cell ports devices {note ""}} {
 
 # SYMBOL
 
+# Pin ends of a generated symbol, inputs on the left and the rest on the right, in port order.
+proc ::blesize::xschem::symbol_pins {ports} {
+    set left 0
+    foreach port $ports {
+        if {[lindex $port 1] eq "in"} {
+            incr left
+        }
+    }
+    set rows [expr {max($left, [llength $ports] - $left)}]
+    set half [expr {($rows + 1) * 10}]
+    set left_y [expr {20 - $half}]
+    set right_y $left_y
+    set pins [dict create]
+    foreach port $ports {
+        lassign $port name direction
+        if {$direction eq "in"} {
+            dict set pins $name [list -100 $left_y]
+            incr left_y 20
+        } else {
+            dict set pins $name [list 100 $right_y]
+            incr right_y 20
+        }
+    }
+    return [dict create half $half pins $pins]
+}
+
 proc ::blesize::xschem::symbol {cell ports {note ""}} {
     check_cell $cell
     check_ports $ports
-    set left {}
-    set right {}
-    foreach port $ports {
-        if {[lindex $port 1] eq "in"} {
-            lappend left $port
-        } else {
-            lappend right $port
-        }
-    }
-    set rows [expr {max([llength $left], [llength $right])}]
-    set half [expr {($rows + 1) * 10}]
+    set layout [symbol_pins $ports]
+    set half [dict get $layout half]
 
     set text [header $note "type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"]
     append text "L 4 -80 -$half 80 -$half {}\nL 4 80 -$half 80 $half {}\n"
     append text "L 4 80 $half -80 $half {}\nL 4 -80 $half -80 -$half {}\n"
 
     # pins in port order, since @pinlist follows the order of the pin boxes
-    set left_y [expr {20 - $half}]
-    set right_y $left_y
     foreach port $ports {
         lassign $port name direction
-        if {$direction eq "in"} {
-            set y $left_y
-            incr left_y 20
+        lassign [dict get $layout pins $name] x y
+        if {$x < 0} {
             append text "L 4 -100 $y -80 $y {}\n"
             append text "B 5 -102.5 [expr {$y - 2.5}] -97.5 [expr {$y + 2.5}] {name=$name dir=$direction}\n"
             append text "T {$name} -75 [expr {$y - 4}] 0 0 0.15 0.15 {}\n"
         } else {
-            set y $right_y
-            incr right_y 20
             append text "L 4 80 $y 100 $y {}\n"
             append text "B 5 97.5 [expr {$y - 2.5}] 102.5 [expr {$y + 2.5}] {name=$name dir=$direction}\n"
             append text "T {$name} 75 [expr {$y - 4}] 0 1 0.15 0.15 {}\n"
@@ -230,6 +248,59 @@ proc ::blesize::xschem::symbol {cell ports {note ""}} {
     }
     append text "T {@symname} 0 [expr {-$half - 20}] 0 0 0.2 0.2 {hcenter=true}\n"
     append text "T {@name} 0 [expr {$half + 4}] 0 0 0.2 0.2 {hcenter=true}\n"
+    return $text
+}
+
+# HIERARCHY
+
+# A schematic of instances of a generated symbol. Each instance is a dict of name, x, y and nets
+# (the symbol's port to the net it takes); pins join by label.
+proc ::blesize::xschem::instances {cell ports symbol symbol_ports instances {note ""}} {
+    check_cell $cell
+    check_cell $symbol
+    check_ports $ports
+    check_ports $symbol_ports
+    set text [header $note]
+
+    append text [port_pins $ports]
+
+    # instances
+    set pins [dict get [symbol_pins $symbol_ports] pins]
+    set names {}
+    foreach instance $instances {
+        if {[catch {dict size $instance}] || ![dict exists $instance name] || ![dict exists $instance x] \
+                || ![dict exists $instance y] || ![dict exists $instance nets]} {
+            error "instance \"$instance\" is not a dict of name, x, y and nets"
+        }
+        set name [dict get $instance name]
+        if {![regexp {^x[A-Za-z0-9_]+$} $name] || $name in $names} {
+            error "instance \"$name\" is not a new name starting with x"
+        }
+        lappend names $name
+        set x [dict get $instance x]
+        set y [dict get $instance y]
+        set nets [dict get $instance nets]
+        foreach pin [dict keys $nets] {
+            if {$pin ni [lmap port $symbol_ports {lindex $port 0}]} {
+                error "instance $name connects pin $pin, which $symbol lacks"
+            }
+        }
+        append text "C {$symbol.sym} $x $y 0 0 {name=$name}\n"
+        foreach port $symbol_ports {
+            set pin [lindex $port 0]
+            if {![dict exists $nets $pin]} {
+                error "instance $name leaves pin $pin unconnected"
+            }
+            set net [dict get $nets $pin]
+            check_net "instance $name pin $pin" $net
+            lassign [dict get $pins $pin] dx dy
+            set x1 [expr {$x + $dx}]
+            set y1 [expr {$y + $dy}]
+            set x2 [expr {$x1 + ($dx < 0 ? -20 : 20)}]
+            append text "N $x1 $y1 $x2 $y1 {lab=$net}\n"
+            append text "C {devices/lab_pin.sym} $x2 $y1 0 [expr {$dx < 0 ? 0 : 1}] {name=l_${name}_$pin lab=$net}\n"
+        }
+    }
     return $text
 }
 

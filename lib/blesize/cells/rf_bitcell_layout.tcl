@@ -180,15 +180,11 @@ proc ::blesize::rf_bitcell::tile::notch_spans {rectangles} {
     return $spans
 }
 
-# Magic grows the implants 125 nm round diffusion and LVTN 180 nm round gates, and closes gaps
-# of up to 370 nm only, so a facing gap of 375 nm is left open and fails the 380 nm spacing.
+# Magic grows LVTN 180 nm round the gates and closes gaps of up to 370 nm only, so a gap of 735 nm
+# between gates is left open at 375 nm and fails the 380 nm spacing. The implants need no such care,
+# because they are drawn as bands over the whole tile.
 proc ::blesize::rf_bitcell::tile::open_gaps {strip} {
     set found {}
-    foreach span [notch_spans [dict get $strip rectangles]] {
-        if {[lindex $span 1] - [lindex $span 0] == 625} {
-            lappend found $span
-        }
-    }
     foreach span [notch_spans [dict values [dict get $strip gates]]] {
         if {[lindex $span 1] - [lindex $span 0] == 735} {
             lappend found $span
@@ -197,28 +193,24 @@ proc ::blesize::rf_bitcell::tile::open_gaps {strip} {
     return $found
 }
 
-# The read strip, its middle regions stretched in 5 nm steps until no implant gap is left open.
+# The read strip, whose two stacks share the VSS contact in the middle.
 proc ::blesize::rf_bitcell::tile::read_strip {sizes x y} {
-    set extra {0 0 0}
-    set middles {{r0_t r0_b 0} {r0_b r1_b 1} {r1_b r1_t 0}}
-    for {set round 0} {$round < 100} {incr round} {
-        set lengths [lmap middle $middles more $extra {expr {[between $sizes {*}$middle] + $more}}]
-        lassign $lengths g0 c0 g1
-        set elements [list {end RBL0} {gate r0_t} [list gap $g0] {gate r0_b} [list contact VSS $c0] {gate r1_b} [list gap $g1] {gate r1_t} {end RBL1}]
-        set strip [strip $sizes nfet_01v8_lvt $x $y 60 $elements]
-        set open [open_gaps $strip]
-        if {![llength $open]} {
-            return $strip
-        }
-        lassign [lindex $open 0] a b
-        foreach middle [dict get $strip middles] index {0 1 2} {
-            if {[lindex $middle 1] > $a && [lindex $middle 0] < $b} {
-                lset extra $index [expr {[lindex $extra $index] + 5}]
-                break
-            }
-        }
-    }
-    error "rf_bitcell: no spacing of the read strip avoids an open implant gap"
+    return [strip $sizes nfet_01v8_lvt $x $y 60 {{end RBL0} {gate r0_t} {gap} {gate r0_b} {contact VSS} {gate r1_b} {gap} {gate r1_t} {end RBL1}}]
+}
+
+proc ::blesize::rf_bitcell::tile::centre {box} {
+    return [expr {([lindex $box 0] + [lindex $box 2]) / 2}]
+}
+
+proc ::blesize::rf_bitcell::tile::contact_of_strip {strip contact} {
+    return [dict get $strip contacts $contact]
+}
+
+# Least distance between the centres of two bitline contacts with a shield between them. Beside the
+# strips the bitlines have via pads and the shield is a bare line; at the rail it is the other way
+# round, which needs the same room.
+proc ::blesize::rf_bitcell::tile::shielded_pitch {} {
+    return [expr {[::blesize::magic::rule via] + 2 * [::blesize::magic::rule m2_space] + [::blesize::magic::rule m2_width]}]
 }
 
 proc ::blesize::rf_bitcell::tile::widest {sizes devices} {
@@ -276,17 +268,21 @@ proc ::blesize::rf_bitcell::tile::plan {sizes} {
 
     # READ AND WRITE STRIPS
     set reach [expr {[::blesize::magic::rule diff_end] + [dict get $sizes r0_t l] + [between $sizes r0_t r0_b 0]}]
-    set s5 [read_strip $sizes [expr {max($x0, $fb0 - $reach)}] $b1]
+    # RBL0's via pad keeps a metal2 space off the left edge shield
+    set clear [expr {[::blesize::magic::rule m2_width] + [::blesize::magic::rule m2_space] + [::blesize::magic::rule via] / 2 \
+        - [::blesize::magic::rule contact_end] - [::blesize::magic::rule contact] / 2}]
+    set s5 [read_strip $sizes [expr {max($x0, $fb0 - $reach, $clear)}] $b1]
     set space [::blesize::magic::rule diff_space]
     set x3 [expr {max([dict get $s5 x2], [dict get $s2 x2]) + $space}]
-    while {$x3 - [dict get $s5 x2] == 625 || $x3 - [dict get $s2 x2] == 625} {
-        incr x3 5
-    }
+    # WBLA's track stays far enough from RBL1's for a shield with its via between them
+    set rbl1 [centre [contact_of_strip $s5 RBL1]]
+    set wbla [expr {$x3 + [::blesize::magic::rule contact_end] + [::blesize::magic::rule contact] / 2}]
+    set x3 [expr {$x3 + max(0, $rbl1 + [shielded_pitch] - $wbla)}]
     set s3 [strip $sizes $n $x3 $b1 60 {{end WBLA} {gate wa_n} {contact Q} {gate wb_n} {end WBLB}}]
     set s4 [strip $sizes $p $x3 $c1 60 {{end WBLA} {gate wa_p} {contact Q} {gate wb_p} {end WBLB}}]
-    foreach name {s1 s2 s3 s4} {
+    foreach name {s1 s2 s3 s4 s5} {
         if {[llength [open_gaps [set $name]]]} {
-            error "rf_bitcell: strip $name leaves an implant gap open"
+            error "rf_bitcell: strip $name leaves an LVTN gap open"
         }
     }
 
@@ -294,8 +290,33 @@ proc ::blesize::rf_bitcell::tile::plan {sizes} {
     set column [expr {max([dict get $s1 x2] - 230, [dict get $s3 x2] + 110, $fb0 + 470)}]
     set width [ceiling [expr {max([dict get $s1 x2] + 135, [dict get $s3 x2] + 135, [dict get $s4 x2] + 180, [dict get $s2 x2] + 180, $column + 170 + 85)}] 10]
 
+    # BITLINE TRACKS AND SHIELDS
+    set columns [dict create]
+    foreach {bitline names} {RBL0 s5 RBL1 s5 WBLA {s3 s4} WBLB {s3 s4}} {
+        dict set columns $bitline [tcl::mathfunc::max {*}[lmap name $names {centre [contact_of_strip [set $name] $bitline]}]]
+    }
+    set line [::blesize::magic::rule m2_width]
+    set space [::blesize::magic::rule m2_space]
+    set half [expr {[::blesize::magic::rule via] / 2}]
+    dict with columns {
+        lassign [list $RBL0 $RBL1 $WBLA] rbl0 rbl1 wbla
+    }
+    set middle [expr {(($rbl0 + $rbl1) / 2 / 5) * 5 - $line / 2}]
+    set right [expr {(($rbl1 + $wbla) / 2 / 5) * 5 - $line / 2}]
+    set shields [list [list VSS 0 $line] [list VDD $middle [expr {$middle + $line}]] [list VSS $right [expr {$right + $line}]]]
+    if {$rbl0 - $half - $line < $space} {
+        error "rf_bitcell: RBL0 leaves no room for the shield on the tile's left edge"
+    }
+
+    # The shield between RBL1 and WBLA goes down to li1 beside the strips' end contacts.
+    set centre [expr {$right + $line / 2}]
+    set strap [list [expr {$centre - 85}] -85 [expr {$centre + 85}] $b2]
+    if {[lindex $strap 0] - [lindex [contact_of_strip $s5 RBL1] 2] < 170 || [lindex [contact_of_strip $s3 WBLA] 0] - [lindex $strap 2] < 170} {
+        error "rf_bitcell: no room for the li1 shield between RBL1 and WBLA"
+    }
+
     return [dict create sizes $sizes width $width height $height rail $rail \
-        x0 $x0 f0 $f0 fb0 $fb0 column $column \
+        x0 $x0 f0 $f0 fb0 $fb0 column $column shields $shields strap $strap columns $columns \
         b1 $b1 b2 $b2 a1 $a1 a2 $a2 c1 $c1 c2 $c2 c4 $c4 \
         tracks [dict create RWL0 $rwl0 RWL1 $rwl1 WWLA $wwla WWLB $wwlb WWLAB $wwlab WWLBB $wwlbb] \
         strips [dict create s1 $s1 s2 $s2 s3 $s3 s4 $s4 s5 $s5]]
@@ -458,7 +479,7 @@ proc ::blesize::rf_bitcell::tile::route_bitlines {plan} {
             lappend points [list [expr {($x1 + $x2) / 2}] $y]
             append text [::blesize::magic::via_stack [expr {($x1 + $x2) / 2}] $y]
         }
-        set x [tcl::mathfunc::max {*}[lmap point $points {lindex $point 0}]]
+        set x [dict get $plan columns $bitline]
         append text [::blesize::magic::paint m2 [expr {$x - 70}] 0 [expr {$x + 70}] $height]
         foreach point $points {
             lassign $point px py
@@ -467,6 +488,29 @@ proc ::blesize::rf_bitcell::tile::route_bitlines {plan} {
             }
         }
     }
+    return $text
+}
+
+# A supply line in metal2 on each side of every read bitline, the one on the left edge shielding RBL0
+# from the neighbouring column's WBLB. Each line has a via to its rail, placed so that the metal1 pad
+# stays on the rail inside the tile.
+proc ::blesize::rf_bitcell::tile::shield_bitlines {plan} {
+    dict with plan {}
+    set half [expr {[::blesize::magic::rule via] / 2}]
+    set long [expr {$half + [::blesize::magic::rule via_enclosure_end]}]
+    set text ""
+    foreach shield $shields {
+        lassign $shield net x1 x2
+        append text [::blesize::magic::paint m2 $x1 0 $x2 $height]
+        set x [expr {min(max(($x1 + $x2) / 2, $long), $width - $long)}]
+        set y [expr {$net eq "VSS" ? 0 : $height}]
+        append text [::blesize::magic::paint via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+        append text [::blesize::magic::paint m1 [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]]
+        append text [::blesize::magic::paint m2 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]]
+    }
+    lassign $strap x1 y1 x2 y2
+    append text [::blesize::magic::paint li $x1 $y1 $x2 $y2]
+    append text [::blesize::magic::paint mcon $x1 -85 $x2 85]
     return $text
 }
 
@@ -505,34 +549,50 @@ proc ::blesize::rf_bitcell::tile::tie_wells {plan} {
     return $text
 }
 
+# Magic derives the implants cell by cell, so abutted tiles would leave gaps under the spacing rule
+# at every column boundary. Each implant is therefore drawn as a band from edge to edge of the tile.
+# The corners go to the property as separate words, because Magic 8.3 saves a hint given as one word empty.
+proc ::blesize::rf_bitcell::tile::mark_implants {plan} {
+    dict with plan {}
+    set grow [::blesize::magic::rule implant_enclosure]
+    set text [::blesize::magic::box 0 [expr {$b1 - $grow}] $width [expr {$a2 + $grow}]]
+    append text "property MASKHINTS_NSDM {*}\[box values\]\n"
+    append text [::blesize::magic::box 0 [expr {$c1 - $grow}] $width [expr {max($c2, $c4) + $grow}]]
+    append text "property MASKHINTS_PSDM {*}\[box values\]\n"
+    return $text
+}
+
+# The label box of a port, on its metal near the tile's left or bottom edge.
+proc ::blesize::rf_bitcell::tile::pin {plan port} {
+    if {$port ni $::blesize::rf_bitcell::ports} {
+        error "rf_bitcell: no port $port"
+    }
+    set height [dict get $plan height]
+    switch -glob $port {
+        *WL* {
+            set centre [dict get $plan tracks $port]
+            return [list m1 40 [expr {$centre - 70}] 180 [expr {$centre + 70}]]
+        }
+        *BL* {
+            set x [dict get $plan columns $port]
+            return [list m2 [expr {$x - 70}] 40 [expr {$x + 70}] 180]
+        }
+        VDD {
+            return [list m1 40 [expr {$height - 100}] 180 [expr {$height - 20}]]
+        }
+        VSS {
+            return {m1 40 20 180 100}
+        }
+    }
+}
+
 proc ::blesize::rf_bitcell::tile::label_ports {plan} {
     dict with plan {}
     set text ""
     set index 0
-    foreach port {WWLA WWLAB WWLB WWLBB RWL0 RWL1 WBLA WBLB RBL0 RBL1 VDD VSS} {
-        incr index
-        switch -glob $port {
-            *WL* {
-                set centre [dict get $plan tracks $port]
-                append text [::blesize::magic::port $port $index m1 40 [expr {$centre - 70}] 180 [expr {$centre + 70}]]
-            }
-            *BL* {
-                set name [expr {[string match W* $port] ? "s3" : "s5"}]
-                lassign [contact_of $plan $name $port] x1 y1 x2 y2
-                set x [expr {($x1 + $x2) / 2}]
-                if {$port eq "WBLB"} {
-                    lassign [contact_of $plan s4 $port] x3 y3 x4 y4
-                    set x [expr {max($x, ($x3 + $x4) / 2)}]
-                }
-                append text [::blesize::magic::port $port $index m2 [expr {$x - 70}] 40 [expr {$x + 70}] 180]
-            }
-            VDD {
-                append text [::blesize::magic::port $port $index m1 40 [expr {$height - 100}] 180 [expr {$height - 20}] power]
-            }
-            VSS {
-                append text [::blesize::magic::port $port $index m1 40 20 180 100 ground]
-            }
-        }
+    foreach port $::blesize::rf_bitcell::ports {
+        set use [expr {$port eq "VDD" ? "power" : $port eq "VSS" ? "ground" : "signal"}]
+        append text [::blesize::magic::port $port [incr index] {*}[pin $plan $port] $use]
     }
 
     # STORAGE NODES
@@ -553,7 +613,7 @@ proc ::blesize::rf_bitcell::layout {sizes {folder .}} {
     set text "# rf_bitcell layout, generated by blesize from the sizing of the bitcell\n"
     append text "if {\[tech name\] ne \"sky130A\"} { error \"rf_bitcell needs the sky130A technology, not \[tech name\]\" }\n"
     append text "drc off\nsnap internal\ncellname create rf_bitcell\nload rf_bitcell\n"
-    foreach step {place_devices connect_gates route_storage route_wordlines route_bitlines route_supplies tie_wells label_ports} {
+    foreach step {place_devices connect_gates route_storage route_wordlines route_bitlines shield_bitlines route_supplies tie_wells mark_implants label_ports} {
         append text "\n# [string toupper [string map {_ " "} $step]]\n" [tile::$step $plan]
     }
     append text "\n# SAVE\n"

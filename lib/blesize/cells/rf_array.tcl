@@ -1,0 +1,151 @@
+namespace eval ::blesize::rf_array {
+    variable row_ports {WWLA WWLAB WWLB WWLBB RWL0 RWL1}
+    variable column_ports {WBLA WBLB RBL0 RBL1}
+}
+
+# PORTS AND INSTANCES
+proc ::blesize::rf_array::check_shape {words bits} {
+    foreach {name value} [list words $words bits $bits] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "rf_array: $name '$value' is not a positive whole number"
+        }
+    }
+    if {$words % 2} {
+        error "rf_array: $words words cannot pair their rows about the rails"
+    }
+}
+
+# Every row port for each word, every column port for each bit, then the supplies.
+proc ::blesize::rf_array::ports {words bits} {
+    variable row_ports
+    variable column_ports
+    check_shape $words $bits
+    set ports {}
+    foreach port $row_ports {
+        for {set word 0} {$word < $words} {incr word} {
+            lappend ports [list "$port\[$word\]" [dict get $::blesize::rf_bitcell::directions $port]]
+        }
+    }
+    foreach port $column_ports {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend ports [list "$port\[$bit\]" [dict get $::blesize::rf_bitcell::directions $port]]
+        }
+    }
+    lappend ports {VDD inout} {VSS inout}
+    return $ports
+}
+
+proc ::blesize::rf_array::instance_name {word bit} {
+    return xword${word}_bit$bit
+}
+
+proc ::blesize::rf_array::nets {word bit} {
+    variable row_ports
+    variable column_ports
+    set nets [dict create]
+    foreach port $row_ports {
+        dict set nets $port "$port\[$word\]"
+    }
+    foreach port $column_ports {
+        dict set nets $port "$port\[$bit\]"
+    }
+    return [dict merge $nets {VDD VDD VSS VSS}]
+}
+
+# SCHEMATIC
+proc ::blesize::rf_array::schematic {words bits {note ""}} {
+    set bitcell_ports [lmap port $::blesize::rf_bitcell::ports {list $port [dict get $::blesize::rf_bitcell::directions $port]}]
+    set instances {}
+    for {set word 0} {$word < $words} {incr word} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend instances [dict create name [instance_name $word $bit] \
+                x [expr {400 + 360 * $bit}] y [expr {200 * ($words - 1 - $word)}] nets [nets $word $bit]]
+        }
+    }
+    return [::blesize::xschem::instances rf_array [ports $words $bits] rf_bitcell $bitcell_ports $instances $note]
+}
+
+# LAYOUT
+# Word 0 is the bottom row. Odd words are mirrored about the VDD rail that they share with the word
+# below, so that each pair of rows shares one n-well.
+proc ::blesize::rf_array::placement {plan word bit} {
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    return [list [expr {$bit * $width}] [expr {$word * $height}] [expr {$word % 2 ? "v" : "0"}]]
+}
+
+# A tile's box in the array's coordinates.
+proc ::blesize::rf_array::place_box {plan word box} {
+    lassign $box x1 y1 x2 y2
+    if {$word % 2 == 0} {
+        set offset [expr {$word * [dict get $plan height]}]
+        return [list $x1 [expr {$y1 + $offset}] $x2 [expr {$y2 + $offset}]]
+    }
+    set top [expr {($word + 1) * [dict get $plan height]}]
+    return [list $x1 [expr {$top - $y2}] $x2 [expr {$top - $y1}]]
+}
+
+# Write wordlines leave on the left, read wordlines on the right, write bitlines at the bottom and
+# read bitlines at the top, where the macro places their periphery.
+proc ::blesize::rf_array::pins {plan words bits} {
+    variable row_ports
+    variable column_ports
+    set width [expr {$bits * [dict get $plan width]}]
+    set height [expr {$words * [dict get $plan height]}]
+    set pins {}
+    foreach port $row_ports {
+        lassign [::blesize::rf_bitcell::tile::pin $plan $port] layer x1 y1 x2 y2
+        if {[string match RWL* $port]} {
+            lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
+        }
+        for {set word 0} {$word < $words} {incr word} {
+            lappend pins [list "$port\[$word\]" $layer {*}[place_box $plan $word [list $x1 $y1 $x2 $y2]] signal]
+        }
+    }
+    foreach port $column_ports {
+        lassign [::blesize::rf_bitcell::tile::pin $plan $port] layer x1 y1 x2 y2
+        set word [expr {[string match RBL* $port] ? $words - 1 : 0}]
+        lassign [place_box $plan $word [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set offset [expr {$bit * [dict get $plan width]}]
+            lappend pins [list "$port\[$bit\]" $layer [expr {$x1 + $offset}] $y1 [expr {$x2 + $offset}] $y2 signal]
+        }
+    }
+    lappend pins [list VDD {*}[::blesize::rf_bitcell::tile::pin $plan VDD] power]
+    lappend pins [list VSS {*}[::blesize::rf_bitcell::tile::pin $plan VSS] ground]
+    return $pins
+}
+
+proc ::blesize::rf_array::layout {sizes words bits {folder .}} {
+    check_shape $words $bits
+    set plan [::blesize::rf_bitcell::tile::plan [::blesize::rf_bitcell::tile::check_sizes $sizes]]
+    set text "# rf_array layout, generated by blesize from the rf_bitcell tile, $words words of $bits bits\n"
+    append text "if {\[tech name\] ne \"sky130A\"} { error \"rf_array needs the sky130A technology, not \[tech name\]\" }\n"
+    append text "drc off\nsnap internal\naddpath ../rf_bitcell\ncellname create rf_array\nload rf_array\n"
+
+    # PLACE TILES
+    for {set word 0} {$word < $words} {incr word} {
+        append text "\n# WORD $word\n"
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lassign [placement $plan $word $bit] x y orientation
+            append text [::blesize::magic::point $x $y]
+            append text [expr {$orientation eq "v" ? "getcell rf_bitcell v\n" : "getcell rf_bitcell\n"}]
+            append text "identify [instance_name $word $bit]\n"
+        }
+    }
+
+    # LABEL PINS
+    append text "\n# LABEL PINS\n"
+    set index 0
+    foreach pin [pins $plan $words $bits] {
+        lassign $pin name layer x1 y1 x2 y2 use
+        append text [::blesize::magic::port $name [incr index] $layer $x1 $y1 $x2 $y2 $use]
+    }
+
+    append text "\n# SAVE\n"
+    set width [expr {$bits * [dict get $plan width]}]
+    set height [expr {$words * [dict get $plan height]}]
+    append text [::blesize::magic::box 0 0 $width $height] "property FIXED_BBOX \[box values\]\n"
+    append text "set here \[pwd\]\ncd [list $folder]\nsave rf_array\ngds write rf_array.gds\ncd \$here\n"
+    return $text
+}

@@ -8,8 +8,8 @@ layout.
 
 The tool is proven on rf16x8, a register file of 16 words of 8 bits with write ports A and B and two single-ended
 dynamic read ports. Its specification is `signoff/rf16x8.limits.toml`, a copy of the locked file. So far the
-bitcell rf_bitcell is built and signed off; every other cell, bench, fault and view of the macro stands in
-`signoff/pending`.
+bitcell rf_bitcell and the array rf_array of 16 by 8 bitcells are built and signed off. Every other cell, bench,
+fault and view of the macro stands in `signoff/pending`.
 
 ## Set-up
 
@@ -28,6 +28,7 @@ Other targets:
 | `make views` | copies the rebuilt views of build/ over the committed ones in cells/ |
 | `make mc` | 500 mismatch samples of the bitcell bench at tt_m40 and tt_85 with `signoff sim` |
 | `make crosscheck` | the second-method checks of the hold SNM and write margin on the extracted bitcell at tt_85 |
+| `make coupling` | the read bitline coupling study on the extracted rf_array at tt_85 |
 | `make budget` | the ngspice timing of a generated stand-in netlist of about 3,000 devices |
 | `make clean` | removes build/ |
 
