@@ -200,3 +200,9 @@ need one run of their own before the table is final.
 `.ci/run` on a clean clone with an empty HOME, with one other worker using two of the 8 cores, took about
 7 minutes of wall time. It ran the unit tests, `make` (device table, bitcell sizing, views and layout) and
 `signoff run`, whose bitcell rows took 49 s and whose passgate fault, with its rebuild, took 128 s.
+
+With rf_array added, `.ci/run` on a clean clone with an empty HOME took 5.0 minutes of wall time and 10.6
+CPU-minutes on 8 cores. signoff's drc, lvs and pex of rf_bitcell and rf_array together took 6, 4 and 4 s, the
+bitcell rows 44 s and the passgate fault 108 s. The coupling study of `make coupling` runs outside CI. Its
+three transients of the extracted array, each with `.ic` on the 256 storage nodes, took about 35 s of wall time
+together and 1.6 CPU-minutes at tt_85.
