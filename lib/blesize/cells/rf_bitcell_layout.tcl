@@ -228,7 +228,8 @@ proc ::blesize::rf_bitcell::tile::ceiling {value step} {
 # PLAN
 # Bottom to top: VSS rail, the read strip s5 and write nfets s3 (band B, b1 to b2), the inverter
 # nfets s1 (band A, a1 to a2), the inverter pfets s2 and write pfets s4 (band C, from c1), VDD rail.
-# Wordlines run in metal1 over their gate contacts, bitlines in metal2 over the strips' ends.
+# Wordlines run in metal1 over their gate contacts, bitlines in metal2 over the strips' ends, with a
+# supply line in metal2 on each side of each read bitline.
 proc ::blesize::rf_bitcell::tile::plan {sizes} {
     set n nfet_01v8_lvt
     set p pfet_01v8_lvt
@@ -309,8 +310,8 @@ proc ::blesize::rf_bitcell::tile::plan {sizes} {
     }
 
     # The shield between RBL1 and WBLA goes down to li1 beside the strips' end contacts.
-    set centre [expr {$right + $line / 2}]
-    set strap [list [expr {$centre - 85}] -85 [expr {$centre + 85}] $b2]
+    set strap_x [expr {$right + $line / 2}]
+    set strap [list [expr {$strap_x - 85}] -85 [expr {$strap_x + 85}] $b2]
     if {[lindex $strap 0] - [lindex [contact_of_strip $s5 RBL1] 2] < 170 || [lindex [contact_of_strip $s3 WBLA] 0] - [lindex $strap 2] < 170} {
         error "rf_bitcell: no room for the li1 shield between RBL1 and WBLA"
     }
