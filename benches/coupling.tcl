@@ -29,6 +29,7 @@ proc ::blesize::coupling::main {argv} {
     if {![file isfile $netlist]} {
         error "no netlist $netlist; make coupling extracts rf_array first"
     }
+    ::blesize::coupling::check_ports [::blesize::read_file $netlist] $words $bits
     set models [file join [::blesize::spec::kit_root] sky130A libs.tech combined sky130.lib.spice]
 
     # RUNS
@@ -42,7 +43,8 @@ proc ::blesize::coupling::main {argv} {
     # FALLS
     set results [dict create]
     foreach case [dict keys $::blesize::coupling::cases] log $logs {
-        dict set results $case [::blesize::coupling::falls $log [::blesize::coupling::holding $case $bits] $vdd]
+        ::blesize::coupling::check_discharged $log [::blesize::coupling::bitlines $case discharge $bits] $vdd
+        dict set results $case [::blesize::coupling::falls $log [::blesize::coupling::bitlines $case hold $bits] $vdd]
     }
     puts "read bitline coupling of rf_array at $name, from $netlist"
     puts "\n| Case | Largest fall (mV) | Bitline | Share of VDD (%) |"

@@ -109,12 +109,57 @@ namespace eval ::coupling_test {
 
     # HOLDING BITLINES
     test coupling-holding-writes "both read bitlines of every bit hold while the write bitlines fall" -body {
-        ::blesize::coupling::holding writes 8
+        ::blesize::coupling::bitlines writes hold 8
     } -result {{RBL0[0]} {RBL0[1]} {RBL0[2]} {RBL0[3]} {RBL0[4]} {RBL0[5]} {RBL0[6]} {RBL0[7]} {RBL1[0]} {RBL1[1]} {RBL1[2]} {RBL1[3]} {RBL1[4]} {RBL1[5]} {RBL1[6]} {RBL1[7]}}
 
     test coupling-holding-read0 "RBL1 holds while port 0 reads" -body {
-        ::blesize::coupling::holding read0 8
+        ::blesize::coupling::bitlines read0 hold 8
     } -result {{RBL1[0]} {RBL1[1]} {RBL1[2]} {RBL1[3]} {RBL1[4]} {RBL1[5]} {RBL1[6]} {RBL1[7]}}
+
+    test coupling-discharge-read0 "port 0 discharges RBL0 while port 1 holds RBL1; writes discharge nothing" -body {
+        list [::blesize::coupling::bitlines read0 discharge 2] [::blesize::coupling::bitlines writes discharge 2]
+    } -result {{{RBL0[0]} {RBL0[1]}} {}}
+
+    # DISCHARGED BITLINES
+    test coupling-discharged "bitlines that end below half of VDD pass" -body {
+        ::blesize::coupling::check_discharged "end_rbl0_3 = 5.990000e-01\nend_rbl0_4 = 1.0e-03\n" {RBL0[3] RBL0[4]} 1.2
+    } -result {}
+
+    test coupling-discharged-half "a bitline that ends at half of VDD fails, in either place" -body {
+        list [catch {::blesize::coupling::check_discharged "end_rbl0_3 = 6.0e-01\nend_rbl0_4 = 1.0e-03\n" {RBL0[3] RBL0[4]} 1.2} first] $first \
+            [catch {::blesize::coupling::check_discharged "end_rbl0_3 = 1.0e-03\nend_rbl0_4 = 6.0e-01\n" {RBL0[3] RBL0[4]} 1.2} second] $second
+    } -result {1 {RBL0[3] ends at 6.0e-01 V, not below 0.6 V, so its read did not discharge it} 1 {RBL0[4] ends at 6.0e-01 V, not below 0.6 V, so its read did not discharge it}}
+
+    test coupling-discharged-missing "a discharging bitline without its measure fails" -body {
+        ::blesize::coupling::check_discharged "low_rbl0_3 = 1.0e-03\n" {RBL0[3]} 1.2
+    } -returnCodes error -result {no measure of RBL0[3]}
+
+    test coupling-discharged-garbled "a garbled end voltage fails" -body {
+        ::blesize::coupling::check_discharged "end_rbl0_3 = -nan\n" {RBL0[3]} 1.2
+    } -returnCodes error -result {the measure of rbl0_3 is '-nan', not a number}
+
+    # PORT ORDER
+    proc header {ports} {
+        return "* rf_array\n.subckt rf_array [join [lrange $ports 0 9]]\n+ [join [lrange $ports 10 end]]\nX0 a b c d m\n.ends\n"
+    }
+
+    test coupling-ports "an extracted netlist with rf_array's ports in order passes, over a continued line" -body {
+        ::blesize::coupling::check_ports [header [lmap port [::blesize::rf_array::ports 2 1] {lindex $port 0}]] 2 1
+    } -result {}
+
+    test coupling-ports-swapped "two ports swapped fail" -body {
+        set names [lmap port [::blesize::rf_array::ports 2 1] {lindex $port 0}]
+        set names [lreplace $names 12 13 [lindex $names 13] [lindex $names 12]]
+        ::blesize::coupling::check_ports [header $names] 2 1
+    } -returnCodes error -result {the netlist's rf_array ports are not in the order of rf_array's 2 words of 1 bits}
+
+    test coupling-ports-shape "a netlist of another shape fails" -body {
+        ::blesize::coupling::check_ports [header [lmap port [::blesize::rf_array::ports 2 1] {lindex $port 0}]] 4 1
+    } -returnCodes error -result {the netlist's rf_array ports are not in the order of rf_array's 4 words of 1 bits}
+
+    test coupling-ports-none "a netlist without rf_array fails" -body {
+        ::blesize::coupling::check_ports "* empty\n" 2 1
+    } -returnCodes error -result {the netlist holds no .subckt rf_array}
 
     # DECK
     test coupling-deck-array "one array with a net for each of its ports" -body {
@@ -149,10 +194,16 @@ namespace eval ::coupling_test {
         set found {}
         foreach case {writes read0 read1} {
             set names [lmap {line name} [regexp -all -inline -line {^meas tran low_(\S+) min } [deck $case]] {set name}]
-            lappend found [expr {$names eq [lmap net [::blesize::coupling::holding $case 1] {::blesize::coupling::node $net}]}] $names
+            lappend found [expr {$names eq [lmap net [::blesize::coupling::bitlines $case hold 1] {::blesize::coupling::node $net}]}] $names
         }
         set found
     } -result {1 {rbl0_0 rbl1_0} 1 rbl1_0 1 rbl0_0}
+
+    test coupling-deck-ends "each read case measures where its discharging bitlines end" -body {
+        lmap case {writes read0 read1} {
+            lmap {line name} [regexp -all -inline -line {^meas tran end_(\S+) find v\(\S+\) at=4.0n$} [deck $case]] {set name}
+        }
+    } -result {{} rbl0_0 rbl1_0}
 
     test coupling-deck-unknown "an unknown case fails" -body {
         deck reads

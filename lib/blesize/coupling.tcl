@@ -1,12 +1,12 @@
 namespace eval ::blesize::coupling {
     variable times {release 0.5 event 1.0 edge 0.05 stop 4.0}
 
-    # Which read bitlines hold in each case, and what moves. In the read cases word 0 stores 0 and
-    # word 1 stores 1 in every column, so the port that reads word 1 must hold its bitline.
+    # Which read bitlines hold in each case, which discharge, and what moves. In the read cases word 0
+    # stores 0 and word 1 stores 1 in every column, so the port that reads word 1 must hold its bitline.
     variable cases {
-        writes {hold {RBL0 RBL1} reads {}}
-        read0 {hold {RBL1} reads {RWL0 0 RWL1 1}}
-        read1 {hold {RBL0} reads {RWL1 0 RWL0 1}}
+        writes {hold {RBL0 RBL1} discharge {} reads {}}
+        read0 {hold {RBL1} discharge {RBL0} reads {RWL0 0 RWL1 1}}
+        read1 {hold {RBL0} discharge {RBL1} reads {RWL1 0 RWL0 1}}
     }
 }
 
@@ -92,17 +92,23 @@ proc ::blesize::coupling::deck {case netlist models corner vdd words bits} {
             lappend lines "meas tran low_$bitline min v($bitline) from=${release}n to=${stop}n"
         }
     }
+    foreach port [dict get $cases $case discharge] {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set bitline [node "$port\[$bit\]"]
+            lappend lines "meas tran end_$bitline find v($bitline) at=${stop}n"
+        }
+    }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
 # MEASUREMENT
-# The fall of each bitline that must hold, from VDD to its least voltage after the release, taken
-# from ngspice's measures. A missing, repeated or garbled measure stops the study.
-proc ::blesize::coupling::falls {text holding vdd} {
+# ngspice's measures of one kind (low or end) for the given nets, by net. A missing, repeated or
+# garbled measure stops the study.
+proc ::blesize::coupling::measures {text kind nets} {
     set found [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*low_(\S+)\s*=\s*(\S+)} $line -> bitline value]} {
+        if {[regexp "^\\s*${kind}_(\\S+)\\s*=\\s*(\\S+)" $line -> bitline value]} {
             if {[dict exists $found $bitline]} {
                 error "the measure of $bitline is given twice"
             }
@@ -112,15 +118,54 @@ proc ::blesize::coupling::falls {text holding vdd} {
             dict set found $bitline $value
         }
     }
-    set falls [dict create]
-    foreach net $holding {
+    set values [dict create]
+    foreach net $nets {
         set bitline [node $net]
         if {![dict exists $found $bitline]} {
             error "no measure of $net"
         }
-        dict set falls $net [expr {$vdd - [dict get $found $bitline]}]
+        dict set values $net [dict get $found $bitline]
     }
-    return $falls
+    return $values
+}
+
+# The fall of each bitline that must hold, from VDD to its least voltage after the release.
+proc ::blesize::coupling::falls {text holding vdd} {
+    return [dict map {net low} [measures $text low $holding] {expr {$vdd - $low}}]
+}
+
+# A read case only tests its holding neighbour if the reading port really discharged its bitline, so
+# each such bitline must end below half of VDD.
+proc ::blesize::coupling::check_discharged {text discharging vdd} {
+    dict for {net end} [measures $text end $discharging] {
+        if {!($end < $vdd / 2)} {
+            error "$net ends at $end V, not below [expr {$vdd / 2}] V, so its read did not discharge it"
+        }
+    }
+}
+
+# The deck wires the array by position, so the extracted netlist must list rf_array's ports in the
+# order that the deck assumes.
+proc ::blesize::coupling::check_ports {text words bits} {
+    set header ""
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+rf_array\s} $line]} {
+            set header $line
+            set inside 1
+        } elseif {$inside && [string match +* $line]} {
+            append header " [string range $line 1 end]"
+        } else {
+            set inside 0
+        }
+    }
+    if {$header eq ""} {
+        error "the netlist holds no .subckt rf_array"
+    }
+    set expected [lmap port [::blesize::rf_array::ports $words $bits] {lindex $port 0}]
+    if {[lrange [regexp -all -inline {\S+} $header] 2 end] ne $expected} {
+        error "the netlist's rf_array ports are not in the order of rf_array's $words words of $bits bits"
+    }
 }
 
 # The largest fall over all cases, as {case bitline fall}.
@@ -139,10 +184,11 @@ proc ::blesize::coupling::largest {results} {
     return $worst
 }
 
-proc ::blesize::coupling::holding {case bits} {
+# The nets of one role (hold or discharge) in a case.
+proc ::blesize::coupling::bitlines {case role bits} {
     variable cases
     set nets {}
-    foreach port [dict get $cases $case hold] {
+    foreach port [dict get $cases $case $role] {
         for {set bit 0} {$bit < $bits} {incr bit} {
             lappend nets "$port\[$bit\]"
         }

@@ -281,7 +281,7 @@ proc ::blesize::xschem::instances {cell ports symbol symbol_ports instances {not
         set y [dict get $instance y]
         set nets [dict get $instance nets]
         foreach pin [dict keys $nets] {
-            if {$pin ni [lmap port $symbol_ports {lindex $port 0}]} {
+            if {![dict exists $pins $pin]} {
                 error "instance $name connects pin $pin, which $symbol lacks"
             }
         }

@@ -180,7 +180,9 @@ and leaves the bitline with no head, and stores 0 in every cell. It then runs th
 - read1: the same with the ports swapped.
 
 The figure is the largest fall below VDD of a bitline that must hold, from the release to 4 ns. The aim is 3% of
-VDD, and the script exits non-zero above it.
+VDD, and the script exits non-zero above it. It also stops with no figure when the extracted array lists its
+ports in another order than the deck wires them, or when a reading port's bitline does not end below half of
+VDD, because such a case would not test its neighbour.
 
 | Layout | writes (mV) | read0 (mV) | read1 (mV) | Largest fall |
 |---|---|---|---|---|
