@@ -212,8 +212,8 @@ Second review and review of the revision
      - coupling study on the extracted rf_array at tt_85 (``make coupling``, run outside CI and reported in the
        note "rf_bitcell"), and later the droop bench, which toggles every write bitline while one port reads a 1
        and the other discharges its bitline in the same column
-     - Shielding done. The study gives a largest fall of 1.6% of VDD at tt_85, against 36.9% before the
-       shields. Droop bench open, pending as ``unbuilt:bench_droop``.
+     - Shielding done. The study gives a largest fall of 1.5% of VDD at tt_85 on the tile resized for the write
+       time, against 36.9% before the shields. Droop bench open, pending as ``unbuilt:bench_droop``.
    * - 25
      - With the start latch set by WATS_D and READY, the READY edge that releases the reset also starts a write
        that was held off. TP opens the rail feet while the release of RESET is still travelling to about 80
@@ -259,12 +259,13 @@ Second review and review of the revision
        extracted cell needs about 0.43 to 0.46 ns at ss_m40, and the worst of 100 mismatch samples came to
        about 0.52 ns, past the shortest wordline pulse of 0.5 ns.
      - serious
-     - blesize computes the write time with the final sizes, and its figure must follow a transient write within
-       20%. The cell is sized to write within 0.35 ns at every corner at the 4-sigma guard point with a wordline
-       edge of 0.1 ns.
-     - an own write-time row of the bitcell bench, to be added by a later change
-     - open, pending as ``unbuilt:bitcell_write_time``
+     - blesize integrates the write on Q and QB with the final sizes, and the write time and the write margin
+       are sized together in rounds. The pfet passgates widened to 1.40 um, which let the feedback nfet shorten to
+       1.60 um, and the forward pfet to 0.65 um. The cell is sized to write within 0.35 ns at every corner at the
+       4-sigma guard point with a wordline edge of 0.1 ns.
+     - the own row bitcell_write_time of the bitcell bench, which bisects the write on the extracted cell at
+       every corner
+     - done
 
-Of rows 17 to 29, only 23 and the shielding of 24 are in built cells. Row 29 concerns the built bitcell, but the
-row of its bench that holds the write time is not written yet. Every other row waits for a cell or a bench that
-is not built.
+Of rows 17 to 29, only 23, the shielding of 24 and 29 are in built cells. Every other row waits for a cell or a
+bench that is not built.

@@ -31,7 +31,7 @@ proc reversed {table} {
 
 # The sizes that the committed size report gives.
 set sizes [::blesize::rf_bitcell::minimum_sizes]
-foreach {name w l} {fb_n 0.42 2.99 fb_p 0.42 0.38 wa_p 0.76 0.35 wb_p 0.76 0.35} {
+foreach {name w l} {fwd_p 0.65 0.35 fb_n 0.42 1.60 fb_p 0.42 0.35 wa_p 1.40 0.35 wb_p 1.40 0.35 r0_t 0.48 0.15 r0_b 0.48 0.15 r1_t 0.48 0.15 r1_b 0.48 0.15} {
     dict set sizes $name [dict create w $w l $l]
 }
 
@@ -51,7 +51,7 @@ test bitcell-1.3 {a missing device fails} -body {
 test bitcell-1.4 {the passgate test sizes are the least width at twice the least length} -body {
     set weak [::blesize::rf_bitcell::with_weak_passgates $sizes]
     list [dict get $weak wa_n] [dict get $weak wb_p] [dict get $weak fb_n]
-} -result {{w 0.42 l 0.3} {w 0.42 l 0.7} {w 0.42 l 2.99}}
+} -result {{w 0.42 l 0.3} {w 0.42 l 0.7} {w 0.42 l 1.60}}
 
 test bitcell-1.5 {the devices carry the twelve transistors with their nets} -body {
     set devices [::blesize::rf_bitcell::devices $sizes]
@@ -75,16 +75,23 @@ test bitcell-2.2 {the passgate test sizes lower the predicted margin at every co
     }
 } -result {1 1}
 
-test bitcell-2.3 {the predicted hold SNM at tt_85 lies within 10% of the bench's 356.7 mV on the extracted cell} -body {
+test bitcell-2.3 {the predicted hold SNM at tt_85 lies within 10% of the bench's 387.5 mV on the extracted cell} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     set snm [expr {min([::blesize::rf_bitcell::predicted_snm $entry $sizes 0.0], [::blesize::rf_bitcell::predicted_snm $entry $sizes 1.2])}]
-    expr {abs($snm / 0.3567 - 1) < 0.1}
+    expr {abs($snm / 0.3875 - 1) < 0.1}
 } -result 1
 
-test bitcell-2.4 {the predicted write margin at tt_85 lies within 10% of the bench's 406.5 mV on the extracted cell} -body {
+test bitcell-2.4 {the predicted write margin at tt_85 lies within 10% of the bench's 427.5 mV on the extracted cell} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     set margin [expr {min([::blesize::rf_bitcell::margin $entry $sizes A 1], [::blesize::rf_bitcell::margin $entry $sizes A 0])}]
-    expr {abs($margin / 0.4065 - 1) < 0.1}
+    expr {abs($margin / 0.4275 - 1) < 0.1}
+} -result 1
+
+test bitcell-2.5 {the predicted write time at tt_85 lies within 20% of the bench's 0.1846 ns on the extracted cell} -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+    set settings [::blesize::rf_bitcell::defaults]
+    set time [expr {max([::blesize::rf_bitcell::write_time $entry $sizes A 1 $settings], [::blesize::rf_bitcell::write_time $entry $sizes A 0 $settings])}]
+    expr {abs($time / 0.1846e-9 - 1) < 0.2}
 } -result 1
 
 # WORST CASES
@@ -92,21 +99,52 @@ test bitcell-3.1 {the least margin is picked in either order of the corners} -bo
     set table [::blesize::devices::table [two_corners] $scratch]
     list [lrange [::blesize::rf_bitcell::worst_margin {} $table $sizes 0] 1 3] \
         [lrange [::blesize::rf_bitcell::worst_margin {} [reversed $table] $sizes 0] 1 3]
-} -result {{ss_m40 A 1} {ss_m40 A 1}}
+} -result {{ss_m40 A 0} {ss_m40 A 0}}
 
-test bitcell-3.2 {the slowest write is picked in either order of the corners} -body {
+test bitcell-3.2 {the slowest guarded write is picked in either order of the corners} -body {
     set table [::blesize::devices::table [two_corners] $scratch]
-    set times [lmap corner {tt_85 ss_m40} {::blesize::rf_bitcell::write_time [dict get $table $corner] $sizes A 1 0.2}]
+    set settings [::blesize::rf_bitcell::defaults]
+    set times [lmap corner {tt_85 ss_m40} {::blesize::rf_bitcell::time_of [dict get $table $corner] $sizes 1 $settings}]
     set slower [expr {[lindex $times 0] > [lindex $times 1] ? "tt_85" : "ss_m40"}]
-    set first [lindex [::blesize::rf_bitcell::slowest_write $table $sizes 1 0.2] 1]
-    set second [lindex [::blesize::rf_bitcell::slowest_write [reversed $table] $sizes 1 0.2] 1]
-    list [expr {[lindex $times 0] != [lindex $times 1]}] [expr {$first eq $slower}] [expr {$second eq $slower}]
-} -result {1 1 1}
+    set both [::blesize::rf_bitcell::slowest_guarded [two_corners] $table $sizes 1 $settings 1.0]
+    set again [::blesize::rf_bitcell::slowest_guarded [two_corners] [reversed $table] $sizes 1 $settings 1.0]
+    list [expr {[lindex $times 0] != [lindex $times 1]}] [expr {[lindex $both 1] eq $slower}] [expr {[lindex $again 1] eq $slower}] \
+        [expr {[lindex $both 0] > [lindex $both 2]}]
+} -result {1 1 1 1}
 
 test bitcell-3.3 {the leakiest corner is picked in either order} -body {
     set table [::blesize::devices::table [two_corners] $scratch]
     set script {expr {[dict get $entry pfet ioff] + [dict get $entry nfet ioff]}}
     list [lindex [::blesize::devices::worst $table $script greatest] 0] [lindex [::blesize::devices::worst [reversed $table] $script greatest] 0]
 } -result {tt_85 tt_85}
+
+# WRITE TRANSIENT
+test bitcell-4.1 {the wordline pulse has its 50% width, also as a triangle below one ramp} -body {
+    set ramp 0.125e-9
+    set wide [lmap t {0.0625e-9 0.3e-9 0.3624e-9 0.3626e-9} {lindex [::blesize::rf_bitcell::wordline $t 0.3e-9 $ramp 1.2] 0}]
+    set narrow [lmap t {0.0625e-9 0.1125e-9 0.1624e-9 0.1626e-9} {lindex [::blesize::rf_bitcell::wordline $t 0.1e-9 $ramp 1.2] 0}]
+    list [lmap v $wide {format %.2f $v}] [lmap v $narrow {format %.2f $v}]
+} -result {{0.60 1.20 0.60 0.60} {0.60 1.08 0.60 0.60}}
+
+test bitcell-4.2 {a gate below its threshold loads the body, an open channel splits half and half, a saturated one goes to the source} -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+    set device [list nfet 1.0 1.0 0.0 [dict get $entry nfet cv] 0.0 [dict get $entry nfet vt]]
+    lassign [::blesize::rf_bitcell::gate_caps $device 0.0 0.0 0.0] s0 d0 b0
+    lassign [::blesize::rf_bitcell::gate_caps $device 1.2 0.0 0.0] s1 d1 b1
+    lassign [::blesize::rf_bitcell::gate_caps $device 1.0 1.2 0.0] s2 d2 b2
+    list [expr {$s0 == 0 && $d0 == 0 && $b0 > 0}] [expr {abs($s1 - $d1) < 1e-18 && $b1 < 0.01 * $s1}] [expr {$s2 > 0 && $d2 == 0}]
+} -result {1 1 1}
+
+test bitcell-4.3 {the least width found from above and from below is the same, and none where nothing holds} -body {
+    set test {apply {w {expr {$w >= 0.87}}}}
+    list [::blesize::rf_bitcell::least_from 1.4 0.42 1.5 0.01 $test] [::blesize::rf_bitcell::least_from 0.5 0.42 1.5 0.01 $test] \
+        [::blesize::rf_bitcell::least_from 0.5 0.42 0.8 0.01 $test]
+} -result {0.87 0.87 {}}
+
+test bitcell-4.4 {a write that no pulse completes has no write time} -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+    set weak [changed [changed $sizes wa_p w 0.42] fb_n l 0.15]
+    ::blesize::rf_bitcell::write_time $entry [changed $weak wa_p l 2.0] A 1 [::blesize::rf_bitcell::defaults]
+} -result Inf
 
 cleanupTests

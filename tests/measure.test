@@ -87,16 +87,40 @@ proc write_case {path text} {
     return $path
 }
 
-# run folder with all six files
-proc run_folder {name holds margins {rail 1.2}} {
+# Trials in the order the bench takes them: both ends of the bracket from 0 to 1.5 ns, then 11 halvings.
+# A pulse at least as wide as the write time leaves the cell written.
+proc time_text {value needed {rail 1.2}} {
+    set old [expr {$value ? 0.0 : $rail}]
+    set low 0.0
+    set high 1.5e-9
+    set rows {}
+    for {set n 0} {$n < 13} {incr n} {
+        set width [expr {$n == 0 ? $low : $n == 1 ? $high : ($low + $high) / 2}]
+        set written [expr {$width >= $needed}]
+        set q [expr {$written ? $rail - $old : $old}]
+        lappend rows [format "%.10e %.10e %.10e %.10e" $width $q [expr {$rail - $q}] $rail]
+        if {$n > 1} {
+            if {$written} {
+                set high $width
+            } else {
+                set low $width
+            }
+        }
+    }
+    return "pulse q qb vdd\n[join $rows \n]\n"
+}
+
+# run folder with all ten files
+proc run_folder {name holds margins {times {0.3e-9 0.3e-9 0.3e-9 0.3e-9}} {rail 1.2}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     foreach side {0 1} curves $holds {
         write_case [file join $folder hold_wbl_$side.txt] [hold_text $curves $rail]
     }
-    foreach {case value} {write1_a 1 write1_b 1 write0_a 0 write0_b 0} margin $margins {
+    foreach {case value} {write1_a 1 write1_b 1 write0_a 0 write0_b 0} margin $margins needed $times {
         set flip [expr {$value ? $rail - $margin : $margin}]
         write_case [file join $folder $case.txt] [write_text $value $flip $rail]
+        write_case [file join $folder time_$case.txt] [time_text $value $needed $rail]
     }
     return $folder
 }
@@ -363,14 +387,100 @@ test measure-write-5.1 {a cell that flips only past the rail has a margin below 
     list [near [dict get $result write_margin_mv] -100] [dict get $result write_worst]
 } -result {1 write0_a}
 
+# WRITE TIME
+test measure-time-1.1 {a write time of 0.351 ns is measured within 1 ps and above the limit} -body {
+    set result [::blesize::measure::bitcell [run_folder t351 [list $wide $wide] $fair {0.3e-9 0.351e-9 0.3e-9 0.3e-9}]]
+    set time [dict get $result write_time_ns]
+    list [near $time 0.351 0.001] [expr {$time > 0.35}] [dict get $result time_worst]
+} -result {1 1 write1_b}
+
+test measure-time-1.2 {a write time of 0.349 ns is measured within 1 ps and below the limit} -body {
+    set result [::blesize::measure::bitcell [run_folder t349 [list $wide $wide] $fair {0.3e-9 0.3e-9 0.349e-9 0.3e-9}]]
+    set time [dict get $result write_time_ns]
+    list [near $time 0.349 0.001] [expr {$time <= 0.35}] [dict get $result time_worst]
+} -result {1 1 write0_a}
+
+foreach slowest $cases index {0 1 2 3} {
+    foreach order {rising falling} others [list {0.20e-9 0.22e-9 0.24e-9} {0.24e-9 0.22e-9 0.20e-9}] {
+        set times [linsert $others $index 0.31e-9]
+        test measure-time-2.$slowest.$order "the slowest write is $slowest, the others $order" -body {
+            set result [::blesize::measure::bitcell [run_folder t_${slowest}_$order [list $wide $wide] $fair $times]]
+            list [dict get $result time_worst] [near [dict get $result write_time_ns] 0.31 0.001]
+        } -result [list $slowest 1]
+    }
+}
+
+test measure-time-2.1 {the greatest is picked in either order} -body {
+    list [::blesize::measure::worst {a 0.3 b 0.2} greatest] [::blesize::measure::worst {a 0.2 b 0.3} greatest]
+} -result {{a 0.3} {b 0.3}}
+
+# WRITE TIME, BAD INPUT
+test measure-time-3.1 {a bisection whose bracket never flips gives no write time rather than its end} -body {
+    set folder [run_folder tnever [list $wide $wide] $fair]
+    write_case [file join $folder time_write1_a.txt] [time_text 1 2e-9]
+    set result [::blesize::measure::bitcell $folder]
+    list [dict exists $result write_time_ns] [string match "*time_write1_a.txt: the cell is not written by the widest pulse of 1500.0 ps" \
+        [dict get $result write_time_error]] [dict exists $result write_margin_mv]
+} -result {0 1 1}
+
+test measure-time-3.1.1 {the bisection alone fails when its bracket never flips} -body {
+    ::blesize::measure::write_time {0 7.5e-10 1.5e-9} {0 0 0} {1.2 1.2 1.2} 1 1.2
+} -returnCodes error -result {trials: the cell is not written by the widest pulse of 1500.0 ps}
+
+test measure-time-3.2 {a cell written by the narrowest pulse fails} -body {
+    set folder [run_folder tnarrow [list $wide $wide] $fair]
+    write_case [file join $folder time_write0_b.txt] [time_text 0 0.0]
+    ::blesize::measure::bitcell $folder
+} -returnCodes error -match glob -result {*time_write0_b.txt: the narrowest pulse of 0.0 ps did not leave the old state standing}
+
+test measure-time-3.3 {a cell written by a pulse but not by a wider one fails} -body {
+    ::blesize::measure::write_time {0 1e-10 2e-10 3e-10} {0 1.2 0 1.2} {1.2 0 1.2 0} 1 1.2
+} -returnCodes error -match glob -result {*written by a pulse of 100.0 ps but not by one of 200.0 ps}
+
+test measure-time-3.4 {a write bracketed more coarsely than 2 ps fails} -body {
+    ::blesize::measure::write_time {0 3e-10 3.03e-10 1.5e-9} {0 0 1.2 1.2} {1.2 1.2 0 0} 1 1.2
+} -returnCodes error -match glob -result {*bracketed only between 300.0 ps and 303.0 ps}
+
+test measure-time-3.5 {a missing write time file fails} -body {
+    set folder [run_folder tmissing [list $wide $wide] $fair]
+    file delete [file join $folder time_write0_a.txt]
+    ::blesize::measure::bitcell $folder
+} -returnCodes error -match glob -result {*time_write0_a.txt: no such file}
+
+test measure-time-3.6 {a garbled write time file fails} -body {
+    set folder [run_folder tgarbled [list $wide $wide] $fair]
+    write_case [file join $folder time_write1_b.txt] "pulse q qb vdd\n0 0 1.2 1.2\n1.5e-9 1.2 0 1.2\nError: tran failed now\n"
+    ::blesize::measure::bitcell $folder
+} -returnCodes error -match glob -result {*line 4: 'Error:' is not a finite number}
+
+test measure-time-3.7 {a write time file with two trials fails} -body {
+    set folder [run_folder tfew [list $wide $wide] $fair]
+    write_case [file join $folder time_write1_b.txt] "pulse q qb vdd\n0 0 1.2 1.2\n1.5e-9 1.2 0 1.2\n"
+    ::blesize::measure::bitcell $folder
+} -returnCodes error -match glob -result {*2 points, at least 3 needed}
+
+test measure-time-3.8 {a write time file with the margin's columns fails} -body {
+    set folder [run_folder tcolumns [list $wide $wide] $fair]
+    file copy -force [file join $folder write1_a.txt] [file join $folder time_write1_a.txt]
+    ::blesize::measure::bitcell $folder
+} -returnCodes error -match glob -result {*columns 'wbl q qb vdd', expected 'pulse q qb vdd'}
+
 # ENTRY POINT
-test measure-entry-1.1 {the entry point prints both figures from SIGNOFF_DIR} -body {
-    set folder [run_folder entry [list [step_curves 0.3 0.6] $wide] {0.4 0.25 0.4 0.4}]
+test measure-entry-1.1 {the entry point prints the three figures from SIGNOFF_DIR} -body {
+    set folder [run_folder entry [list [step_curves 0.3 0.6] $wide] {0.4 0.25 0.4 0.4} {0.3e-9 0.32e-9 0.3e-9 0.3e-9}]
     set env(SIGNOFF_DIR) $folder
     set output [exec [info nameofexecutable] [file join $root bin blesize] measure bitcell]
     unset env(SIGNOFF_DIR)
     set output
-} -match regexp -result {^hold_snm_mv = 30[01]\.[0-9]\nwrite_margin_mv = 25[01]\.[0-9]$}
+} -match regexp -result {^hold_snm_mv = 30[01]\.[0-9]\nwrite_margin_mv = 25[01]\.[0-9]\nwrite_time_ns = 0\.320[0-9]$}
+
+test measure-entry-1.1.1 {the entry point prints no write time, and says why, for a cell that no pulse writes} -body {
+    set folder [run_folder entryunwritten [list $wide $wide] $fair]
+    write_case [file join $folder time_write0_b.txt] [time_text 0 2e-9]
+    set status [catch {exec -ignorestderr [info nameofexecutable] [file join $root bin blesize] measure bitcell $folder 2>@1} output]
+    list $status [string match "*write_margin_mv = *" $output] [string match "*write_time_ns*" $output] \
+        [string match "*no write time: *time_write0_b.txt: the cell is not written by the widest pulse*" $output]
+} -result {0 1 0 1}
 
 test measure-entry-1.2 {the entry point fails with a message and prints no figure when a file is missing} -body {
     set folder [run_folder entrymissing [list $wide $wide] $fair]

@@ -10,1060 +10,1060 @@ load rf_array
 box values 0.000um 0.000um 0.000um 0.000um
 getcell rf_bitcell
 identify xword0_bit0
-box values 4.510um 0.000um 4.510um 0.000um
+box values 4.490um 0.000um 4.490um 0.000um
 getcell rf_bitcell
 identify xword0_bit1
-box values 9.020um 0.000um 9.020um 0.000um
+box values 8.980um 0.000um 8.980um 0.000um
 getcell rf_bitcell
 identify xword0_bit2
-box values 13.530um 0.000um 13.530um 0.000um
+box values 13.470um 0.000um 13.470um 0.000um
 getcell rf_bitcell
 identify xword0_bit3
-box values 18.040um 0.000um 18.040um 0.000um
+box values 17.960um 0.000um 17.960um 0.000um
 getcell rf_bitcell
 identify xword0_bit4
-box values 22.550um 0.000um 22.550um 0.000um
+box values 22.450um 0.000um 22.450um 0.000um
 getcell rf_bitcell
 identify xword0_bit5
-box values 27.060um 0.000um 27.060um 0.000um
+box values 26.940um 0.000um 26.940um 0.000um
 getcell rf_bitcell
 identify xword0_bit6
-box values 31.570um 0.000um 31.570um 0.000um
+box values 31.430um 0.000um 31.430um 0.000um
 getcell rf_bitcell
 identify xword0_bit7
 
 # WORD 1
-box values 0.000um 5.500um 0.000um 5.500um
+box values 0.000um 6.180um 0.000um 6.180um
 getcell rf_bitcell v
 identify xword1_bit0
-box values 4.510um 5.500um 4.510um 5.500um
+box values 4.490um 6.180um 4.490um 6.180um
 getcell rf_bitcell v
 identify xword1_bit1
-box values 9.020um 5.500um 9.020um 5.500um
+box values 8.980um 6.180um 8.980um 6.180um
 getcell rf_bitcell v
 identify xword1_bit2
-box values 13.530um 5.500um 13.530um 5.500um
+box values 13.470um 6.180um 13.470um 6.180um
 getcell rf_bitcell v
 identify xword1_bit3
-box values 18.040um 5.500um 18.040um 5.500um
+box values 17.960um 6.180um 17.960um 6.180um
 getcell rf_bitcell v
 identify xword1_bit4
-box values 22.550um 5.500um 22.550um 5.500um
+box values 22.450um 6.180um 22.450um 6.180um
 getcell rf_bitcell v
 identify xword1_bit5
-box values 27.060um 5.500um 27.060um 5.500um
+box values 26.940um 6.180um 26.940um 6.180um
 getcell rf_bitcell v
 identify xword1_bit6
-box values 31.570um 5.500um 31.570um 5.500um
+box values 31.430um 6.180um 31.430um 6.180um
 getcell rf_bitcell v
 identify xword1_bit7
 
 # WORD 2
-box values 0.000um 11.000um 0.000um 11.000um
+box values 0.000um 12.360um 0.000um 12.360um
 getcell rf_bitcell
 identify xword2_bit0
-box values 4.510um 11.000um 4.510um 11.000um
+box values 4.490um 12.360um 4.490um 12.360um
 getcell rf_bitcell
 identify xword2_bit1
-box values 9.020um 11.000um 9.020um 11.000um
+box values 8.980um 12.360um 8.980um 12.360um
 getcell rf_bitcell
 identify xword2_bit2
-box values 13.530um 11.000um 13.530um 11.000um
+box values 13.470um 12.360um 13.470um 12.360um
 getcell rf_bitcell
 identify xword2_bit3
-box values 18.040um 11.000um 18.040um 11.000um
+box values 17.960um 12.360um 17.960um 12.360um
 getcell rf_bitcell
 identify xword2_bit4
-box values 22.550um 11.000um 22.550um 11.000um
+box values 22.450um 12.360um 22.450um 12.360um
 getcell rf_bitcell
 identify xword2_bit5
-box values 27.060um 11.000um 27.060um 11.000um
+box values 26.940um 12.360um 26.940um 12.360um
 getcell rf_bitcell
 identify xword2_bit6
-box values 31.570um 11.000um 31.570um 11.000um
+box values 31.430um 12.360um 31.430um 12.360um
 getcell rf_bitcell
 identify xword2_bit7
 
 # WORD 3
-box values 0.000um 16.500um 0.000um 16.500um
+box values 0.000um 18.540um 0.000um 18.540um
 getcell rf_bitcell v
 identify xword3_bit0
-box values 4.510um 16.500um 4.510um 16.500um
+box values 4.490um 18.540um 4.490um 18.540um
 getcell rf_bitcell v
 identify xword3_bit1
-box values 9.020um 16.500um 9.020um 16.500um
+box values 8.980um 18.540um 8.980um 18.540um
 getcell rf_bitcell v
 identify xword3_bit2
-box values 13.530um 16.500um 13.530um 16.500um
+box values 13.470um 18.540um 13.470um 18.540um
 getcell rf_bitcell v
 identify xword3_bit3
-box values 18.040um 16.500um 18.040um 16.500um
+box values 17.960um 18.540um 17.960um 18.540um
 getcell rf_bitcell v
 identify xword3_bit4
-box values 22.550um 16.500um 22.550um 16.500um
+box values 22.450um 18.540um 22.450um 18.540um
 getcell rf_bitcell v
 identify xword3_bit5
-box values 27.060um 16.500um 27.060um 16.500um
+box values 26.940um 18.540um 26.940um 18.540um
 getcell rf_bitcell v
 identify xword3_bit6
-box values 31.570um 16.500um 31.570um 16.500um
+box values 31.430um 18.540um 31.430um 18.540um
 getcell rf_bitcell v
 identify xword3_bit7
 
 # WORD 4
-box values 0.000um 22.000um 0.000um 22.000um
+box values 0.000um 24.720um 0.000um 24.720um
 getcell rf_bitcell
 identify xword4_bit0
-box values 4.510um 22.000um 4.510um 22.000um
+box values 4.490um 24.720um 4.490um 24.720um
 getcell rf_bitcell
 identify xword4_bit1
-box values 9.020um 22.000um 9.020um 22.000um
+box values 8.980um 24.720um 8.980um 24.720um
 getcell rf_bitcell
 identify xword4_bit2
-box values 13.530um 22.000um 13.530um 22.000um
+box values 13.470um 24.720um 13.470um 24.720um
 getcell rf_bitcell
 identify xword4_bit3
-box values 18.040um 22.000um 18.040um 22.000um
+box values 17.960um 24.720um 17.960um 24.720um
 getcell rf_bitcell
 identify xword4_bit4
-box values 22.550um 22.000um 22.550um 22.000um
+box values 22.450um 24.720um 22.450um 24.720um
 getcell rf_bitcell
 identify xword4_bit5
-box values 27.060um 22.000um 27.060um 22.000um
+box values 26.940um 24.720um 26.940um 24.720um
 getcell rf_bitcell
 identify xword4_bit6
-box values 31.570um 22.000um 31.570um 22.000um
+box values 31.430um 24.720um 31.430um 24.720um
 getcell rf_bitcell
 identify xword4_bit7
 
 # WORD 5
-box values 0.000um 27.500um 0.000um 27.500um
+box values 0.000um 30.900um 0.000um 30.900um
 getcell rf_bitcell v
 identify xword5_bit0
-box values 4.510um 27.500um 4.510um 27.500um
+box values 4.490um 30.900um 4.490um 30.900um
 getcell rf_bitcell v
 identify xword5_bit1
-box values 9.020um 27.500um 9.020um 27.500um
+box values 8.980um 30.900um 8.980um 30.900um
 getcell rf_bitcell v
 identify xword5_bit2
-box values 13.530um 27.500um 13.530um 27.500um
+box values 13.470um 30.900um 13.470um 30.900um
 getcell rf_bitcell v
 identify xword5_bit3
-box values 18.040um 27.500um 18.040um 27.500um
+box values 17.960um 30.900um 17.960um 30.900um
 getcell rf_bitcell v
 identify xword5_bit4
-box values 22.550um 27.500um 22.550um 27.500um
+box values 22.450um 30.900um 22.450um 30.900um
 getcell rf_bitcell v
 identify xword5_bit5
-box values 27.060um 27.500um 27.060um 27.500um
+box values 26.940um 30.900um 26.940um 30.900um
 getcell rf_bitcell v
 identify xword5_bit6
-box values 31.570um 27.500um 31.570um 27.500um
+box values 31.430um 30.900um 31.430um 30.900um
 getcell rf_bitcell v
 identify xword5_bit7
 
 # WORD 6
-box values 0.000um 33.000um 0.000um 33.000um
+box values 0.000um 37.080um 0.000um 37.080um
 getcell rf_bitcell
 identify xword6_bit0
-box values 4.510um 33.000um 4.510um 33.000um
+box values 4.490um 37.080um 4.490um 37.080um
 getcell rf_bitcell
 identify xword6_bit1
-box values 9.020um 33.000um 9.020um 33.000um
+box values 8.980um 37.080um 8.980um 37.080um
 getcell rf_bitcell
 identify xword6_bit2
-box values 13.530um 33.000um 13.530um 33.000um
+box values 13.470um 37.080um 13.470um 37.080um
 getcell rf_bitcell
 identify xword6_bit3
-box values 18.040um 33.000um 18.040um 33.000um
+box values 17.960um 37.080um 17.960um 37.080um
 getcell rf_bitcell
 identify xword6_bit4
-box values 22.550um 33.000um 22.550um 33.000um
+box values 22.450um 37.080um 22.450um 37.080um
 getcell rf_bitcell
 identify xword6_bit5
-box values 27.060um 33.000um 27.060um 33.000um
+box values 26.940um 37.080um 26.940um 37.080um
 getcell rf_bitcell
 identify xword6_bit6
-box values 31.570um 33.000um 31.570um 33.000um
+box values 31.430um 37.080um 31.430um 37.080um
 getcell rf_bitcell
 identify xword6_bit7
 
 # WORD 7
-box values 0.000um 38.500um 0.000um 38.500um
+box values 0.000um 43.260um 0.000um 43.260um
 getcell rf_bitcell v
 identify xword7_bit0
-box values 4.510um 38.500um 4.510um 38.500um
+box values 4.490um 43.260um 4.490um 43.260um
 getcell rf_bitcell v
 identify xword7_bit1
-box values 9.020um 38.500um 9.020um 38.500um
+box values 8.980um 43.260um 8.980um 43.260um
 getcell rf_bitcell v
 identify xword7_bit2
-box values 13.530um 38.500um 13.530um 38.500um
+box values 13.470um 43.260um 13.470um 43.260um
 getcell rf_bitcell v
 identify xword7_bit3
-box values 18.040um 38.500um 18.040um 38.500um
+box values 17.960um 43.260um 17.960um 43.260um
 getcell rf_bitcell v
 identify xword7_bit4
-box values 22.550um 38.500um 22.550um 38.500um
+box values 22.450um 43.260um 22.450um 43.260um
 getcell rf_bitcell v
 identify xword7_bit5
-box values 27.060um 38.500um 27.060um 38.500um
+box values 26.940um 43.260um 26.940um 43.260um
 getcell rf_bitcell v
 identify xword7_bit6
-box values 31.570um 38.500um 31.570um 38.500um
+box values 31.430um 43.260um 31.430um 43.260um
 getcell rf_bitcell v
 identify xword7_bit7
 
 # WORD 8
-box values 0.000um 44.000um 0.000um 44.000um
+box values 0.000um 49.440um 0.000um 49.440um
 getcell rf_bitcell
 identify xword8_bit0
-box values 4.510um 44.000um 4.510um 44.000um
+box values 4.490um 49.440um 4.490um 49.440um
 getcell rf_bitcell
 identify xword8_bit1
-box values 9.020um 44.000um 9.020um 44.000um
+box values 8.980um 49.440um 8.980um 49.440um
 getcell rf_bitcell
 identify xword8_bit2
-box values 13.530um 44.000um 13.530um 44.000um
+box values 13.470um 49.440um 13.470um 49.440um
 getcell rf_bitcell
 identify xword8_bit3
-box values 18.040um 44.000um 18.040um 44.000um
+box values 17.960um 49.440um 17.960um 49.440um
 getcell rf_bitcell
 identify xword8_bit4
-box values 22.550um 44.000um 22.550um 44.000um
+box values 22.450um 49.440um 22.450um 49.440um
 getcell rf_bitcell
 identify xword8_bit5
-box values 27.060um 44.000um 27.060um 44.000um
+box values 26.940um 49.440um 26.940um 49.440um
 getcell rf_bitcell
 identify xword8_bit6
-box values 31.570um 44.000um 31.570um 44.000um
+box values 31.430um 49.440um 31.430um 49.440um
 getcell rf_bitcell
 identify xword8_bit7
 
 # WORD 9
-box values 0.000um 49.500um 0.000um 49.500um
+box values 0.000um 55.620um 0.000um 55.620um
 getcell rf_bitcell v
 identify xword9_bit0
-box values 4.510um 49.500um 4.510um 49.500um
+box values 4.490um 55.620um 4.490um 55.620um
 getcell rf_bitcell v
 identify xword9_bit1
-box values 9.020um 49.500um 9.020um 49.500um
+box values 8.980um 55.620um 8.980um 55.620um
 getcell rf_bitcell v
 identify xword9_bit2
-box values 13.530um 49.500um 13.530um 49.500um
+box values 13.470um 55.620um 13.470um 55.620um
 getcell rf_bitcell v
 identify xword9_bit3
-box values 18.040um 49.500um 18.040um 49.500um
+box values 17.960um 55.620um 17.960um 55.620um
 getcell rf_bitcell v
 identify xword9_bit4
-box values 22.550um 49.500um 22.550um 49.500um
+box values 22.450um 55.620um 22.450um 55.620um
 getcell rf_bitcell v
 identify xword9_bit5
-box values 27.060um 49.500um 27.060um 49.500um
+box values 26.940um 55.620um 26.940um 55.620um
 getcell rf_bitcell v
 identify xword9_bit6
-box values 31.570um 49.500um 31.570um 49.500um
+box values 31.430um 55.620um 31.430um 55.620um
 getcell rf_bitcell v
 identify xword9_bit7
 
 # WORD 10
-box values 0.000um 55.000um 0.000um 55.000um
+box values 0.000um 61.800um 0.000um 61.800um
 getcell rf_bitcell
 identify xword10_bit0
-box values 4.510um 55.000um 4.510um 55.000um
+box values 4.490um 61.800um 4.490um 61.800um
 getcell rf_bitcell
 identify xword10_bit1
-box values 9.020um 55.000um 9.020um 55.000um
+box values 8.980um 61.800um 8.980um 61.800um
 getcell rf_bitcell
 identify xword10_bit2
-box values 13.530um 55.000um 13.530um 55.000um
+box values 13.470um 61.800um 13.470um 61.800um
 getcell rf_bitcell
 identify xword10_bit3
-box values 18.040um 55.000um 18.040um 55.000um
+box values 17.960um 61.800um 17.960um 61.800um
 getcell rf_bitcell
 identify xword10_bit4
-box values 22.550um 55.000um 22.550um 55.000um
+box values 22.450um 61.800um 22.450um 61.800um
 getcell rf_bitcell
 identify xword10_bit5
-box values 27.060um 55.000um 27.060um 55.000um
+box values 26.940um 61.800um 26.940um 61.800um
 getcell rf_bitcell
 identify xword10_bit6
-box values 31.570um 55.000um 31.570um 55.000um
+box values 31.430um 61.800um 31.430um 61.800um
 getcell rf_bitcell
 identify xword10_bit7
 
 # WORD 11
-box values 0.000um 60.500um 0.000um 60.500um
+box values 0.000um 67.980um 0.000um 67.980um
 getcell rf_bitcell v
 identify xword11_bit0
-box values 4.510um 60.500um 4.510um 60.500um
+box values 4.490um 67.980um 4.490um 67.980um
 getcell rf_bitcell v
 identify xword11_bit1
-box values 9.020um 60.500um 9.020um 60.500um
+box values 8.980um 67.980um 8.980um 67.980um
 getcell rf_bitcell v
 identify xword11_bit2
-box values 13.530um 60.500um 13.530um 60.500um
+box values 13.470um 67.980um 13.470um 67.980um
 getcell rf_bitcell v
 identify xword11_bit3
-box values 18.040um 60.500um 18.040um 60.500um
+box values 17.960um 67.980um 17.960um 67.980um
 getcell rf_bitcell v
 identify xword11_bit4
-box values 22.550um 60.500um 22.550um 60.500um
+box values 22.450um 67.980um 22.450um 67.980um
 getcell rf_bitcell v
 identify xword11_bit5
-box values 27.060um 60.500um 27.060um 60.500um
+box values 26.940um 67.980um 26.940um 67.980um
 getcell rf_bitcell v
 identify xword11_bit6
-box values 31.570um 60.500um 31.570um 60.500um
+box values 31.430um 67.980um 31.430um 67.980um
 getcell rf_bitcell v
 identify xword11_bit7
 
 # WORD 12
-box values 0.000um 66.000um 0.000um 66.000um
+box values 0.000um 74.160um 0.000um 74.160um
 getcell rf_bitcell
 identify xword12_bit0
-box values 4.510um 66.000um 4.510um 66.000um
+box values 4.490um 74.160um 4.490um 74.160um
 getcell rf_bitcell
 identify xword12_bit1
-box values 9.020um 66.000um 9.020um 66.000um
+box values 8.980um 74.160um 8.980um 74.160um
 getcell rf_bitcell
 identify xword12_bit2
-box values 13.530um 66.000um 13.530um 66.000um
+box values 13.470um 74.160um 13.470um 74.160um
 getcell rf_bitcell
 identify xword12_bit3
-box values 18.040um 66.000um 18.040um 66.000um
+box values 17.960um 74.160um 17.960um 74.160um
 getcell rf_bitcell
 identify xword12_bit4
-box values 22.550um 66.000um 22.550um 66.000um
+box values 22.450um 74.160um 22.450um 74.160um
 getcell rf_bitcell
 identify xword12_bit5
-box values 27.060um 66.000um 27.060um 66.000um
+box values 26.940um 74.160um 26.940um 74.160um
 getcell rf_bitcell
 identify xword12_bit6
-box values 31.570um 66.000um 31.570um 66.000um
+box values 31.430um 74.160um 31.430um 74.160um
 getcell rf_bitcell
 identify xword12_bit7
 
 # WORD 13
-box values 0.000um 71.500um 0.000um 71.500um
+box values 0.000um 80.340um 0.000um 80.340um
 getcell rf_bitcell v
 identify xword13_bit0
-box values 4.510um 71.500um 4.510um 71.500um
+box values 4.490um 80.340um 4.490um 80.340um
 getcell rf_bitcell v
 identify xword13_bit1
-box values 9.020um 71.500um 9.020um 71.500um
+box values 8.980um 80.340um 8.980um 80.340um
 getcell rf_bitcell v
 identify xword13_bit2
-box values 13.530um 71.500um 13.530um 71.500um
+box values 13.470um 80.340um 13.470um 80.340um
 getcell rf_bitcell v
 identify xword13_bit3
-box values 18.040um 71.500um 18.040um 71.500um
+box values 17.960um 80.340um 17.960um 80.340um
 getcell rf_bitcell v
 identify xword13_bit4
-box values 22.550um 71.500um 22.550um 71.500um
+box values 22.450um 80.340um 22.450um 80.340um
 getcell rf_bitcell v
 identify xword13_bit5
-box values 27.060um 71.500um 27.060um 71.500um
+box values 26.940um 80.340um 26.940um 80.340um
 getcell rf_bitcell v
 identify xword13_bit6
-box values 31.570um 71.500um 31.570um 71.500um
+box values 31.430um 80.340um 31.430um 80.340um
 getcell rf_bitcell v
 identify xword13_bit7
 
 # WORD 14
-box values 0.000um 77.000um 0.000um 77.000um
+box values 0.000um 86.520um 0.000um 86.520um
 getcell rf_bitcell
 identify xword14_bit0
-box values 4.510um 77.000um 4.510um 77.000um
+box values 4.490um 86.520um 4.490um 86.520um
 getcell rf_bitcell
 identify xword14_bit1
-box values 9.020um 77.000um 9.020um 77.000um
+box values 8.980um 86.520um 8.980um 86.520um
 getcell rf_bitcell
 identify xword14_bit2
-box values 13.530um 77.000um 13.530um 77.000um
+box values 13.470um 86.520um 13.470um 86.520um
 getcell rf_bitcell
 identify xword14_bit3
-box values 18.040um 77.000um 18.040um 77.000um
+box values 17.960um 86.520um 17.960um 86.520um
 getcell rf_bitcell
 identify xword14_bit4
-box values 22.550um 77.000um 22.550um 77.000um
+box values 22.450um 86.520um 22.450um 86.520um
 getcell rf_bitcell
 identify xword14_bit5
-box values 27.060um 77.000um 27.060um 77.000um
+box values 26.940um 86.520um 26.940um 86.520um
 getcell rf_bitcell
 identify xword14_bit6
-box values 31.570um 77.000um 31.570um 77.000um
+box values 31.430um 86.520um 31.430um 86.520um
 getcell rf_bitcell
 identify xword14_bit7
 
 # WORD 15
-box values 0.000um 82.500um 0.000um 82.500um
+box values 0.000um 92.700um 0.000um 92.700um
 getcell rf_bitcell v
 identify xword15_bit0
-box values 4.510um 82.500um 4.510um 82.500um
+box values 4.490um 92.700um 4.490um 92.700um
 getcell rf_bitcell v
 identify xword15_bit1
-box values 9.020um 82.500um 9.020um 82.500um
+box values 8.980um 92.700um 8.980um 92.700um
 getcell rf_bitcell v
 identify xword15_bit2
-box values 13.530um 82.500um 13.530um 82.500um
+box values 13.470um 92.700um 13.470um 92.700um
 getcell rf_bitcell v
 identify xword15_bit3
-box values 18.040um 82.500um 18.040um 82.500um
+box values 17.960um 92.700um 17.960um 92.700um
 getcell rf_bitcell v
 identify xword15_bit4
-box values 22.550um 82.500um 22.550um 82.500um
+box values 22.450um 92.700um 22.450um 92.700um
 getcell rf_bitcell v
 identify xword15_bit5
-box values 27.060um 82.500um 27.060um 82.500um
+box values 26.940um 92.700um 26.940um 92.700um
 getcell rf_bitcell v
 identify xword15_bit6
-box values 31.570um 82.500um 31.570um 82.500um
+box values 31.430um 92.700um 31.430um 92.700um
 getcell rf_bitcell v
 identify xword15_bit7
 
 # LABEL PINS
-box values 0.040um 1.675um 0.180um 1.815um
+box values 0.040um 1.715um 0.180um 1.855um
 label {WWLA[0]} c m1
 port make 1
 port use signal
 port class bidirectional
-box values 0.040um 9.185um 0.180um 9.325um
+box values 0.040um 10.505um 0.180um 10.645um
 label {WWLA[1]} c m1
 port make 2
 port use signal
 port class bidirectional
-box values 0.040um 12.675um 0.180um 12.815um
+box values 0.040um 14.075um 0.180um 14.215um
 label {WWLA[2]} c m1
 port make 3
 port use signal
 port class bidirectional
-box values 0.040um 20.185um 0.180um 20.325um
+box values 0.040um 22.865um 0.180um 23.005um
 label {WWLA[3]} c m1
 port make 4
 port use signal
 port class bidirectional
-box values 0.040um 23.675um 0.180um 23.815um
+box values 0.040um 26.435um 0.180um 26.575um
 label {WWLA[4]} c m1
 port make 5
 port use signal
 port class bidirectional
-box values 0.040um 31.185um 0.180um 31.325um
+box values 0.040um 35.225um 0.180um 35.365um
 label {WWLA[5]} c m1
 port make 6
 port use signal
 port class bidirectional
-box values 0.040um 34.675um 0.180um 34.815um
+box values 0.040um 38.795um 0.180um 38.935um
 label {WWLA[6]} c m1
 port make 7
 port use signal
 port class bidirectional
-box values 0.040um 42.185um 0.180um 42.325um
+box values 0.040um 47.585um 0.180um 47.725um
 label {WWLA[7]} c m1
 port make 8
 port use signal
 port class bidirectional
-box values 0.040um 45.675um 0.180um 45.815um
+box values 0.040um 51.155um 0.180um 51.295um
 label {WWLA[8]} c m1
 port make 9
 port use signal
 port class bidirectional
-box values 0.040um 53.185um 0.180um 53.325um
+box values 0.040um 59.945um 0.180um 60.085um
 label {WWLA[9]} c m1
 port make 10
 port use signal
 port class bidirectional
-box values 0.040um 56.675um 0.180um 56.815um
+box values 0.040um 63.515um 0.180um 63.655um
 label {WWLA[10]} c m1
 port make 11
 port use signal
 port class bidirectional
-box values 0.040um 64.185um 0.180um 64.325um
+box values 0.040um 72.305um 0.180um 72.445um
 label {WWLA[11]} c m1
 port make 12
 port use signal
 port class bidirectional
-box values 0.040um 67.675um 0.180um 67.815um
+box values 0.040um 75.875um 0.180um 76.015um
 label {WWLA[12]} c m1
 port make 13
 port use signal
 port class bidirectional
-box values 0.040um 75.185um 0.180um 75.325um
+box values 0.040um 84.665um 0.180um 84.805um
 label {WWLA[13]} c m1
 port make 14
 port use signal
 port class bidirectional
-box values 0.040um 78.675um 0.180um 78.815um
+box values 0.040um 88.235um 0.180um 88.375um
 label {WWLA[14]} c m1
 port make 15
 port use signal
 port class bidirectional
-box values 0.040um 86.185um 0.180um 86.325um
+box values 0.040um 97.025um 0.180um 97.165um
 label {WWLA[15]} c m1
 port make 16
 port use signal
 port class bidirectional
-box values 0.040um 4.675um 0.180um 4.815um
+box values 0.040um 5.355um 0.180um 5.495um
 label {WWLAB[0]} c m1
 port make 17
 port use signal
 port class bidirectional
-box values 0.040um 6.185um 0.180um 6.325um
+box values 0.040um 6.865um 0.180um 7.005um
 label {WWLAB[1]} c m1
 port make 18
 port use signal
 port class bidirectional
-box values 0.040um 15.675um 0.180um 15.815um
+box values 0.040um 17.715um 0.180um 17.855um
 label {WWLAB[2]} c m1
 port make 19
 port use signal
 port class bidirectional
-box values 0.040um 17.185um 0.180um 17.325um
+box values 0.040um 19.225um 0.180um 19.365um
 label {WWLAB[3]} c m1
 port make 20
 port use signal
 port class bidirectional
-box values 0.040um 26.675um 0.180um 26.815um
+box values 0.040um 30.075um 0.180um 30.215um
 label {WWLAB[4]} c m1
 port make 21
 port use signal
 port class bidirectional
-box values 0.040um 28.185um 0.180um 28.325um
+box values 0.040um 31.585um 0.180um 31.725um
 label {WWLAB[5]} c m1
 port make 22
 port use signal
 port class bidirectional
-box values 0.040um 37.675um 0.180um 37.815um
+box values 0.040um 42.435um 0.180um 42.575um
 label {WWLAB[6]} c m1
 port make 23
 port use signal
 port class bidirectional
-box values 0.040um 39.185um 0.180um 39.325um
+box values 0.040um 43.945um 0.180um 44.085um
 label {WWLAB[7]} c m1
 port make 24
 port use signal
 port class bidirectional
-box values 0.040um 48.675um 0.180um 48.815um
+box values 0.040um 54.795um 0.180um 54.935um
 label {WWLAB[8]} c m1
 port make 25
 port use signal
 port class bidirectional
-box values 0.040um 50.185um 0.180um 50.325um
+box values 0.040um 56.305um 0.180um 56.445um
 label {WWLAB[9]} c m1
 port make 26
 port use signal
 port class bidirectional
-box values 0.040um 59.675um 0.180um 59.815um
+box values 0.040um 67.155um 0.180um 67.295um
 label {WWLAB[10]} c m1
 port make 27
 port use signal
 port class bidirectional
-box values 0.040um 61.185um 0.180um 61.325um
+box values 0.040um 68.665um 0.180um 68.805um
 label {WWLAB[11]} c m1
 port make 28
 port use signal
 port class bidirectional
-box values 0.040um 70.675um 0.180um 70.815um
+box values 0.040um 79.515um 0.180um 79.655um
 label {WWLAB[12]} c m1
 port make 29
 port use signal
 port class bidirectional
-box values 0.040um 72.185um 0.180um 72.325um
+box values 0.040um 81.025um 0.180um 81.165um
 label {WWLAB[13]} c m1
 port make 30
 port use signal
 port class bidirectional
-box values 0.040um 81.675um 0.180um 81.815um
+box values 0.040um 91.875um 0.180um 92.015um
 label {WWLAB[14]} c m1
 port make 31
 port use signal
 port class bidirectional
-box values 0.040um 83.185um 0.180um 83.325um
+box values 0.040um 93.385um 0.180um 93.525um
 label {WWLAB[15]} c m1
 port make 32
 port use signal
 port class bidirectional
-box values 0.040um 2.045um 0.180um 2.185um
+box values 0.040um 2.085um 0.180um 2.225um
 label {WWLB[0]} c m1
 port make 33
 port use signal
 port class bidirectional
-box values 0.040um 8.815um 0.180um 8.955um
+box values 0.040um 10.135um 0.180um 10.275um
 label {WWLB[1]} c m1
 port make 34
 port use signal
 port class bidirectional
-box values 0.040um 13.045um 0.180um 13.185um
+box values 0.040um 14.445um 0.180um 14.585um
 label {WWLB[2]} c m1
 port make 35
 port use signal
 port class bidirectional
-box values 0.040um 19.815um 0.180um 19.955um
+box values 0.040um 22.495um 0.180um 22.635um
 label {WWLB[3]} c m1
 port make 36
 port use signal
 port class bidirectional
-box values 0.040um 24.045um 0.180um 24.185um
+box values 0.040um 26.805um 0.180um 26.945um
 label {WWLB[4]} c m1
 port make 37
 port use signal
 port class bidirectional
-box values 0.040um 30.815um 0.180um 30.955um
+box values 0.040um 34.855um 0.180um 34.995um
 label {WWLB[5]} c m1
 port make 38
 port use signal
 port class bidirectional
-box values 0.040um 35.045um 0.180um 35.185um
+box values 0.040um 39.165um 0.180um 39.305um
 label {WWLB[6]} c m1
 port make 39
 port use signal
 port class bidirectional
-box values 0.040um 41.815um 0.180um 41.955um
+box values 0.040um 47.215um 0.180um 47.355um
 label {WWLB[7]} c m1
 port make 40
 port use signal
 port class bidirectional
-box values 0.040um 46.045um 0.180um 46.185um
+box values 0.040um 51.525um 0.180um 51.665um
 label {WWLB[8]} c m1
 port make 41
 port use signal
 port class bidirectional
-box values 0.040um 52.815um 0.180um 52.955um
+box values 0.040um 59.575um 0.180um 59.715um
 label {WWLB[9]} c m1
 port make 42
 port use signal
 port class bidirectional
-box values 0.040um 57.045um 0.180um 57.185um
+box values 0.040um 63.885um 0.180um 64.025um
 label {WWLB[10]} c m1
 port make 43
 port use signal
 port class bidirectional
-box values 0.040um 63.815um 0.180um 63.955um
+box values 0.040um 71.935um 0.180um 72.075um
 label {WWLB[11]} c m1
 port make 44
 port use signal
 port class bidirectional
-box values 0.040um 68.045um 0.180um 68.185um
+box values 0.040um 76.245um 0.180um 76.385um
 label {WWLB[12]} c m1
 port make 45
 port use signal
 port class bidirectional
-box values 0.040um 74.815um 0.180um 74.955um
+box values 0.040um 84.295um 0.180um 84.435um
 label {WWLB[13]} c m1
 port make 46
 port use signal
 port class bidirectional
-box values 0.040um 79.045um 0.180um 79.185um
+box values 0.040um 88.605um 0.180um 88.745um
 label {WWLB[14]} c m1
 port make 47
 port use signal
 port class bidirectional
-box values 0.040um 85.815um 0.180um 85.955um
+box values 0.040um 96.655um 0.180um 96.795um
 label {WWLB[15]} c m1
 port make 48
 port use signal
 port class bidirectional
-box values 0.040um 5.045um 0.180um 5.185um
+box values 0.040um 5.725um 0.180um 5.865um
 label {WWLBB[0]} c m1
 port make 49
 port use signal
 port class bidirectional
-box values 0.040um 5.815um 0.180um 5.955um
+box values 0.040um 6.495um 0.180um 6.635um
 label {WWLBB[1]} c m1
 port make 50
 port use signal
 port class bidirectional
-box values 0.040um 16.045um 0.180um 16.185um
+box values 0.040um 18.085um 0.180um 18.225um
 label {WWLBB[2]} c m1
 port make 51
 port use signal
 port class bidirectional
-box values 0.040um 16.815um 0.180um 16.955um
+box values 0.040um 18.855um 0.180um 18.995um
 label {WWLBB[3]} c m1
 port make 52
 port use signal
 port class bidirectional
-box values 0.040um 27.045um 0.180um 27.185um
+box values 0.040um 30.445um 0.180um 30.585um
 label {WWLBB[4]} c m1
 port make 53
 port use signal
 port class bidirectional
-box values 0.040um 27.815um 0.180um 27.955um
+box values 0.040um 31.215um 0.180um 31.355um
 label {WWLBB[5]} c m1
 port make 54
 port use signal
 port class bidirectional
-box values 0.040um 38.045um 0.180um 38.185um
+box values 0.040um 42.805um 0.180um 42.945um
 label {WWLBB[6]} c m1
 port make 55
 port use signal
 port class bidirectional
-box values 0.040um 38.815um 0.180um 38.955um
+box values 0.040um 43.575um 0.180um 43.715um
 label {WWLBB[7]} c m1
 port make 56
 port use signal
 port class bidirectional
-box values 0.040um 49.045um 0.180um 49.185um
+box values 0.040um 55.165um 0.180um 55.305um
 label {WWLBB[8]} c m1
 port make 57
 port use signal
 port class bidirectional
-box values 0.040um 49.815um 0.180um 49.955um
+box values 0.040um 55.935um 0.180um 56.075um
 label {WWLBB[9]} c m1
 port make 58
 port use signal
 port class bidirectional
-box values 0.040um 60.045um 0.180um 60.185um
+box values 0.040um 67.525um 0.180um 67.665um
 label {WWLBB[10]} c m1
 port make 59
 port use signal
 port class bidirectional
-box values 0.040um 60.815um 0.180um 60.955um
+box values 0.040um 68.295um 0.180um 68.435um
 label {WWLBB[11]} c m1
 port make 60
 port use signal
 port class bidirectional
-box values 0.040um 71.045um 0.180um 71.185um
+box values 0.040um 79.885um 0.180um 80.025um
 label {WWLBB[12]} c m1
 port make 61
 port use signal
 port class bidirectional
-box values 0.040um 71.815um 0.180um 71.955um
+box values 0.040um 80.655um 0.180um 80.795um
 label {WWLBB[13]} c m1
 port make 62
 port use signal
 port class bidirectional
-box values 0.040um 82.045um 0.180um 82.185um
+box values 0.040um 92.245um 0.180um 92.385um
 label {WWLBB[14]} c m1
 port make 63
 port use signal
 port class bidirectional
-box values 0.040um 82.815um 0.180um 82.955um
+box values 0.040um 93.015um 0.180um 93.155um
 label {WWLBB[15]} c m1
 port make 64
 port use signal
 port class bidirectional
-box values 35.900um 0.685um 36.040um 0.825um
+box values 35.740um 0.685um 35.880um 0.825um
 label {RWL0[0]} c m1
 port make 65
 port use signal
 port class bidirectional
-box values 35.900um 10.175um 36.040um 10.315um
+box values 35.740um 11.535um 35.880um 11.675um
 label {RWL0[1]} c m1
 port make 66
 port use signal
 port class bidirectional
-box values 35.900um 11.685um 36.040um 11.825um
+box values 35.740um 13.045um 35.880um 13.185um
 label {RWL0[2]} c m1
 port make 67
 port use signal
 port class bidirectional
-box values 35.900um 21.175um 36.040um 21.315um
+box values 35.740um 23.895um 35.880um 24.035um
 label {RWL0[3]} c m1
 port make 68
 port use signal
 port class bidirectional
-box values 35.900um 22.685um 36.040um 22.825um
+box values 35.740um 25.405um 35.880um 25.545um
 label {RWL0[4]} c m1
 port make 69
 port use signal
 port class bidirectional
-box values 35.900um 32.175um 36.040um 32.315um
+box values 35.740um 36.255um 35.880um 36.395um
 label {RWL0[5]} c m1
 port make 70
 port use signal
 port class bidirectional
-box values 35.900um 33.685um 36.040um 33.825um
+box values 35.740um 37.765um 35.880um 37.905um
 label {RWL0[6]} c m1
 port make 71
 port use signal
 port class bidirectional
-box values 35.900um 43.175um 36.040um 43.315um
+box values 35.740um 48.615um 35.880um 48.755um
 label {RWL0[7]} c m1
 port make 72
 port use signal
 port class bidirectional
-box values 35.900um 44.685um 36.040um 44.825um
+box values 35.740um 50.125um 35.880um 50.265um
 label {RWL0[8]} c m1
 port make 73
 port use signal
 port class bidirectional
-box values 35.900um 54.175um 36.040um 54.315um
+box values 35.740um 60.975um 35.880um 61.115um
 label {RWL0[9]} c m1
 port make 74
 port use signal
 port class bidirectional
-box values 35.900um 55.685um 36.040um 55.825um
+box values 35.740um 62.485um 35.880um 62.625um
 label {RWL0[10]} c m1
 port make 75
 port use signal
 port class bidirectional
-box values 35.900um 65.175um 36.040um 65.315um
+box values 35.740um 73.335um 35.880um 73.475um
 label {RWL0[11]} c m1
 port make 76
 port use signal
 port class bidirectional
-box values 35.900um 66.685um 36.040um 66.825um
+box values 35.740um 74.845um 35.880um 74.985um
 label {RWL0[12]} c m1
 port make 77
 port use signal
 port class bidirectional
-box values 35.900um 76.175um 36.040um 76.315um
+box values 35.740um 85.695um 35.880um 85.835um
 label {RWL0[13]} c m1
 port make 78
 port use signal
 port class bidirectional
-box values 35.900um 77.685um 36.040um 77.825um
+box values 35.740um 87.205um 35.880um 87.345um
 label {RWL0[14]} c m1
 port make 79
 port use signal
 port class bidirectional
-box values 35.900um 87.175um 36.040um 87.315um
+box values 35.740um 98.055um 35.880um 98.195um
 label {RWL0[15]} c m1
 port make 80
 port use signal
 port class bidirectional
-box values 35.900um 0.315um 36.040um 0.455um
+box values 35.740um 0.315um 35.880um 0.455um
 label {RWL1[0]} c m1
 port make 81
 port use signal
 port class bidirectional
-box values 35.900um 10.545um 36.040um 10.685um
+box values 35.740um 11.905um 35.880um 12.045um
 label {RWL1[1]} c m1
 port make 82
 port use signal
 port class bidirectional
-box values 35.900um 11.315um 36.040um 11.455um
+box values 35.740um 12.675um 35.880um 12.815um
 label {RWL1[2]} c m1
 port make 83
 port use signal
 port class bidirectional
-box values 35.900um 21.545um 36.040um 21.685um
+box values 35.740um 24.265um 35.880um 24.405um
 label {RWL1[3]} c m1
 port make 84
 port use signal
 port class bidirectional
-box values 35.900um 22.315um 36.040um 22.455um
+box values 35.740um 25.035um 35.880um 25.175um
 label {RWL1[4]} c m1
 port make 85
 port use signal
 port class bidirectional
-box values 35.900um 32.545um 36.040um 32.685um
+box values 35.740um 36.625um 35.880um 36.765um
 label {RWL1[5]} c m1
 port make 86
 port use signal
 port class bidirectional
-box values 35.900um 33.315um 36.040um 33.455um
+box values 35.740um 37.395um 35.880um 37.535um
 label {RWL1[6]} c m1
 port make 87
 port use signal
 port class bidirectional
-box values 35.900um 43.545um 36.040um 43.685um
+box values 35.740um 48.985um 35.880um 49.125um
 label {RWL1[7]} c m1
 port make 88
 port use signal
 port class bidirectional
-box values 35.900um 44.315um 36.040um 44.455um
+box values 35.740um 49.755um 35.880um 49.895um
 label {RWL1[8]} c m1
 port make 89
 port use signal
 port class bidirectional
-box values 35.900um 54.545um 36.040um 54.685um
+box values 35.740um 61.345um 35.880um 61.485um
 label {RWL1[9]} c m1
 port make 90
 port use signal
 port class bidirectional
-box values 35.900um 55.315um 36.040um 55.455um
+box values 35.740um 62.115um 35.880um 62.255um
 label {RWL1[10]} c m1
 port make 91
 port use signal
 port class bidirectional
-box values 35.900um 65.545um 36.040um 65.685um
+box values 35.740um 73.705um 35.880um 73.845um
 label {RWL1[11]} c m1
 port make 92
 port use signal
 port class bidirectional
-box values 35.900um 66.315um 36.040um 66.455um
+box values 35.740um 74.475um 35.880um 74.615um
 label {RWL1[12]} c m1
 port make 93
 port use signal
 port class bidirectional
-box values 35.900um 76.545um 36.040um 76.685um
+box values 35.740um 86.065um 35.880um 86.205um
 label {RWL1[13]} c m1
 port make 94
 port use signal
 port class bidirectional
-box values 35.900um 77.315um 36.040um 77.455um
+box values 35.740um 86.835um 35.880um 86.975um
 label {RWL1[14]} c m1
 port make 95
 port use signal
 port class bidirectional
-box values 35.900um 87.545um 36.040um 87.685um
+box values 35.740um 98.425um 35.880um 98.565um
 label {RWL1[15]} c m1
 port make 96
 port use signal
 port class bidirectional
-box values 2.785um 0.040um 2.925um 0.180um
+box values 2.830um 0.040um 2.970um 0.180um
 label {WBLA[0]} c m2
 port make 97
 port use signal
 port class bidirectional
-box values 7.295um 0.040um 7.435um 0.180um
+box values 7.320um 0.040um 7.460um 0.180um
 label {WBLA[1]} c m2
 port make 98
 port use signal
 port class bidirectional
-box values 11.805um 0.040um 11.945um 0.180um
+box values 11.810um 0.040um 11.950um 0.180um
 label {WBLA[2]} c m2
 port make 99
 port use signal
 port class bidirectional
-box values 16.315um 0.040um 16.455um 0.180um
+box values 16.300um 0.040um 16.440um 0.180um
 label {WBLA[3]} c m2
 port make 100
 port use signal
 port class bidirectional
-box values 20.825um 0.040um 20.965um 0.180um
+box values 20.790um 0.040um 20.930um 0.180um
 label {WBLA[4]} c m2
 port make 101
 port use signal
 port class bidirectional
-box values 25.335um 0.040um 25.475um 0.180um
+box values 25.280um 0.040um 25.420um 0.180um
 label {WBLA[5]} c m2
 port make 102
 port use signal
 port class bidirectional
-box values 29.845um 0.040um 29.985um 0.180um
+box values 29.770um 0.040um 29.910um 0.180um
 label {WBLA[6]} c m2
 port make 103
 port use signal
 port class bidirectional
-box values 34.355um 0.040um 34.495um 0.180um
+box values 34.260um 0.040um 34.400um 0.180um
 label {WBLA[7]} c m2
 port make 104
 port use signal
 port class bidirectional
-box values 4.045um 0.040um 4.185um 0.180um
+box values 4.090um 0.040um 4.230um 0.180um
 label {WBLB[0]} c m2
 port make 105
 port use signal
 port class bidirectional
-box values 8.555um 0.040um 8.695um 0.180um
+box values 8.580um 0.040um 8.720um 0.180um
 label {WBLB[1]} c m2
 port make 106
 port use signal
 port class bidirectional
-box values 13.065um 0.040um 13.205um 0.180um
+box values 13.070um 0.040um 13.210um 0.180um
 label {WBLB[2]} c m2
 port make 107
 port use signal
 port class bidirectional
-box values 17.575um 0.040um 17.715um 0.180um
+box values 17.560um 0.040um 17.700um 0.180um
 label {WBLB[3]} c m2
 port make 108
 port use signal
 port class bidirectional
-box values 22.085um 0.040um 22.225um 0.180um
+box values 22.050um 0.040um 22.190um 0.180um
 label {WBLB[4]} c m2
 port make 109
 port use signal
 port class bidirectional
-box values 26.595um 0.040um 26.735um 0.180um
+box values 26.540um 0.040um 26.680um 0.180um
 label {WBLB[5]} c m2
 port make 110
 port use signal
 port class bidirectional
-box values 31.105um 0.040um 31.245um 0.180um
+box values 31.030um 0.040um 31.170um 0.180um
 label {WBLB[6]} c m2
 port make 111
 port use signal
 port class bidirectional
-box values 35.615um 0.040um 35.755um 0.180um
+box values 35.520um 0.040um 35.660um 0.180um
 label {WBLB[7]} c m2
 port make 112
 port use signal
 port class bidirectional
-box values 0.525um 87.820um 0.665um 87.960um
+box values 0.570um 98.700um 0.710um 98.840um
 label {RBL0[0]} c m2
 port make 113
 port use signal
 port class bidirectional
-box values 5.035um 87.820um 5.175um 87.960um
+box values 5.060um 98.700um 5.200um 98.840um
 label {RBL0[1]} c m2
 port make 114
 port use signal
 port class bidirectional
-box values 9.545um 87.820um 9.685um 87.960um
+box values 9.550um 98.700um 9.690um 98.840um
 label {RBL0[2]} c m2
 port make 115
 port use signal
 port class bidirectional
-box values 14.055um 87.820um 14.195um 87.960um
+box values 14.040um 98.700um 14.180um 98.840um
 label {RBL0[3]} c m2
 port make 116
 port use signal
 port class bidirectional
-box values 18.565um 87.820um 18.705um 87.960um
+box values 18.530um 98.700um 18.670um 98.840um
 label {RBL0[4]} c m2
 port make 117
 port use signal
 port class bidirectional
-box values 23.075um 87.820um 23.215um 87.960um
+box values 23.020um 98.700um 23.160um 98.840um
 label {RBL0[5]} c m2
 port make 118
 port use signal
 port class bidirectional
-box values 27.585um 87.820um 27.725um 87.960um
+box values 27.510um 98.700um 27.650um 98.840um
 label {RBL0[6]} c m2
 port make 119
 port use signal
 port class bidirectional
-box values 32.095um 87.820um 32.235um 87.960um
+box values 32.000um 98.700um 32.140um 98.840um
 label {RBL0[7]} c m2
 port make 120
 port use signal
 port class bidirectional
-box values 2.105um 87.820um 2.245um 87.960um
+box values 2.150um 98.700um 2.290um 98.840um
 label {RBL1[0]} c m2
 port make 121
 port use signal
 port class bidirectional
-box values 6.615um 87.820um 6.755um 87.960um
+box values 6.640um 98.700um 6.780um 98.840um
 label {RBL1[1]} c m2
 port make 122
 port use signal
 port class bidirectional
-box values 11.125um 87.820um 11.265um 87.960um
+box values 11.130um 98.700um 11.270um 98.840um
 label {RBL1[2]} c m2
 port make 123
 port use signal
 port class bidirectional
-box values 15.635um 87.820um 15.775um 87.960um
+box values 15.620um 98.700um 15.760um 98.840um
 label {RBL1[3]} c m2
 port make 124
 port use signal
 port class bidirectional
-box values 20.145um 87.820um 20.285um 87.960um
+box values 20.110um 98.700um 20.250um 98.840um
 label {RBL1[4]} c m2
 port make 125
 port use signal
 port class bidirectional
-box values 24.655um 87.820um 24.795um 87.960um
+box values 24.600um 98.700um 24.740um 98.840um
 label {RBL1[5]} c m2
 port make 126
 port use signal
 port class bidirectional
-box values 29.165um 87.820um 29.305um 87.960um
+box values 29.090um 98.700um 29.230um 98.840um
 label {RBL1[6]} c m2
 port make 127
 port use signal
 port class bidirectional
-box values 33.675um 87.820um 33.815um 87.960um
+box values 33.580um 98.700um 33.720um 98.840um
 label {RBL1[7]} c m2
 port make 128
 port use signal
 port class bidirectional
-box values 0.040um 5.400um 0.180um 5.480um
+box values 0.040um 6.080um 0.180um 6.160um
 label VDD c m1
 port make 129
 port use power
@@ -1075,7 +1075,7 @@ port use ground
 port class default
 
 # SAVE
-box values 0.000um 0.000um 36.080um 88.000um
+box values 0.000um 0.000um 35.920um 98.880um
 property FIXED_BBOX [box values]
 set here [pwd]
 cd .

@@ -6,371 +6,373 @@ cellname create rf_bitcell
 load rf_bitcell
 
 # PLACE DEVICES
-box values 0.180um 2.310um 0.465um 2.730um
+box values 0.180um 2.350um 0.465um 2.770um
 paint ndiff
-box values 0.615um 2.310um 1.095um 2.730um
+box values 0.615um 2.350um 1.140um 2.770um
 paint ndiff
-box values 4.085um 2.310um 4.370um 2.730um
+box values 2.740um 2.350um 3.025um 2.770um
 paint ndiff
-box values 0.465um 2.310um 0.615um 2.730um
+box values 0.465um 2.350um 0.615um 2.770um
 paint ndiff
-box values 0.465um 2.180um 0.615um 2.860um
+box values 0.465um 2.220um 0.615um 2.900um
 paint poly
-box values 0.465um 2.310um 0.615um 2.730um
+box values 0.465um 2.350um 0.615um 2.770um
 paint nfetlvt
-box values 1.095um 2.310um 4.085um 2.730um
+box values 1.140um 2.350um 2.740um 2.770um
 paint ndiff
-box values 1.095um 2.180um 4.085um 2.860um
+box values 1.140um 2.220um 2.740um 2.900um
 paint poly
-box values 1.095um 2.310um 4.085um 2.730um
+box values 1.140um 2.350um 2.740um 2.770um
 paint nfetlvt
-box values 0.240um 2.450um 0.410um 2.670um
+box values 0.240um 2.490um 0.410um 2.710um
 paint ndc
-box values 0.240um 2.370um 0.410um 2.750um
+box values 0.240um 2.410um 0.410um 2.790um
 paint li
-box values 0.670um 2.450um 0.840um 2.670um
+box values 0.670um 2.490um 0.840um 2.710um
 paint ndc
-box values 0.670um 2.370um 0.840um 2.750um
+box values 0.670um 2.410um 0.840um 2.790um
 paint li
-box values 4.140um 2.450um 4.310um 2.670um
+box values 2.795um 2.490um 2.965um 2.710um
 paint ndc
-box values 4.140um 2.370um 4.310um 2.750um
+box values 2.795um 2.410um 2.965um 2.790um
 paint li
-box values 0.180um 3.665um 0.465um 4.085um
+box values 0.180um 3.705um 0.465um 4.355um
 paint pdiff
-box values 0.815um 3.665um 1.095um 4.085um
+box values 0.815um 3.705um 1.140um 4.125um
 paint pdiff
-box values 1.475um 3.665um 1.760um 4.085um
+box values 0.815um 3.705um 1.065um 4.355um
 paint pdiff
-box values 0.465um 3.665um 0.815um 4.085um
+box values 1.490um 3.705um 1.775um 4.125um
 paint pdiff
-box values 0.465um 3.535um 0.815um 4.215um
+box values 0.465um 3.705um 0.815um 4.355um
+paint pdiff
+box values 0.465um 3.575um 0.815um 4.485um
 paint poly
-box values 0.465um 3.665um 0.815um 4.085um
+box values 0.465um 3.705um 0.815um 4.355um
 paint pfetlvt
-box values 1.095um 3.665um 1.475um 4.085um
+box values 1.140um 3.705um 1.490um 4.125um
 paint pdiff
-box values 1.095um 3.535um 1.475um 4.215um
+box values 1.140um 3.575um 1.490um 4.255um
 paint poly
-box values 1.095um 3.665um 1.475um 4.085um
+box values 1.140um 3.705um 1.490um 4.125um
 paint pfetlvt
-box values 0.240um 3.725um 0.410um 4.025um
+box values 0.240um 3.765um 0.410um 4.295um
 paint pdc
-box values 0.240um 3.645um 0.410um 4.105um
+box values 0.240um 3.685um 0.410um 4.375um
 paint li
-box values 0.870um 3.725um 1.040um 4.025um
+box values 0.870um 3.765um 1.040um 4.065um
 paint pdc
-box values 0.870um 3.645um 1.040um 4.105um
+box values 0.870um 3.685um 1.040um 4.145um
 paint li
-box values 1.530um 3.725um 1.700um 4.025um
+box values 1.545um 3.765um 1.715um 4.065um
 paint pdc
-box values 1.530um 3.645um 1.700um 4.105um
+box values 1.545um 3.685um 1.715um 4.145um
 paint li
-box values 2.710um 1.030um 2.995um 1.450um
+box values 2.755um 1.030um 3.040um 1.450um
 paint ndiff
-box values 3.145um 1.030um 3.425um 1.450um
+box values 3.190um 1.030um 3.470um 1.450um
 paint ndiff
-box values 3.575um 1.030um 3.860um 1.450um
+box values 3.620um 1.030um 3.905um 1.450um
 paint ndiff
-box values 2.995um 1.030um 3.145um 1.450um
+box values 3.040um 1.030um 3.190um 1.450um
 paint ndiff
-box values 2.995um 0.900um 3.145um 1.580um
+box values 3.040um 0.900um 3.190um 1.580um
 paint poly
-box values 2.995um 1.030um 3.145um 1.450um
+box values 3.040um 1.030um 3.190um 1.450um
 paint nfetlvt
-box values 3.425um 1.030um 3.575um 1.450um
+box values 3.470um 1.030um 3.620um 1.450um
 paint ndiff
-box values 3.425um 0.900um 3.575um 1.580um
+box values 3.470um 0.900um 3.620um 1.580um
 paint poly
-box values 3.425um 1.030um 3.575um 1.450um
+box values 3.470um 1.030um 3.620um 1.450um
 paint nfetlvt
-box values 2.770um 1.090um 2.940um 1.390um
+box values 2.815um 1.090um 2.985um 1.390um
 paint ndc
-box values 2.770um 1.010um 2.940um 1.470um
+box values 2.815um 1.010um 2.985um 1.470um
 paint li
-box values 3.200um 1.090um 3.370um 1.390um
+box values 3.245um 1.090um 3.415um 1.390um
 paint ndc
-box values 3.200um 1.010um 3.370um 1.470um
+box values 3.245um 1.010um 3.415um 1.470um
 paint li
-box values 3.630um 1.090um 3.800um 1.390um
+box values 3.675um 1.090um 3.845um 1.390um
 paint ndc
-box values 3.630um 1.010um 3.800um 1.470um
+box values 3.675um 1.010um 3.845um 1.470um
 paint li
-box values 2.710um 3.665um 2.995um 4.425um
+box values 2.755um 3.705um 3.040um 5.105um
 paint pdiff
-box values 3.345um 3.665um 3.625um 4.425um
+box values 3.390um 3.705um 3.670um 5.105um
 paint pdiff
-box values 3.975um 3.665um 4.260um 4.425um
+box values 4.020um 3.705um 4.305um 5.105um
 paint pdiff
-box values 2.995um 3.665um 3.345um 4.425um
+box values 3.040um 3.705um 3.390um 5.105um
 paint pdiff
-box values 2.995um 3.535um 3.345um 4.555um
+box values 3.040um 3.575um 3.390um 5.235um
 paint poly
-box values 2.995um 3.665um 3.345um 4.425um
+box values 3.040um 3.705um 3.390um 5.105um
 paint pfetlvt
-box values 3.625um 3.665um 3.975um 4.425um
+box values 3.670um 3.705um 4.020um 5.105um
 paint pdiff
-box values 3.625um 3.535um 3.975um 4.555um
+box values 3.670um 3.575um 4.020um 5.235um
 paint poly
-box values 3.625um 3.665um 3.975um 4.425um
+box values 3.670um 3.705um 4.020um 5.105um
 paint pfetlvt
-box values 2.770um 3.725um 2.940um 4.365um
+box values 2.815um 3.765um 2.985um 5.045um
 paint pdc
-box values 2.770um 3.645um 2.940um 4.445um
+box values 2.815um 3.685um 2.985um 5.125um
 paint li
-box values 3.400um 3.725um 3.570um 4.365um
+box values 3.445um 3.765um 3.615um 5.045um
 paint pdc
-box values 3.400um 3.645um 3.570um 4.445um
+box values 3.445um 3.685um 3.615um 5.125um
 paint li
-box values 4.030um 3.725um 4.200um 4.365um
+box values 4.075um 3.765um 4.245um 5.045um
 paint pdc
-box values 4.030um 3.645um 4.200um 4.445um
+box values 4.075um 3.685um 4.245um 5.125um
 paint li
-box values 0.450um 1.030um 0.735um 1.470um
+box values 0.495um 1.030um 0.780um 1.510um
 paint ndiff
-box values 0.885um 1.030um 1.095um 1.470um
+box values 0.930um 1.030um 1.140um 1.510um
 paint ndiff
-box values 1.245um 1.030um 1.525um 1.470um
+box values 1.290um 1.030um 1.570um 1.510um
 paint ndiff
-box values 1.675um 1.030um 1.885um 1.470um
+box values 1.720um 1.030um 1.930um 1.510um
 paint ndiff
-box values 2.035um 1.030um 2.320um 1.470um
+box values 2.080um 1.030um 2.365um 1.510um
 paint ndiff
-box values 0.735um 1.030um 0.885um 1.470um
+box values 0.780um 1.030um 0.930um 1.510um
 paint ndiff
-box values 0.735um 0.900um 0.885um 1.600um
+box values 0.780um 0.900um 0.930um 1.640um
 paint poly
-box values 0.735um 1.030um 0.885um 1.470um
+box values 0.780um 1.030um 0.930um 1.510um
 paint nfetlvt
-box values 1.095um 1.030um 1.245um 1.470um
+box values 1.140um 1.030um 1.290um 1.510um
 paint ndiff
-box values 1.095um 0.900um 1.245um 1.600um
+box values 1.140um 0.900um 1.290um 1.640um
 paint poly
-box values 1.095um 1.030um 1.245um 1.470um
+box values 1.140um 1.030um 1.290um 1.510um
 paint nfetlvt
-box values 1.525um 1.030um 1.675um 1.470um
+box values 1.570um 1.030um 1.720um 1.510um
 paint ndiff
-box values 1.525um 0.900um 1.675um 1.600um
+box values 1.570um 0.900um 1.720um 1.640um
 paint poly
-box values 1.525um 1.030um 1.675um 1.470um
+box values 1.570um 1.030um 1.720um 1.510um
 paint nfetlvt
-box values 1.885um 1.030um 2.035um 1.470um
+box values 1.930um 1.030um 2.080um 1.510um
 paint ndiff
-box values 1.885um 0.900um 2.035um 1.600um
+box values 1.930um 0.900um 2.080um 1.640um
 paint poly
-box values 1.885um 1.030um 2.035um 1.470um
+box values 1.930um 1.030um 2.080um 1.510um
 paint nfetlvt
-box values 0.510um 1.090um 0.680um 1.410um
+box values 0.555um 1.090um 0.725um 1.450um
 paint ndc
-box values 0.510um 1.010um 0.680um 1.490um
+box values 0.555um 1.010um 0.725um 1.530um
 paint li
-box values 1.300um 1.090um 1.470um 1.410um
+box values 1.345um 1.090um 1.515um 1.450um
 paint ndc
-box values 1.300um 1.010um 1.470um 1.490um
+box values 1.345um 1.010um 1.515um 1.530um
 paint li
-box values 2.090um 1.090um 2.260um 1.410um
+box values 2.135um 1.090um 2.305um 1.450um
 paint ndc
-box values 2.090um 1.010um 2.260um 1.490um
+box values 2.135um 1.010um 2.305um 1.530um
 paint li
 
 # CONNECT GATES
-box values 0.465um 2.730um 0.615um 3.665um
+box values 0.465um 2.770um 0.615um 3.705um
 paint poly
-box values 0.465um 3.180um 0.880um 3.535um
+box values 0.465um 3.220um 0.880um 3.575um
 paint poly
-box values 0.660um 3.260um 0.830um 3.430um
+box values 0.660um 3.300um 0.830um 3.470um
 paint pc
-box values 0.580um 3.260um 0.910um 3.430um
+box values 0.580um 3.300um 0.910um 3.470um
 paint li
-box values 1.095um 2.730um 1.475um 3.665um
+box values 1.140um 2.770um 1.490um 3.705um
 paint poly
-box values 1.095um 2.840um 1.475um 3.170um
+box values 1.140um 2.880um 1.490um 3.210um
 paint poly
-box values 1.145um 2.920um 1.315um 3.090um
+box values 1.190um 2.960um 1.360um 3.130um
 paint pc
-box values 1.065um 2.920um 1.395um 3.090um
+box values 1.110um 2.960um 1.440um 3.130um
 paint li
-box values 1.095um 2.030um 1.675um 2.180um
+box values 1.140um 2.070um 1.720um 2.220um
 paint poly
-box values 1.095um 1.470um 1.245um 2.180um
+box values 1.140um 1.510um 1.290um 2.220um
 paint poly
-box values 1.525um 1.470um 1.675um 2.180um
+box values 1.570um 1.510um 1.720um 2.220um
 paint poly
 
 # ROUTE STORAGE
-box values 0.240um 2.370um 0.410um 3.725um
+box values 0.240um 2.410um 0.410um 3.765um
 paint li
-box values 0.240um 2.920um 1.395um 3.090um
+box values 0.240um 2.960um 1.440um 3.130um
 paint li
-box values 1.530um 3.260um 1.700um 3.725um
+box values 1.545um 3.300um 1.715um 3.765um
 paint li
-box values 3.400um 3.260um 3.570um 3.725um
+box values 3.445um 3.300um 3.615um 3.765um
 paint li
-box values 0.580um 3.260um 4.310um 3.430um
+box values 0.580um 3.300um 4.185um 3.470um
 paint li
-box values 4.140um 2.370um 4.310um 2.750um
+box values 2.795um 2.410um 4.185um 2.790um
 paint li
-box values 4.140um 0.670um 4.310um 3.430um
+box values 4.015um 0.670um 4.185um 3.470um
 paint li
-box values 3.200um 0.670um 3.370um 1.090um
+box values 3.245um 0.670um 3.415um 1.090um
 paint li
-box values 3.200um 0.670um 4.310um 0.840um
+box values 3.245um 0.670um 4.185um 0.840um
 paint li
 
 # ROUTE WORDLINES
-box values 0.735um 0.920um 0.885um 1.030um
+box values 0.780um 0.920um 0.930um 1.030um
 paint poly
-box values 0.615um 0.590um 0.885um 0.920um
+box values 0.660um 0.590um 0.930um 0.920um
 paint poly
-box values 0.665um 0.670um 0.835um 0.840um
+box values 0.710um 0.670um 0.880um 0.840um
 paint pc
-box values 0.585um 0.670um 0.915um 0.840um
+box values 0.630um 0.670um 0.960um 0.840um
 paint li
-box values 0.665um 0.670um 0.835um 0.840um
+box values 0.710um 0.670um 0.880um 0.840um
 paint mcon
-box values 0.605um 0.640um 0.895um 0.870um
+box values 0.650um 0.640um 0.940um 0.870um
 paint m1
-box values 0.000um 0.640um 4.510um 0.870um
+box values 0.000um 0.640um 4.490um 0.870um
 paint m1
-box values 1.885um 0.920um 2.035um 1.030um
+box values 1.930um 0.920um 2.080um 1.030um
 paint poly
-box values 1.885um 0.590um 2.155um 0.920um
+box values 1.930um 0.590um 2.200um 0.920um
 paint poly
-box values 1.935um 0.670um 2.105um 0.840um
+box values 1.980um 0.670um 2.150um 0.840um
 paint pc
-box values 1.855um 0.670um 2.185um 0.840um
+box values 1.900um 0.670um 2.230um 0.840um
 paint li
-box values 1.935um 0.300um 2.105um 0.840um
+box values 1.980um 0.300um 2.150um 0.840um
 paint li
-box values 1.935um 0.300um 2.105um 0.470um
+box values 1.980um 0.300um 2.150um 0.470um
 paint mcon
-box values 1.875um 0.270um 2.165um 0.500um
+box values 1.920um 0.270um 2.210um 0.500um
 paint m1
-box values 0.000um 0.270um 4.510um 0.500um
+box values 0.000um 0.270um 4.490um 0.500um
 paint m1
-box values 2.995um 1.450um 3.145um 1.580um
+box values 3.040um 1.450um 3.190um 1.620um
 paint poly
-box values 2.875um 1.580um 3.145um 1.910um
+box values 2.920um 1.620um 3.190um 1.950um
 paint poly
-box values 2.925um 1.660um 3.095um 1.830um
+box values 2.970um 1.700um 3.140um 1.870um
 paint pc
-box values 2.845um 1.660um 3.175um 1.830um
+box values 2.890um 1.700um 3.220um 1.870um
 paint li
-box values 2.925um 1.660um 3.095um 1.830um
+box values 2.970um 1.700um 3.140um 1.870um
 paint mcon
-box values 2.865um 1.630um 3.155um 1.860um
+box values 2.910um 1.670um 3.200um 1.900um
 paint m1
-box values 0.000um 1.630um 4.510um 1.860um
+box values 0.000um 1.670um 4.490um 1.900um
 paint m1
-box values 3.425um 1.450um 3.575um 1.580um
+box values 3.470um 1.450um 3.620um 1.620um
 paint poly
-box values 3.425um 1.580um 3.695um 1.910um
+box values 3.470um 1.620um 3.740um 1.950um
 paint poly
-box values 3.475um 1.660um 3.645um 1.830um
+box values 3.520um 1.700um 3.690um 1.870um
 paint pc
-box values 3.395um 1.660um 3.725um 1.830um
+box values 3.440um 1.700um 3.770um 1.870um
 paint li
-box values 3.475um 1.660um 3.645um 2.200um
+box values 3.520um 1.700um 3.690um 2.240um
 paint li
-box values 3.475um 2.030um 3.645um 2.200um
+box values 3.520um 2.070um 3.690um 2.240um
 paint mcon
-box values 3.415um 2.000um 3.705um 2.230um
+box values 3.460um 2.040um 3.750um 2.270um
 paint m1
-box values 0.000um 2.000um 4.510um 2.230um
+box values 0.000um 2.040um 4.490um 2.270um
 paint m1
-box values 2.995um 4.425um 3.345um 4.580um
+box values 3.040um 5.105um 3.390um 5.260um
 paint poly
-box values 2.995um 4.580um 3.345um 4.910um
+box values 3.040um 5.260um 3.390um 5.590um
 paint poly
-box values 3.125um 4.660um 3.295um 4.830um
+box values 3.170um 5.340um 3.340um 5.510um
 paint pc
-box values 3.045um 4.660um 3.375um 4.830um
+box values 3.090um 5.340um 3.420um 5.510um
 paint li
-box values 3.125um 4.660um 3.295um 4.830um
+box values 3.170um 5.340um 3.340um 5.510um
 paint mcon
-box values 3.065um 4.630um 3.355um 4.860um
+box values 3.110um 5.310um 3.400um 5.540um
 paint m1
-box values 0.000um 4.630um 4.510um 4.860um
+box values 0.000um 5.310um 4.490um 5.540um
 paint m1
-box values 3.625um 4.425um 3.975um 4.580um
+box values 3.670um 5.105um 4.020um 5.260um
 paint poly
-box values 3.625um 4.580um 3.975um 4.910um
+box values 3.670um 5.260um 4.020um 5.590um
 paint poly
-box values 3.675um 4.660um 3.845um 4.830um
+box values 3.720um 5.340um 3.890um 5.510um
 paint pc
-box values 3.595um 4.660um 3.925um 4.830um
+box values 3.640um 5.340um 3.970um 5.510um
 paint li
-box values 3.675um 4.660um 3.845um 5.200um
+box values 3.720um 5.340um 3.890um 5.880um
 paint li
-box values 3.675um 5.030um 3.845um 5.200um
+box values 3.720um 5.710um 3.890um 5.880um
 paint mcon
-box values 3.615um 5.000um 3.905um 5.230um
+box values 3.660um 5.680um 3.950um 5.910um
 paint m1
-box values 0.000um 5.000um 4.510um 5.230um
+box values 0.000um 5.680um 4.490um 5.910um
 paint m1
 
 # ROUTE BITLINES
-box values 0.510um 1.155um 0.680um 1.325um
+box values 0.555um 1.155um 0.725um 1.325um
 paint mcon
-box values 0.465um 1.080um 0.725um 1.400um
+box values 0.510um 1.080um 0.770um 1.400um
 paint m1
-box values 0.465um 1.110um 0.725um 1.370um
+box values 0.510um 1.110um 0.770um 1.370um
 paint via1
-box values 0.465um 1.080um 0.725um 1.400um
+box values 0.510um 1.080um 0.770um 1.400um
 paint m2
-box values 0.525um 0.000um 0.665um 5.500um
+box values 0.570um 0.000um 0.710um 6.180um
 paint m2
-box values 2.090um 1.155um 2.260um 1.325um
+box values 2.135um 1.155um 2.305um 1.325um
 paint mcon
-box values 2.045um 1.080um 2.305um 1.400um
+box values 2.090um 1.080um 2.350um 1.400um
 paint m1
-box values 2.045um 1.110um 2.305um 1.370um
+box values 2.090um 1.110um 2.350um 1.370um
 paint via1
-box values 2.045um 1.080um 2.305um 1.400um
+box values 2.090um 1.080um 2.350um 1.400um
 paint m2
-box values 2.105um 0.000um 2.245um 5.500um
+box values 2.150um 0.000um 2.290um 6.180um
 paint m2
-box values 2.770um 1.155um 2.940um 1.325um
+box values 2.815um 1.155um 2.985um 1.325um
 paint mcon
-box values 2.725um 1.080um 2.985um 1.400um
+box values 2.770um 1.080um 3.030um 1.400um
 paint m1
-box values 2.725um 1.110um 2.985um 1.370um
+box values 2.770um 1.110um 3.030um 1.370um
 paint via1
-box values 2.725um 1.080um 2.985um 1.400um
+box values 2.770um 1.080um 3.030um 1.400um
 paint m2
-box values 2.770um 3.790um 2.940um 3.960um
+box values 2.815um 3.830um 2.985um 4.000um
 paint mcon
-box values 2.725um 3.715um 2.985um 4.035um
+box values 2.770um 3.755um 3.030um 4.075um
 paint m1
-box values 2.725um 3.745um 2.985um 4.005um
+box values 2.770um 3.785um 3.030um 4.045um
 paint via1
-box values 2.725um 3.715um 2.985um 4.035um
+box values 2.770um 3.755um 3.030um 4.075um
 paint m2
-box values 2.785um 0.000um 2.925um 5.500um
+box values 2.830um 0.000um 2.970um 6.180um
 paint m2
-box values 3.630um 1.155um 3.800um 1.325um
+box values 3.675um 1.155um 3.845um 1.325um
 paint mcon
-box values 3.585um 1.080um 3.845um 1.400um
+box values 3.630um 1.080um 3.890um 1.400um
 paint m1
-box values 3.585um 1.110um 3.845um 1.370um
+box values 3.630um 1.110um 3.890um 1.370um
 paint via1
-box values 3.585um 1.080um 3.845um 1.400um
+box values 3.630um 1.080um 3.890um 1.400um
 paint m2
-box values 4.030um 3.790um 4.200um 3.960um
+box values 4.075um 3.830um 4.245um 4.000um
 paint mcon
-box values 3.985um 3.715um 4.245um 4.035um
+box values 4.030um 3.755um 4.290um 4.075um
 paint m1
-box values 3.985um 3.745um 4.245um 4.005um
+box values 4.030um 3.785um 4.290um 4.045um
 paint via1
-box values 3.985um 3.715um 4.245um 4.035um
+box values 4.030um 3.755um 4.290um 4.075um
 paint m2
-box values 4.045um 0.000um 4.185um 5.500um
+box values 4.090um 0.000um 4.230um 6.180um
 paint m2
-box values 3.585um 1.080um 4.185um 1.400um
+box values 3.630um 1.080um 4.230um 1.400um
 paint m2
 
 # SHIELD BITLINES
-box values 0.000um 0.000um 0.140um 5.500um
+box values 0.000um 0.000um 0.140um 6.180um
 paint m2
 box values 0.030um -0.130um 0.290um 0.130um
 paint via1
@@ -378,84 +380,84 @@ box values 0.000um -0.130um 0.320um 0.130um
 paint m1
 box values 0.030um -0.160um 0.290um 0.160um
 paint m2
-box values 1.315um 0.000um 1.455um 5.500um
+box values 1.360um 0.000um 1.500um 6.180um
 paint m2
-box values 1.255um 5.370um 1.515um 5.630um
+box values 1.300um 6.050um 1.560um 6.310um
 paint via1
-box values 1.225um 5.370um 1.545um 5.630um
+box values 1.270um 6.050um 1.590um 6.310um
 paint m1
-box values 1.255um 5.340um 1.515um 5.660um
+box values 1.300um 6.020um 1.560um 6.340um
 paint m2
-box values 2.445um 0.000um 2.585um 5.500um
+box values 2.490um 0.000um 2.630um 6.180um
 paint m2
-box values 2.385um -0.130um 2.645um 0.130um
+box values 2.430um -0.130um 2.690um 0.130um
 paint via1
-box values 2.355um -0.130um 2.675um 0.130um
+box values 2.400um -0.130um 2.720um 0.130um
 paint m1
-box values 2.385um -0.160um 2.645um 0.160um
+box values 2.430um -0.160um 2.690um 0.160um
 paint m2
-box values 2.430um -0.085um 2.600um 1.470um
+box values 2.475um -0.085um 2.645um 1.510um
 paint li
-box values 2.430um -0.085um 2.600um 0.085um
+box values 2.475um -0.085um 2.645um 0.085um
 paint mcon
 
 # ROUTE SUPPLIES
-box values 0.000um -0.130um 4.510um 0.130um
+box values 0.000um -0.130um 4.490um 0.130um
 paint m1
-box values 0.000um 5.370um 4.510um 5.630um
+box values 0.000um 6.050um 4.490um 6.310um
 paint m1
-box values 0.670um 1.660um 0.840um 2.450um
+box values 0.670um 1.700um 0.840um 2.490um
 paint li
-box values 0.670um 1.660um 1.470um 1.830um
+box values 0.670um 1.700um 1.515um 1.870um
 paint li
-box values 1.300um -0.085um 1.470um 1.830um
+box values 1.345um -0.085um 1.515um 1.870um
 paint li
-box values 0.870um 4.025um 1.040um 5.415um
+box values 0.870um 4.065um 1.040um 6.095um
 paint li
 
 # TIE WELLS
-box values 1.180um -0.145um 1.590um 0.145um
+box values 1.225um -0.145um 1.635um 0.145um
 paint psd
-box values 1.300um -0.085um 1.470um 0.085um
+box values 1.345um -0.085um 1.515um 0.085um
 paint psc
-box values 1.220um -0.085um 1.550um 0.085um
+box values 1.265um -0.085um 1.595um 0.085um
 paint li
-box values 1.300um -0.085um 1.470um 0.085um
+box values 1.345um -0.085um 1.515um 0.085um
 paint mcon
-box values 0.750um 5.355um 1.160um 5.645um
+box values 0.750um 5.710um 1.160um 6.000um
 paint nsd
-box values 0.870um 5.415um 1.040um 5.585um
+box values 0.870um 5.770um 1.040um 5.940um
 paint nsc
-box values 0.790um 5.415um 1.120um 5.585um
+box values 0.790um 5.770um 1.120um 6.265um
 paint li
-box values 0.870um 5.415um 1.040um 5.585um
+box values 0.870um 6.095um 1.040um 6.265um
 paint mcon
-box values 0.000um 3.485um 4.510um 5.825um
+box values 0.000um 3.525um 4.490um 6.180um
 paint nwell
 
 # MARK IMPLANTS
-box values 0.000um 0.905um 4.510um 2.855um
+box values 0.000um 0.905um 4.490um 2.895um
 property MASKHINTS_NSDM {*}[box values]
-box values 0.000um 3.540um 4.510um 4.550um
+box values 0.000um 3.580um 4.490um 5.230um
 property MASKHINTS_PSDM {*}[box values]
 
 # LABEL PORTS
-box values 0.040um 1.675um 0.180um 1.815um
+box values 0.040um 1.715um 0.180um 1.855um
 label WWLA c m1
 port make 1
 port use signal
 port class bidirectional
-box values 0.040um 4.675um 0.180um 4.815um
+box values 0.040um 5.355um 0.180um 5.495um
 label WWLAB c m1
 port make 2
 port use signal
 port class bidirectional
-box values 0.040um 2.045um 0.180um 2.185um
+box values 0.040um 2.085um 0.180um 2.225um
 label WWLB c m1
 port make 3
 port use signal
 port class bidirectional
-box values 0.040um 5.045um 0.180um 5.185um
+box values 0.040um 5.725um 0.180um 5.865um
 label WWLBB c m1
 port make 4
 port use signal
@@ -470,27 +472,27 @@ label RWL1 c m1
 port make 6
 port use signal
 port class bidirectional
-box values 2.785um 0.040um 2.925um 0.180um
+box values 2.830um 0.040um 2.970um 0.180um
 label WBLA c m2
 port make 7
 port use signal
 port class bidirectional
-box values 4.045um 0.040um 4.185um 0.180um
+box values 4.090um 0.040um 4.230um 0.180um
 label WBLB c m2
 port make 8
 port use signal
 port class bidirectional
-box values 0.525um 0.040um 0.665um 0.180um
+box values 0.570um 0.040um 0.710um 0.180um
 label RBL0 c m2
 port make 9
 port use signal
 port class bidirectional
-box values 2.105um 0.040um 2.245um 0.180um
+box values 2.150um 0.040um 2.290um 0.180um
 label RBL1 c m2
 port make 10
 port use signal
 port class bidirectional
-box values 0.040um 5.400um 0.180um 5.480um
+box values 0.040um 6.080um 0.180um 6.160um
 label VDD c m1
 port make 11
 port use power
@@ -500,21 +502,21 @@ label VSS c m1
 port make 12
 port use ground
 port class default
-box values 4.140um 3.260um 4.310um 3.430um
+box values 4.015um 3.300um 4.185um 3.470um
 paint mcon
-box values 4.050um 3.200um 4.340um 3.490um
+box values 3.925um 3.240um 4.215um 3.530um
 paint m1
-box values 4.090um 3.280um 4.300um 3.410um
+box values 3.965um 3.320um 4.175um 3.450um
 label Q c m1
-box values 0.240um 2.920um 0.410um 3.090um
+box values 0.240um 2.960um 0.410um 3.130um
 paint mcon
-box values 0.210um 2.860um 0.500um 3.150um
+box values 0.210um 2.900um 0.500um 3.190um
 paint m1
-box values 0.250um 2.940um 0.460um 3.070um
+box values 0.250um 2.980um 0.460um 3.110um
 label QB c m1
 
 # SAVE
-box values 0.000um 0.000um 4.510um 5.500um
+box values 0.000um 0.000um 4.490um 6.180um
 property FIXED_BBOX [box values]
 set here [pwd]
 cd .

@@ -28,7 +28,8 @@ proc ::blesize::build::sized {spec table folder cell} {
     set guard [dict get $settings guard_sigma]
     set worst [::blesize::${cell}::worst_margin $spec $table $sizes $guard]
     set weak [::blesize::${cell}::worst_margin $spec $table [::blesize::${cell}::with_weak_passgates $sizes] 0]
-    set result [list $sizes $report $settings $worst $weak]
+    set slowest [lindex [dict get $notes rounds] end 1]
+    set result [list $sizes $report $settings $worst $weak $slowest]
     ::blesize::write_file $cache [list $key $result]\n
     return $result
 }
@@ -61,7 +62,7 @@ proc ::blesize::build::run {spec_path build} {
     set cell rf_bitcell
     set folder [file join $build cells $cell]
     file mkdir $folder
-    lassign [sized $spec $table [file join $build sizing $cell] $cell] sizes report settings worst weak
+    lassign [sized $spec $table [file join $build sizing $cell] $cell] sizes report settings worst weak slowest
     set note "from [dict get $spec file]"
     ::blesize::write_file [file join $folder sizes.md] $report
 
@@ -96,6 +97,11 @@ proc ::blesize::build::run {spec_path build} {
     set at_guard [expr {$guarded < 0 ? "no write up to the rail" : [format "%.0f mV" [expr {$guarded * 1000}]]}]
     puts [format "%s: predicted write margin %.0f mV, write of %s on port %s at %s (%s at the %s sigma guard point)" \
         $cell [expr {$nominal * 1000}] $data $port $corner $at_guard $sigmas]
+    foreach data {1 0} {
+        lassign [dict get $slowest $data] guarded corner nominal
+        puts [format "%s: predicted write time of a %s %.0f ps at %s (%.0f ps at the %s sigma guard point)" \
+            $cell $data [expr {$nominal * 1e12}] $corner [expr {$guarded * 1e12}] $sigmas]
+    }
     if {$weak < 0} {
         puts "$cell: predicted write margin with the passgate test sizes below zero: no bitline voltage up to the rail\
               writes a $weak_data through port $weak_port at $weak_corner"
@@ -117,6 +123,11 @@ proc ::blesize::measure_bitcell {folder} {
     set result [::blesize::measure::bitcell $folder]
     puts [format "hold_snm_mv = %.1f" [dict get $result hold_snm_mv]]
     puts [format "write_margin_mv = %.1f" [dict get $result write_margin_mv]]
+    if {[dict exists $result write_time_error]} {
+        puts stderr "blesize: no write time: [dict get $result write_time_error]"
+    } else {
+        puts [format "write_time_ns = %.4f" [dict get $result write_time_ns]]
+    }
 }
 
 proc ::blesize::main {arguments} {

@@ -11,6 +11,7 @@ namespace eval ::blesize::devices {
     }
     variable step 0.05
     variable body {0 0.3 0.6}
+    variable long 1.0
 }
 
 # CHARACTERISATION
@@ -69,6 +70,7 @@ proc ::blesize::devices::load_cache {path} {
 
 proc ::blesize::devices::deck {spec corner} {
     variable models
+    variable long
     variable widths
     variable lengths
     variable step
@@ -98,10 +100,13 @@ proc ::blesize::devices::deck {spec corner} {
     }
 
     # CAPACITANCE DEVICES
+    # A second gate of 1 um length splits the gate charge into channel and overlap.
     foreach type {nfet pfet} sign {1 -1} {
         set l [dict get $::blesize::devices::minimum $type l]
         lappend lines "vcg$type g$type 0 pwl(0 0 1n [expr {$sign * $vdd}])" \
             "xcg$type 0 g$type 0 0 [dict get $models $type] w=1 l=$l [diffusion 1]" \
+            "vcl$type l$type 0 pwl(0 0 1n [expr {$sign * $vdd}])" \
+            "xcl$type 0 l$type 0 0 [dict get $models $type] w=1 l=$long [diffusion 1]" \
             "vcj$type j$type 0 pwl(0 0 1n [expr {$sign * $vdd}])" \
             "xcj$type j$type 0 0 0 [dict get $models $type] w=1 l=$l [diffusion 1]"
     }
@@ -117,9 +122,18 @@ proc ::blesize::devices::deck {spec corner} {
     lappend lines "alter vb dc = 0" "tran 2p 1n" \
         "meas tran cg_nfet integ i(vcgnfet) from=0 to=1n" \
         "meas tran cg_pfet integ i(vcgpfet) from=0 to=1n" \
+        "meas tran cl_nfet integ i(vclnfet) from=0 to=1n" \
+        "meas tran cl_pfet integ i(vclpfet) from=0 to=1n" \
         "meas tran cj_nfet integ i(vcjnfet) from=0 to=1n" \
-        "meas tran cj_pfet integ i(vcjpfet) from=0 to=1n" \
-        ".endc" ".end"
+        "meas tran cj_pfet integ i(vcjpfet) from=0 to=1n"
+    # The long gate's current along the ramp gives its capacitance at every 0.1 V of gate voltage.
+    foreach type {nfet pfet} {
+        for {set k 0} {$k <= round($vdd / 0.1)} {incr k} {
+            set at [expr {max($k * 0.1, 0.02) / $vdd}]
+            lappend lines "meas tran cv_${type}_$k find i(vcl$type) at=[format %.6g $at]n"
+        }
+    }
+    lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -131,6 +145,7 @@ proc ::blesize::devices::diffusion {w} {
 }
 
 proc ::blesize::devices::parse {spec corner run} {
+    variable long
     variable widths
     variable lengths
     variable step
@@ -187,7 +202,7 @@ proc ::blesize::devices::parse {spec corner run} {
         set unit [dict get $device grid 1.0 $l 0]
         dict set device ion [lindex $unit end]
         dict set device ioff [lindex $unit [expr {$points - 1}]]
-        foreach figure {cg cj} {
+        foreach figure {cg cl cj} {
             set name ${figure}_$type
             if {![dict exists $values $name]} {
                 error "the measure $name is missing; see [file join $run run.log]"
@@ -196,8 +211,34 @@ proc ::blesize::devices::parse {spec corner run} {
         }
         dict set entry $type $device
         dict set entry $type vt [threshold $entry $type]
+        dict set entry $type [dict merge [dict get $entry $type] [gate_split $entry $type]]
+        set curve {}
+        for {set k 0} {$k <= round($vdd / 0.1)} {incr k} {
+            set name cv_${type}_$k
+            if {![dict exists $values $name]} {
+                error "the measure $name is missing; see [file join $run run.log]"
+            }
+            set total [expr {abs([dict get $values $name]) * 1e-9 / $vdd}]
+            lappend curve [expr {max($total - 2 * [dict get $entry $type cov], 0.0) / $long}]
+        }
+        dict set entry $type cv $curve
     }
     return $entry
+}
+
+# Channel capacitance per um2 and overlap per um of each gate edge, from the gate charge at VDD of the least
+# and the long length, taking the channel as formed above the threshold.
+proc ::blesize::devices::gate_split {entry type} {
+    variable long
+    set vdd [dict get $entry vdd]
+    set short [dict get $::blesize::devices::minimum $type l]
+    set on [expr {$vdd - [dict get $entry $type vt]}]
+    set cox [expr {([dict get $entry $type cl] - [dict get $entry $type cg]) * $vdd / (($long - $short) * $on)}]
+    set cov [expr {([dict get $entry $type cg] * $vdd - $cox * $short * $on) / (2 * $vdd)}]
+    if {$cox <= 0 || $cov < 0} {
+        error "the gate charges of the $type give no channel and overlap capacitance: cg [dict get $entry $type cg], cl [dict get $entry $type cl]"
+    }
+    return [dict create cox $cox cov $cov]
 }
 
 # Constant-current threshold at Vds = VDD: the gate voltage at which the current reaches 100 nA x W/L.

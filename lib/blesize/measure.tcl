@@ -1,9 +1,10 @@
 namespace eval ::blesize::measure {
-    namespace export read_curve is_number hold_snm hold_snm_by_search flip_point worst bitcell
+    namespace export read_curve is_number hold_snm hold_snm_by_search flip_point write_time worst bitcell
 
     variable hold_columns {v-sweep qb_of_q q_of_qb vdd}
     variable write_columns {wbl q qb vdd}
     variable write_cases {write1_a 1 write1_b 1 write0_a 0 write0_b 0}
+    variable time_columns {pulse q qb vdd}
 }
 
 # READING
@@ -264,17 +265,22 @@ proc ::blesize::measure::hold_snm_by_search {forced qb_of_q q_of_qb step {name c
     return $result
 }
 
-# WRITE MARGIN
-proc ::blesize::measure::flip_point {levels qs qbs value {name sweep} {widest 0.002}} {
-    if {[llength $levels] < 3} {
-        error "$name: [llength $levels] points, at least 3 needed"
+# Columns of a write sweep or of write trials: at least three rows, of equal length, for a written 0 or 1.
+proc ::blesize::measure::check_write {name scale qs qbs value rows} {
+    if {[llength $scale] < 3} {
+        error "$name: [llength $scale] $rows, at least 3 needed"
     }
-    if {[llength $qs] != [llength $levels] || [llength $qbs] != [llength $levels]} {
+    if {[llength $qs] != [llength $scale] || [llength $qbs] != [llength $scale]} {
         error "$name: columns of unequal length"
     }
     if {$value ni {0 1}} {
         error "$name: written value '$value' is not 0 or 1"
     }
+}
+
+# WRITE MARGIN
+proc ::blesize::measure::flip_point {levels qs qbs value {name sweep} {widest 0.002}} {
+    check_write $name $levels $qs $qbs $value points
 
     # sweep order
     set points {}
@@ -317,18 +323,66 @@ proc ::blesize::measure::margin_from_flip {flip rail value} {
     return $flip
 }
 
+# WRITE TIME
+# The shortest 50% wordline width that left the cell written, from the trials of the bench's bisection in
+# any order. A trial writes the cell where Q and QB have swapped at its end. The narrowest trial must have
+# left the old state clearly standing and the widest must have written it clearly, so that the bracket holds
+# the flip; near the flip a cell may still be settling.
+proc ::blesize::measure::write_time {widths qs qbs value rail {name trials} {widest 2e-12}} {
+    check_write $name $widths $qs $qbs $value trials
+    set sense [expr {$value ? 1.0 : -1.0}]
+    set trials {}
+    foreach width $widths q $qs qb $qbs {
+        lappend trials [list $width [expr {$sense * ($q - $qb)}]]
+    }
+    set trials [lsort -real -index 0 $trials]
+
+    lassign [lindex $trials 0] narrowest split
+    if {$split > -0.5 * $rail} {
+        error "$name: the narrowest pulse of [seconds_text $narrowest] did not leave the old state standing"
+    }
+    lassign [lindex $trials end] broadest split
+    if {$split < 0.5 * $rail} {
+        return -code error -errorcode {BLESIZE UNWRITTEN} \
+            "$name: the cell is not written by the widest pulse of [seconds_text $broadest]"
+    }
+    set held {}
+    set flip {}
+    foreach trial $trials {
+        lassign $trial width split
+        if {$flip eq {}} {
+            if {$split > 0} {
+                set flip $width
+            } else {
+                set held $width
+            }
+        } elseif {$split <= 0} {
+            error "$name: the cell is written by a pulse of [seconds_text $flip] but not by one of [seconds_text $width]"
+        }
+    }
+    if {$flip - $held > $widest + 1e-15} {
+        error "$name: the write is bracketed only between [seconds_text $held] and [seconds_text $flip]"
+    }
+    return $flip
+}
+
+proc ::blesize::measure::seconds_text {seconds} {
+    return "[format %.1f [expr {$seconds * 1e12}]] ps"
+}
+
 # WORST CASE
-proc ::blesize::measure::worst {figures} {
+# The key of the least figure, or of the greatest with sense greatest.
+proc ::blesize::measure::worst {figures {sense least}} {
     if {![dict size $figures]} {
         error "no figures to pick the worst of"
     }
-    set least {}
+    set chosen {}
     dict for {key figure} $figures {
-        if {$least eq {} || $figure < [dict get $figures $least]} {
-            set least $key
+        if {$chosen eq {} || ($sense eq "least" ? $figure < [dict get $figures $chosen] : $figure > [dict get $figures $chosen])} {
+            set chosen $key
         }
     }
-    return [list $least [dict get $figures $least]]
+    return [list $chosen [dict get $figures $chosen]]
 }
 
 # BENCH
@@ -336,6 +390,7 @@ proc ::blesize::measure::bitcell {folder} {
     variable hold_columns
     variable write_columns
     variable write_cases
+    variable time_columns
     if {![file isdirectory $folder]} {
         error "$folder: no such run folder"
     }
@@ -376,5 +431,31 @@ proc ::blesize::measure::bitcell {folder} {
     lassign [worst $margins] case margin
     dict set result write_margin_mv [expr {$margin * 1000.0}]
     dict set result write_worst $case
+
+    # A cell that even the widest pulse does not write has no write time. The other figures still stand, so
+    # that a weak port fails the margin rather than voiding the run.
+    set times {}
+    set unwritten {}
+    foreach {case value} $write_cases {
+        set path [file join $folder time_$case.txt]
+        set curve [read_curve $path $time_columns]
+        set rail [supply_level $path [dict get $curve vdd]]
+        if {[catch {write_time [dict get $curve pulse] [dict get $curve q] [dict get $curve qb] $value $rail $path} seconds options]} {
+            if {[dict get $options -errorcode] ne {BLESIZE UNWRITTEN}} {
+                return -options $options $seconds
+            }
+            lappend unwritten $seconds
+            continue
+        }
+        dict set result time $case $seconds
+        dict set times $case $seconds
+    }
+    if {[llength $unwritten]} {
+        dict set result write_time_error [join $unwritten "; "]
+        return $result
+    }
+    lassign [worst $times greatest] case seconds
+    dict set result write_time_ns [expr {$seconds * 1e9}]
+    dict set result time_worst $case
     return $result
 }

@@ -20,7 +20,10 @@ namespace eval ::blesize::rf_bitcell {
 proc ::blesize::rf_bitcell::defaults {} {
     return [dict create \
         pulse_ns 0.5 \
-        write_share 0.5 \
+        write_share 0.7 \
+        edge_ns 0.1 \
+        storage_wire_ff 1.7 \
+        storage_coupling_ff 0.3 \
         margin_mv 200.0 \
         guard_sigma 4.0 \
         snm_mv 150.0 \
@@ -31,7 +34,9 @@ proc ::blesize::rf_bitcell::defaults {} {
         sense_trip 0.7 \
         keeper_share 0.2 \
         step_um 0.01 \
-        longest_um 3.0]
+        longest_um 3.0 \
+        rounds 8 \
+        widest_um {wa_p 1.5 fwd_n 1.5 fwd_p 1.5 wa_n 1.5}]
 }
 
 proc ::blesize::rf_bitcell::check {sizes} {
@@ -123,15 +128,6 @@ proc ::blesize::rf_bitcell::switching_point {entry sizes shifts} {
         }
     }
     return [expr {($low + $high) / 2}]
-}
-
-# Current that a write port pushes into Q at bitline voltage vbl with Q at vq, port on.
-proc ::blesize::rf_bitcell::port_current {entry sizes port vbl vq {shifts {}}} {
-    set vdd [dict get $entry vdd]
-    set nets [dict create A {WBLA WWLA WWLAB wa} B {WBLB WWLB WWLBB wb}]
-    lassign [dict get $nets $port] line on complement prefix
-    set voltages [dict merge [rails $entry] [dict create $line $vbl $on $vdd $complement 0.0 Q $vq]]
-    return [expr {[through $entry $sizes ${prefix}_n $voltages $shifts] + [through $entry $sizes ${prefix}_p $voltages $shifts]}]
 }
 
 # Current that the feedback inverter pushes into Q while QB still holds the old state.
@@ -362,14 +358,7 @@ proc ::blesize::rf_bitcell::snm_spread {spec entry sizes guard} {
     return $worst
 }
 
-# NODE CAPACITANCE
-
-proc ::blesize::rf_bitcell::gate_cap {entry sizes name} {
-    variable connections
-    set type [lindex [dict get $connections $name] 0]
-    set least [dict get $::blesize::devices::minimum $type l]
-    return [expr {[dict get $entry $type cg] * [dict get $sizes $name w] * [dict get $sizes $name l] / $least}]
-}
+# JUNCTIONS
 
 proc ::blesize::rf_bitcell::drain_cap {entry sizes name} {
     variable connections
@@ -377,53 +366,246 @@ proc ::blesize::rf_bitcell::drain_cap {entry sizes name} {
     return [expr {[dict get $entry $type cj] * [dict get $sizes $name w]}]
 }
 
-proc ::blesize::rf_bitcell::node_cap {entry sizes node} {
+# WRITE TRANSIENT
+
+# Wordline voltage and slope at time t of a pulse of 50% width w whose edges take ramp from 0 to VDD, rising
+# from t = 0. A pulse narrower than one ramp is a triangle of the same 50% width.
+proc ::blesize::rf_bitcell::wordline {t width ramp vdd} {
+    set rate [expr {$vdd / $ramp}]
+    set top [expr {min($ramp, ($width + $ramp) / 2.0)}]
+    set fall [expr {max($width, $top)}]
+    set peak [expr {$rate * $top}]
+    if {$t < 0} {
+        return {0.0 0.0}
+    }
+    if {$t < $top} {
+        return [list [expr {$rate * $t}] $rate]
+    }
+    if {$t < $fall} {
+        return [list $peak 0.0]
+    }
+    set v [expr {$peak - $rate * ($t - $fall)}]
+    if {$v <= 0} {
+        return {0.0 0.0}
+    }
+    return [list $v [expr {-$rate}]]
+}
+
+# Capacitance of a gate to its source, drain and body. The long gate's curve of the device table gives the gate
+# capacitance per um2 at the gate's voltage over its source. The share that has formed an inversion layer is
+# split between source and drain as the Meyer model does (half each at no drain voltage, two thirds to the
+# source in saturation), and the rest, the depletion below the threshold, goes to the body.
+proc ::blesize::rf_bitcell::gate_caps {device vg vd vs} {
+    lassign $device type w l shift curve cov vt
+    if {$type eq "pfet"} {
+        lassign [list [expr {-$vg}] [expr {-$vd}] [expr {-$vs}]] vg vd vs
+    }
+    set swap [expr {$vd < $vs}]
+    if {$swap} {
+        lassign [list $vs $vd] vd vs
+    }
+    set along [expr {min(max(($vg - $vs - $shift) / 0.1, 0.0), [llength $curve] - 1.001)}]
+    set k [expr {int($along)}]
+    set share [expr {$along - $k}]
+    set c [expr {(1 - $share) * [lindex $curve $k] + $share * [lindex $curve $k+1]}]
+    set off [lindex $curve 0]
+    set on [lindex $curve end]
+    set formed [expr {min(max(($c - $off) / ($on - $off), 0.0), 1.0)}]
+    set body [expr {max($c - $formed * $on, 0.0) * $w * $l}]
+    set full [expr {2.0 / 3.0 * $on * $formed * $w * $l}]
+    set overdrive [expr {max($vg - $vs - $vt, 0.05)}]
+    set vds [expr {$vd - $vs}]
+    if {$vds >= $overdrive} {
+        set pair [list $full 0.0]
+    } else {
+        set denominator [expr {2 * $overdrive - $vds}]
+        set pair [list [expr {$full * (1 - (($overdrive - $vds) / $denominator) ** 2)}] \
+            [expr {$full * (1 - ($overdrive / $denominator) ** 2)}]]
+    }
+    lassign [expr {$swap ? [lreverse $pair] : $pair}] source drain
+    return [list [expr {$source + $cov * $w}] [expr {$drain + $cov * $w}] $body]
+}
+
+# Everything a write transient needs that does not change along it: the devices with their thresholds and
+# channel capacitances, and the fixed capacitance of Q and QB (junctions, the idle port's gate overlaps and
+# the wire).
+proc ::blesize::rf_bitcell::write_setup {entry sizes port data settings shifts} {
     variable connections
-    set total 0.5e-15
+    set vdd [dict get $entry vdd]
+    set prefix [expr {$port eq "A" ? "wa" : "wb"}]
+    set idle [expr {$port eq "A" ? "wb" : "wa"}]
+    set devices [dict create]
+    dict for {name connection} $connections {
+        set type [lindex $connection 0]
+        set w [dict get $sizes $name w]
+        set l [dict get $sizes $name l]
+        set shift [expr {[dict exists $shifts $name] ? [dict get $shifts $name] : 0.0}]
+        dict set devices $name [list $type $w $l $shift [dict get $entry $type cv] [dict get $entry $type cov] \
+            [expr {[dict get $entry $type vt] + $shift}]]
+    }
+    set wire [expr {[dict get $settings storage_wire_ff] * 1e-15}]
+    set fixed [dict create Q $wire QB $wire]
     dict for {name connection} $connections {
         lassign $connection type d g s
-        if {$g eq $node} {
-            set total [expr {$total + [gate_cap $entry $sizes $name]}]
-        }
-        foreach terminal [list $d $s] {
-            if {$terminal eq $node} {
-                set total [expr {$total + [drain_cap $entry $sizes $name]}]
+        foreach node {Q QB} {
+            foreach terminal [list $d $s] {
+                if {$terminal eq $node} {
+                    dict set fixed $node [expr {[dict get $fixed $node] + [drain_cap $entry $sizes $name]}]
+                }
             }
         }
     }
-    return $total
+    foreach name [list ${idle}_n ${idle}_p] {
+        dict set fixed Q [expr {[dict get $fixed Q] + [dict get $entry [lindex [dict get $connections $name] 0] cov] * [dict get $sizes $name w]}]
+    }
+    return [list $entry $vdd [expr {$data == 1 ? $vdd : 0.0}] [expr {[dict get $settings storage_coupling_ff] * 1e-15}] \
+        [dict get $devices ${prefix}_n] [dict get $devices ${prefix}_p] [dict get $devices fb_n] [dict get $devices fb_p] \
+        [dict get $devices fwd_n] [dict get $devices fwd_p] [dict get $devices r0_b] [dict get $devices r1_b] \
+        [dict get $fixed Q] [dict get $fixed QB]]
 }
 
-# Time to pull Q to the forward threshold and to turn QB over after it. The feedback is taken as a constant
-# current equal to what the port drives at the flip point with the bitline at the margin limit, which is as strong
-# as the margin lets it be.
-proc ::blesize::rf_bitcell::write_time {entry sizes port data limit {steps 8}} {
-    set vdd [dict get $entry vdd]
-    set vm [threshold $entry $sizes]
-    if {$data == 1} {
-        set hold [port_current $entry $sizes $port [expr {$vdd - $limit}] $vm]
-        lassign [list 0.0 $vm $vdd 1.0] from to drive sense
-        set inverter fwd_n
-    } else {
-        set hold [expr {-[port_current $entry $sizes $port $limit $vm]}]
-        lassign [list $vdd $vm 0.0 -1.0] from to drive sense
-        set inverter fwd_p
+# dQ/dt and dQB/dt with the wordline at wl rising at slope. The capacitance of Q and QB holds each gate's
+# channel and overlaps, with the parts between Q and QB and between Q and the wordlines kept apart, so that a
+# moving Q pushes QB and the wordline edges push Q.
+proc ::blesize::rf_bitcell::write_rates {setup q qb wl slope} {
+    lassign $setup entry vdd line cm pass_n pass_p fb_n fb_p fwd_n fwd_p read0 read1 cq cqb
+    set wlb [expr {$vdd - $wl}]
+
+    # CURRENTS
+    lassign $pass_n - w l shift
+    set into [::blesize::devices::current $entry nfet $w $l $wl $line $q 0.0 $shift]
+    lassign $pass_p - w l shift
+    set into [expr {$into + [::blesize::devices::current $entry pfet $w $l $wlb $line $q $vdd $shift]}]
+    lassign $fb_n - w l shift
+    set into [expr {$into - [::blesize::devices::current $entry nfet $w $l $qb $q 0.0 0.0 $shift]}]
+    lassign $fb_p - w l shift
+    set into [expr {$into - [::blesize::devices::current $entry pfet $w $l $qb $q $vdd $vdd $shift]}]
+    lassign $fwd_n - w l shift
+    set intob [expr {-[::blesize::devices::current $entry nfet $w $l $q $qb 0.0 0.0 $shift]}]
+    lassign $fwd_p - w l shift
+    set intob [expr {$intob - [::blesize::devices::current $entry pfet $w $l $q $qb $vdd $vdd $shift]}]
+
+    # CAPACITANCE
+    foreach device [list $fwd_n $fwd_p] rail [list 0.0 $vdd] {
+        lassign [gate_caps $device $q $qb $rail] source drain body
+        set cq [expr {$cq + $source + $body}]
+        set cm [expr {$cm + $drain}]
     }
-    set capacitance [node_cap $entry $sizes Q]
-    set step [expr {($to - $from) / $steps}]
-    set seconds 0.0
-    for {set k 0} {$k < $steps} {incr k} {
-        set vq [expr {$from + ($k + 0.5) * $step}]
-        set net [expr {$sense * [port_current $entry $sizes $port $drive $vq] - $hold}]
-        if {$net <= 0} {
-            return Inf
+    foreach device [list $fb_n $fb_p] rail [list 0.0 $vdd] {
+        lassign [gate_caps $device $qb $q $rail] source drain body
+        set cqb [expr {$cqb + $source + $body}]
+        set cm [expr {$cm + $drain}]
+    }
+    foreach device [list $read0 $read1] {
+        set cqb [expr {$cqb + [tcl::mathop::+ {*}[gate_caps $device $qb 0.0 0.0]]}]
+    }
+    foreach device [list $pass_n $pass_p] gate [list $wl $wlb] sense {1.0 -1.0} {
+        set c [lindex [gate_caps $device $gate $line $q] 0]
+        set cq [expr {$cq + $c}]
+        set into [expr {$into + $sense * $c * $slope}]
+    }
+    set cq [expr {$cq + $cm}]
+    set cqb [expr {$cqb + $cm}]
+    set determinant [expr {$cq * $cqb - $cm * $cm}]
+    return [list [expr {($into * $cqb + $cm * $intob) / $determinant}] [expr {($cq * $intob + $cm * $into) / $determinant}]]
+}
+
+# Integrates Q and QB from time t with the wordline pulse of the given 50% width, by Heun's method with steps
+# of at most 80 mV and 20 ps that stop at the corners of the pulse. With the wordline held on it stops once the
+# cell is written; after a release, once the cell has settled to either state. Returns the points {t Q QB}.
+proc ::blesize::rf_bitcell::write_path {setup data width ramp t q qb held} {
+    set vdd [lindex $setup 1]
+    set sense [expr {$data == 1 ? 1.0 : -1.0}]
+    set top [expr {min($ramp, ($width + $ramp) / 2.0)}]
+    set fall [expr {max($width, $top)}]
+    set off [expr {$fall + $top}]
+    set events [list $top $fall $off]
+    set stop [expr {$t + 4e-9}]
+    set path [list [list $t $q $qb]]
+    while {$t < $stop} {
+        lassign [wordline [expr {$t + 1e-15}] $width $ramp $vdd] wl slope
+        lassign [write_rates $setup $q $qb $wl $slope] f g
+        set dt [expr {min(20e-12, 0.08 / max(abs($f), abs($g), 1e6))}]
+        foreach event $events {
+            if {$event > $t + 1e-15 && $t + $dt > $event} {
+                set dt [expr {$event - $t}]
+            }
         }
-        set seconds [expr {$seconds + $capacitance * abs($step) / $net}]
+        set next [expr {$t + $dt}]
+        lassign [wordline [expr {$next - 1e-15}] $width $ramp $vdd] wl
+        lassign [write_rates $setup [expr {$q + $dt * $f}] [expr {$qb + $dt * $g}] $wl $slope] f1 g1
+        set q [expr {min(max($q + $dt * ($f + $f1) / 2, -0.3), $vdd + 0.3)}]
+        set qb [expr {min(max($qb + $dt * ($g + $g1) / 2, -0.3), $vdd + 0.3)}]
+        set t $next
+        lappend path [list $t $q $qb]
+        set split [expr {$sense * ($q - $qb)}]
+        if {$held ? $split > 0.9 * $vdd : $t >= $off && abs($split) > 0.5 * $vdd} {
+            break
+        }
     }
-    set type [lindex [dict get $::blesize::rf_bitcell::connections $inverter] 0]
-    set turn [expr {[dict get $entry $type ion] * [dict get $sizes $inverter w] \
-        * [dict get $::blesize::devices::minimum $type l] / [dict get $sizes $inverter l]}]
-    return [expr {$seconds + [node_cap $entry $sizes QB] * $vdd / 2 / $turn}]
+    return $path
+}
+
+proc ::blesize::rf_bitcell::path_at {path t} {
+    set before [lindex $path 0]
+    foreach point $path {
+        if {[lindex $point 0] >= $t} {
+            lassign $before t0 q0 qb0
+            lassign $point t1 q1 qb1
+            set share [expr {$t1 > $t0 ? ($t - $t0) / ($t1 - $t0) : 1.0}]
+            return [list [expr {$q0 + $share * ($q1 - $q0)}] [expr {$qb0 + $share * ($qb1 - $qb0)}]]
+        }
+        set before $point
+    }
+    return [lrange [lindex $path end] 1 2]
+}
+
+# Whether a pulse of the given 50% width writes the cell. A pulse of at least one ramp starts its fall from the
+# held path; a narrower one is integrated from the old state.
+proc ::blesize::rf_bitcell::pulse_writes {setup data width ramp held} {
+    set vdd [lindex $setup 1]
+    set sense [expr {$data == 1 ? 1.0 : -1.0}]
+    if {$width >= $ramp} {
+        lassign [path_at $held $width] q qb
+        set path [write_path $setup $data $width $ramp $width $q $qb 0]
+    } else {
+        lassign [lrange [lindex $held 0] 1 2] q qb
+        set path [write_path $setup $data $width $ramp 0.0 $q $qb 0]
+    }
+    lassign [lindex $path end] - q qb
+    return [expr {$sense * ($q - $qb) > 0}]
+}
+
+# Predicted write time: the shortest 50% width of a wordline pulse with the edge of the settings (10 to 90%)
+# that leaves the cell written, bisected to 1 ps as the bench does in ngspice. The cell starts in the old
+# state with the port's bitline at the new value. Inf where even a held wordline does not write.
+proc ::blesize::rf_bitcell::write_time {entry sizes port data settings {shifts {}}} {
+    set vdd [dict get $entry vdd]
+    set ramp [expr {[dict get $settings edge_ns] * 1e-9 / 0.8}]
+    set setup [write_setup $entry $sizes $port $data $settings $shifts]
+    set q [expr {$data == 1 ? 0.0 : $vdd}]
+    set held [write_path $setup $data 1.0 $ramp 0.0 $q [expr {$vdd - $q}] 1]
+    lassign [lindex $held end] end q qb
+    set sense [expr {$data == 1 ? 1.0 : -1.0}]
+    if {$sense * ($q - $qb) <= 0.9 * $vdd || ![pulse_writes $setup $data $end $ramp $held]} {
+        return Inf
+    }
+    set low 0.0
+    set high $end
+    if {![pulse_writes $setup $data $ramp $ramp $held]} {
+        set low $ramp
+    } else {
+        set high $ramp
+    }
+    while {$high - $low > 1e-12} {
+        set middle [expr {($low + $high) / 2}]
+        if {[pulse_writes $setup $data $middle $ramp $held]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
 }
 
 # Read stack current with RWL and QB at VDD and the bitline at the sense trip.
@@ -476,18 +658,6 @@ proc ::blesize::rf_bitcell::lengthen {sizes names l} {
     return $sizes
 }
 
-# Worst write time over corners for one data value: {seconds corner}.
-proc ::blesize::rf_bitcell::slowest_write {table sizes data limit} {
-    set worst {}
-    dict for {corner entry} $table {
-        set seconds [write_time $entry $sizes A $data $limit]
-        if {$worst eq "" || $seconds > [lindex $worst 0]} {
-            set worst [list $seconds $corner]
-        }
-    }
-    return $worst
-}
-
 # Margin of one write, kept for the run, since the searches below ask for the same sizes many times.
 proc ::blesize::rf_bitcell::margin_of {entry sizes port data {shifts {}}} {
     variable margins_seen
@@ -519,10 +689,115 @@ proc ::blesize::rf_bitcell::guarded {spec table sizes data guard} {
     return $worst
 }
 
+# Write time of one write, kept for the run like the margins.
+proc ::blesize::rf_bitcell::time_of {entry sizes data settings {shifts {}}} {
+    variable times_seen
+    set key [list [dict get $entry corner] $sizes $data $settings $shifts]
+    if {![info exists times_seen] || ![dict exists $times_seen $key]} {
+        dict set times_seen $key [write_time $entry $sizes A $data $settings $shifts]
+    }
+    return [dict get $times_seen $key]
+}
+
+# One sigma of the write time and the write time at the guard point, found as for the write margin but with
+# one-sided steps of 20 mV, since each point costs a transient. Returns {sigma guarded}.
+proc ::blesize::rf_bitcell::time_spread {spec entry sizes data settings} {
+    variable connections
+    set guard [dict get $settings guard_sigma]
+    set nominal [time_of $entry $sizes $data $settings]
+    if {$nominal == Inf} {
+        return [list 0.0 Inf]
+    }
+    set delta 0.02
+    set parts [dict create]
+    set sum 0.0
+    foreach name {wa_n wa_p fb_n fb_p fwd_n fwd_p} {
+        set type [lindex [dict get $connections $name] 0]
+        set moved [time_of $entry $sizes $data $settings [dict create $name $delta]]
+        if {$moved == Inf} {
+            return [list Inf Inf]
+        }
+        set sigma [::blesize::devices::sigma_vt $spec $type [dict get $sizes $name w] [dict get $sizes $name l]]
+        set part [expr {($moved - $nominal) / $delta * $sigma}]
+        dict set parts $name [list $part $sigma]
+        set sum [expr {$sum + $part ** 2}]
+    }
+    set spread [expr {sqrt($sum)}]
+    if {$spread == 0} {
+        return [list 0.0 $nominal]
+    }
+    set shifts [dict create]
+    dict for {name pair} $parts {
+        lassign $pair part sigma
+        dict set shifts $name [expr {$guard * $sigma * $part / $spread}]
+    }
+    return [list $spread [time_of $entry $sizes $data $settings $shifts]]
+}
+
+# Slowest guarded write time of one data value: {guarded corner nominal sigma}. Only the corners whose
+# nominal time lies within the share near of the slowest one are guarded, because the guard adds far less
+# than the rest of the spread between corners.
+proc ::blesize::rf_bitcell::slowest_guarded {spec table sizes data settings {near 0.8}} {
+    set nominal [dict create]
+    dict for {corner entry} $table {
+        dict set nominal $corner [time_of $entry $sizes $data $settings]
+    }
+    set slowest [tcl::mathfunc::max {*}[dict values $nominal]]
+    set worst {}
+    dict for {corner value} $nominal {
+        if {$value < $near * $slowest} {
+            continue
+        }
+        lassign [time_spread $spec [dict get $table $corner] $sizes $data $settings] sigma guarded
+        if {$worst eq "" || $guarded > [lindex $worst 0]} {
+            set worst [list $guarded $corner $value $sigma]
+        }
+    }
+    return $worst
+}
+
+# Least value for which the test holds, searched from a value near it: coarse steps down while it holds or
+# up until it does, then halving down to the step. Returns {} where nothing up to high holds.
+proc ::blesize::rf_bitcell::least_from {start low high step test} {
+    set coarse [expr {10 * $step}]
+    set start [expr {min(max($start, $low), $high)}]
+    if {[{*}$test [format %.2f $start]]} {
+        set found $start
+        set below $start
+        while {$below > $low + 1e-9} {
+            set below [expr {max($below - $coarse, $low)}]
+            if {![{*}$test [format %.2f $below]]} {
+                break
+            }
+            set found $below
+        }
+        if {$found == $below} {
+            return [format %.2f $found]
+        }
+        return [halve $below $found $step $test]
+    }
+    return [least $start $high $step $test 10]
+}
+
+# Least value between a failing and a holding one for which the test holds, halved down to the step.
+proc ::blesize::rf_bitcell::halve {failing holding step test} {
+    set low [expr {round($failing / $step)}]
+    set high [expr {round($holding / $step)}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$test [format %.2f [expr {$middle * $step}]]]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [format %.2f [expr {$high * $step}]]
+}
+
 # Least value from low up to high for which the test holds, scanned in coarse steps and then halved down to
 # the step, since the guarded margin need not rise steadily over the whole range. Returns {} where none holds.
-proc ::blesize::rf_bitcell::least {low high step test} {
-    set coarse [expr {25 * $step}]
+proc ::blesize::rf_bitcell::least {low high step test {steps 25}} {
+    set coarse [expr {$steps * $step}]
     set found {}
     set previous $low
     for {set value $low} {$value < $high + $coarse - 1e-9} {set value [expr {$value + $coarse}]} {
@@ -536,17 +811,7 @@ proc ::blesize::rf_bitcell::least {low high step test} {
     if {$found eq ""} {
         return {}
     }
-    set low [expr {round($previous / $step)}]
-    set high [expr {round($found / $step)}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[{*}$test [format %.2f [expr {$middle * $step}]]]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [format %.2f [expr {$high * $step}]]
+    return [halve $previous $found $step $test]
 }
 
 proc ::blesize::rf_bitcell::meets {spec table sizes data guard limit} {
@@ -560,35 +825,16 @@ proc ::blesize::rf_bitcell::meets_with {spec table sizes data guard limit names 
     return [meets $spec $table $sizes $data $guard $limit]
 }
 
-proc ::blesize::rf_bitcell::size {spec table {settings {}}} {
-    set settings [dict merge [defaults] $settings]
-    set vdd [dict get $spec vdd]
+# FEEDBACK FROM WRITE MARGIN
+# Each feedback device gets the least length that meets its write's guarded margin, up to a cap set by the
+# tile width. Where no length up to the cap does, the passgate of that write widens. The two writes share the
+# forward inverter and the passgates, so the steps repeat until the sizes settle. Each search starts from the
+# present length, which the rounds of the write time move only a little.
+proc ::blesize::rf_bitcell::feedback {spec table sizes settings} {
     set limit [expr {[dict get $settings margin_mv] / 1000.0}]
-    set target [expr {[dict get $settings write_share] * [dict get $settings pulse_ns] * 1e-9}]
-    set step [dict get $settings step_um]
-    set sizes [minimum_sizes]
-    set notes {}
-
-    # PASSGATES FROM WRITE TIME
-    foreach data {1 0} device {p n} {
-        while 1 {
-            lassign [slowest_write $table $sizes $data $limit] seconds corner
-            if {$seconds <= $target} {
-                break
-            }
-            set sizes [widen $sizes [list wa_$device wb_$device] $step]
-        }
-        dict set notes write$data [list $seconds $corner]
-    }
-
-    dict set notes passgates $sizes
-
-    # FEEDBACK FROM WRITE MARGIN
-    # Each feedback device gets the least length that meets its write's guarded margin, up to a cap set by the
-    # tile width. Where no length up to the cap does, the passgate of that write widens. The two writes share
-    # the forward inverter and the passgates, so the steps repeat until the sizes settle.
     set guard [dict get $settings guard_sigma]
     set cap [dict get $settings longest_um]
+    set step [dict get $settings step_um]
     for {set round 0} {$round < 4} {incr round} {
         set before $sizes
         foreach data {1 0} device {fb_n fb_p} passgate {p n} {
@@ -605,13 +851,82 @@ proc ::blesize::rf_bitcell::size {spec table {settings {}}} {
                     dict set sizes $name w $w
                 }
             }
-            set l [least $shortest $cap $step [list meets_with $spec $table $sizes $data $guard $limit $device l]]
+            set l [least_from [dict get $sizes $device l] $shortest $cap $step [list meets_with $spec $table $sizes $data $guard $limit $device l]]
             set sizes [lengthen $sizes $device $l]
         }
         if {$sizes eq $before} {
             break
         }
     }
+    return $sizes
+}
+
+proc ::blesize::rf_bitcell::size {spec table {settings {}}} {
+    set settings [dict merge [defaults] $settings]
+    set vdd [dict get $spec vdd]
+    set target [expr {[dict get $settings write_share] * [dict get $settings pulse_ns] * 1e-9}]
+    set step [dict get $settings step_um]
+    set sizes [minimum_sizes]
+    set notes {}
+
+    # WRITE TIME WITH THE FINAL FEEDBACK
+    # The feedback sets most of QB's load, so the write time is taken only after the feedback has been sized
+    # from the write margin. Where the guarded write time is over the target, the devices that set it widen in
+    # proportion to the excess and both steps repeat: the pfet passgates for a write of 1, since a stronger port
+    # lets the feedback nfet shorten, then the forward nfet; the forward pfet for a write of 0, then the nfet
+    # passgates.
+    set guard [dict get $settings guard_sigma]
+    set rounds {}
+    for {set round 1} 1 {incr round} {
+        set sizes [feedback $spec $table $sizes $settings]
+        set slowest [dict create]
+        set over {}
+        foreach data {1 0} {
+            dict set slowest $data [slowest_guarded $spec $table $sizes $data $settings]
+            if {[lindex [dict get $slowest $data] 0] > $target} {
+                lappend over $data
+            }
+        }
+        lappend rounds [list $sizes $slowest]
+        if {![llength $over]} {
+            break
+        }
+        if {$round == [dict get $settings rounds]} {
+            error "rf_bitcell: after $round rounds the guarded write time of a [lindex $over 0] is still\
+                   [format %.0f [expr {[lindex [dict get $slowest [lindex $over 0]] 0] * 1e12}]] ps, over the target of\
+                   [format %.0f [expr {$target * 1e12}]] ps"
+        }
+        foreach data $over {
+            set time [lindex [dict get $slowest $data] 0]
+            set choices [expr {$data == 1 ? {{wa_p wb_p} fwd_n} : {fwd_p {wa_n wb_n}}}]
+            foreach names $choices {
+                set name [lindex $names 0]
+                set w [dict get $sizes $name w]
+                set most [dict get $settings widest_um $name]
+                if {$w >= $most - 1e-9} {
+                    continue
+                }
+
+                # The width goes up in proportion to the excess, or along the secant through the last round
+                # where that round widened the same device.
+                set wider [expr {$w * min($time / $target, 2.0)}]
+                if {[llength $rounds] > 1} {
+                    lassign [lindex $rounds end-1] sizes_before slowest_before
+                    set w_before [dict get $sizes_before $name w]
+                    set time_before [lindex [dict get $slowest_before $data] 0]
+                    if {$w > $w_before + 1e-9 && $time_before > $time} {
+                        set wider [expr {$w + ($time - $target) * ($w - $w_before) / ($time_before - $time)}]
+                    }
+                }
+                set wider [expr {min($most, max($w + 0.05, ceil(min($wider, 2 * $w) / 0.05 - 1e-9) * 0.05))}]
+                foreach name $names {
+                    dict set sizes $name w [format %.2f $wider]
+                }
+                break
+            }
+        }
+    }
+    dict set notes rounds $rounds
 
     # HOLD AT THE LEAKIEST CORNER
     # The feedback is bounded below by the hold of the cell against the leakage of both off ports, with the
@@ -678,34 +993,69 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
     set ua {apply {amperes {format %.1f [expr {$amperes * 1e6}]}}}
     set lines [list "Generated by blesize from [dict get $spec file]; rebuild with make rather than editing." "" \
         "# rf_bitcell sizes" "" \
-        "The cell is sized in three steps, each from blesize's device table of the $vdd V corners of the spec.\
-         Every worst case below was picked by evaluating the equation at every corner of the table."]
+        "The cell is sized from blesize's device table of the $vdd V corners of the spec. The write time and the\
+         write margin are sized together in rounds, then the hold and the read stack are checked and sized. Every\
+         worst case below was picked by evaluating the equation at every corner of the table."]
 
     # STEP 1
     set target [expr {[dict get $settings write_share] * [dict get $settings pulse_ns]}]
-    lassign [dict get $notes write1] t1 c1
-    lassign [dict get $notes write0] t0 c0
-    set first [dict get $notes passgates]
-    set e1 [dict get $table $c1]
-    lappend lines "" "## Passgates from the write time" "" \
-        "The port must pull Q through the forward inverter's threshold V_M and the forward inverter must then turn QB\
-         over, within [format %g [expr {100 * [dict get $settings write_share]}]]% of the narrowest wordline pulse of\
-         [dict get $settings pulse_ns] ns." \
-        "The feedback is taken as a constant current I_hold, the port's own current at Q = V_M with the bitline at the\
-         margin limit of $limit mV, because the next step makes the feedback that strong." "" \
-        "    t_write = sum over 8 steps of Q (C_Q * dV / (I_port(V_drive, V_Q) - I_hold)) + C_QB * VDD / 2 / I_fwd" \
-        "    t_write <= $target ns" "" \
-        "| write | slowest corner | V_M (mV) | C_Q (fF) | C_QB (fF) | I_hold (uA) | t_write (ps) |" "|---|---|---|---|---|---|---|"
-    foreach data {1 0} seconds [list $t1 $t0] corner [list $c1 $c0] {
-        set entry [dict get $table $corner]
-        set vm [threshold $entry $first]
-        set hold [expr {$data == 1 ? [port_current $entry $first A [expr {$vdd - $limit / 1000.0}] $vm] \
-            : -[port_current $entry $first A [expr {$limit / 1000.0}] $vm]}]
-        lappend lines "| $data | $corner | [{*}$mv $vm] | [{*}$ff [node_cap $entry $first Q]] | [{*}$ff [node_cap $entry $first QB]]\
-            | [{*}$ua $hold] | [{*}$ps $seconds] |"
+    lappend lines "" "## Write time with the final feedback" "" \
+        "The write time is the shortest 50% width of a write wordline pulse with edges of [dict get $settings edge_ns] ns\
+         (10 to 90%) that leaves the cell written, as the bitcell bench bisects it in ngspice. blesize integrates Q\
+         and QB through the pulse with the currents of the device table, from the old state with the port's bitline at\
+         the new value, and bisects the width to 1 ps. Each node's capacitance holds the junctions, [dict get $settings\
+         storage_wire_ff] fF of wire and every gate on it. A gate's capacitance follows the C-V curve of the table's\
+         long gate: the inverted part is split between source and drain by the Meyer model, and the depletion part\
+         goes to the body. The parts between Q and QB, with [dict get $settings storage_coupling_ff] fF of wire\
+         between them, and between Q and the wordlines move with both of their nodes. The wire figures are those of\
+         the extracted tile." "" \
+        "    \[C_Q  -C_M\]   d \[Q \]   \[I_port(WL(t), Q) + I_fb(QB, Q) + C_WL dWL/dt\]" \
+        "    \[-C_M C_QB\]  dt \[QB\] = \[I_fwd(Q, QB)                              \]" \
+        "    t_write = least 50% width w of WL(t) after which the cell holds the new state" \
+        "    t_write(Vt_i + $guard * sigma_Vt_i * (dt/dVt_i * sigma_Vt_i) / sigma_t) <= $target ns" "" \
+        "The target is [format %g [expr {100 * [dict get $settings write_share]}]]% of the narrowest wordline pulse of\
+         [dict get $settings pulse_ns] ns, at the guard point of $guard sigma at every corner. The sensitivities are\
+         taken by raising each threshold of the port, the feedback and the forward inverter by 20 mV. Only the corners\
+         whose nominal write time is at least 80% of the slowest are guarded." ""
+    set ps {apply {seconds {expr {$seconds == Inf ? "none" : [format %.0f [expr {$seconds * 1e12}]]}}}}
+    lappend lines "| corner | write 1: t, sigma, at the guard point (ps) | write 0: t, sigma, at the guard point (ps) |" \
+        "|---|---|---|"
+    set slowest [lindex [dict get $notes rounds] end 1]
+    set longest [dict create]
+    foreach data {1 0} {
+        dict set longest $data [tcl::mathfunc::max {*}[lmap entry [dict values $table] {time_of $entry $sizes $data $settings}]]
     }
-    lappend lines "" "The write time alone asks for passgates of nfet W [dict get $first wa_n w] um and pfet W\
-        [dict get $first wa_p w] um."
+    dict for {corner entry} $table {
+        set cells {}
+        foreach data {1 0} {
+            set nominal [time_of $entry $sizes $data $settings]
+            if {$nominal < 0.8 * [dict get $longest $data]} {
+                lappend cells "[{*}$ps $nominal], not guarded"
+            } else {
+                lassign [time_spread $spec $entry $sizes $data $settings] sigma guarded
+                lappend cells "[{*}$ps $nominal], [{*}$ps $sigma], [{*}$ps $guarded]"
+            }
+        }
+        lappend lines "| $corner | [join $cells { | }] |"
+    }
+    foreach data {1 0} {
+        lassign [dict get $slowest $data] guarded corner
+        lappend lines "" "The slowest guarded write of $data is [{*}$ps $guarded] ps at $corner."
+    }
+    lappend lines "" "The pfet passgates widen for a write of 1, since a stronger port lets the feedback nfet shorten and\
+        so unloads QB, then the forward nfet. The forward pfet widens for a write of 0, then the nfet passgates. Each\
+        round sizes the feedback from the write margin (next section) before the write time is taken." "" \
+        "| round | wa_p, wb_p W | fwd_n W | fwd_p W | wa_n, wb_n W | fb_n L | fb_p L | guarded write 1 (ps) | guarded write 0 (ps) |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    set round 0
+    foreach pair [dict get $notes rounds] {
+        lassign $pair kept times
+        lappend lines "| [incr round] | [dict get $kept wa_p w] | [dict get $kept fwd_n w] | [dict get $kept fwd_p w] |\
+            [dict get $kept wa_n w] | [dict get $kept fb_n l] | [dict get $kept fb_p l] |\
+            [{*}$ps [lindex [dict get $times 1] 0]] at [lindex [dict get $times 1] 1] |\
+            [{*}$ps [lindex [dict get $times 0] 0]] at [lindex [dict get $times 0] 1] |"
+    }
+    set ps {apply {seconds {format %.0f [expr {$seconds * 1e12}]}}}
 
     # STEP 2
     lappend lines "" "## Feedback from the write margin" "" \
@@ -755,8 +1105,7 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
         "At $corner, the slowest corner, C_RBL is [{*}$ff $load] fF with the tile height of\
          [format %.2f [tile_height $sizes]] um from the layout's floorplan and [dict get $settings wire_ff_per_um] fF/um\
          of wire, the mean stack current is [{*}$ua $current] uA, and t_bl is [{*}$ps $seconds] ps." \
-        "The forward inverter drives only gates, and the read ports do not load QB, so it stays at the least size.\
-         It would widen only where the write time asked for it."
+        "The read ports do not load QB beyond their gates, so the forward inverter is sized by the write time alone."
 
     # SIZES
     lappend lines "" "## Sizes" "" "| device | type | drain gate source body | W (um) | L (um) |" "|---|---|---|---|---|"

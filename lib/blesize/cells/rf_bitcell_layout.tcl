@@ -253,8 +253,8 @@ proc ::blesize::rf_bitcell::tile::plan {sizes} {
     set c4 [expr {$c1 + [widest $sizes {wa_p wb_p}]}]
     set wwlab [expr {$c4 + [::blesize::magic::rule pc_pdiff] + 85}]
     set wwlbb [expr {$wwlab + $track}]
-    # the n-well tap on the top edge stays a diffusion space off the pfets
-    set height [ceiling [expr {max($wwlbb + 115 + 140 + $rail, $c2 + 270 + 145)}] 10]
+    # the n-well tap below the top edge stays a diffusion space off the pfets
+    set height [ceiling [expr {max($wwlbb + 115 + 140 + $rail, $c2 + 270 + 145 + [tap_drop])}] 10]
 
     # STORAGE STRIPS
     set x0 180
@@ -540,14 +540,20 @@ proc ::blesize::rf_bitcell::tile::tie_wells {plan} {
     lassign [contact_of $plan s5 VSS] vx1
     lassign [contact_of $plan s2 VDD] ux1
     set text ""
-    foreach {x y diff contact} [list $vx1 0 psd psc $ux1 $height nsd nsc] {
+    foreach {x y diff contact rail} [list $vx1 0 psd psc 0 $ux1 [expr {$height - [tap_drop]}] nsd nsc $height] {
         append text [::blesize::magic::paint $diff [expr {$x - 120}] [expr {$y - 145}] [expr {$x + 290}] [expr {$y + 145}]]
         append text [::blesize::magic::paint $contact $x [expr {$y - 85}] [expr {$x + 170}] [expr {$y + 85}]]
-        append text [::blesize::magic::paint li [expr {$x - 80}] [expr {$y - 85}] [expr {$x + 250}] [expr {$y + 85}]]
-        append text [::blesize::magic::paint mcon $x [expr {$y - 85}] [expr {$x + 170}] [expr {$y + 85}]]
+        append text [::blesize::magic::paint li [expr {$x - 80}] [expr {min($y, $rail) - 85}] [expr {$x + 250}] [expr {max($y, $rail) + 85}]]
+        append text [::blesize::magic::paint mcon $x [expr {$rail - 85}] [expr {$x + 170}] [expr {$rail + 85}]]
     }
-    append text [::blesize::magic::paint nwell 0 [expr {$c1 - 180}] $width [expr {$height + 325}]]
+    append text [::blesize::magic::paint nwell 0 [expr {$c1 - 180}] $width $height]
     return $text
+}
+
+# The n-well tap sits this far below the top edge, so that the well encloses it inside the tile and ends at the
+# edge, where the mirrored row's well continues it.
+proc ::blesize::rf_bitcell::tile::tap_drop {} {
+    return [expr {145 + 180}]
 }
 
 # Magic derives the implants cell by cell, so abutted tiles would leave gaps under the spacing rule

@@ -7,7 +7,9 @@ size report, xschem schematic and symbol, SPICE netlist and Magic layout script.
 layout.
 
 The tool is proven on rf16x8, a register file of 16 words of 8 bits with write ports A and B and two single-ended
-dynamic read ports. Its specification is `signoff/rf16x8.limits.toml`, a copy of the locked file. So far the
+dynamic read ports. Its specification is `signoff/rf16x8.limits.toml`, a copy of the locked file, and
+`signoff/rf16x8.toml` adds rows of our own, such as bitcell_write_time, which holds the bitcell's write time to
+0.35 ns at every corner. So far the
 bitcell rf_bitcell and the array rf_array of 16 by 8 bitcells are built and signed off. Every other cell, bench,
 fault and view of the macro stands in `signoff/pending`.
 

@@ -21,22 +21,30 @@ the top device and QB on the bottom one.
 | RBL0, RBL1 | inout | read bitlines, discharged when Q is 0 |
 | VDD, VSS | inout | supplies |
 
-blesize sizes the cell in three steps from its device table, and picks each worst case from the table:
+blesize sizes the cell from its device table, and picks each worst case from the table:
 
-- the passgates from the write time within half of the narrowest wordline pulse of 0.5 ns;
 - the feedback inverter as strong as the write margin of 200 mV allows at every corner, at a guard point of
-  4 sigma of the threshold mismatch, bounded below by the predicted hold SNM at the leakiest corner with both
-  write bitlines at either rail;
+  4 sigma of the threshold mismatch;
+- the pfet passgates and the forward inverter from the write time, taken with the feedback of the step above,
+  so that the cell writes within 0.35 ns at every corner at the 4-sigma guard point with a wordline edge of
+  0.1 ns (10 to 90%). The two steps repeat in rounds until both hold;
+- the hold, as the predicted hold SNM at the leakiest corner with both write bitlines at either rail;
 - the read stack from the bitline step of the read access budget.
 
-The write of a 1 at ss_m40 binds. The feedback nfet came out at L 2.99 um, near the cap of 3 um that the tile
-width sets, and the pfet passgates widened to 0.76 um. The forward inverter stays at the least size, because QB
-drives gates only.
+The write of a 1 at ss_m40 binds the write time. A stronger port lets the feedback nfet shorten, and the long
+feedback gate was most of QB's load. The pfet passgates came out at 1.40 um, the feedback nfet at L 1.60 um
+(2.99 um before) and the forward pfet at 0.65 um. The forward nfet and the nfet passgates stay at the least
+size.
 
-The layout is a tile of the array, 4.51 um wide and 5.50 um high, 24.8 um2. Wordlines and rails run in metal1
+The layout is a tile of the array, 4.49 um wide and 6.18 um high, 27.7 um2. Wordlines and rails run in metal1
 across the cell and the bitlines in metal2 down it. Rows mirror about the rails and columns abut. The n-well and
-the substrate are tied inside the cell. Signoff gives a bounding box of 27.49 um2, which holds the half rails,
-taps and well shared with the mirrored rows.
+the substrate are tied inside the cell. The pfet passgates run across the tile's height, so their growth of
+0.64 um for the write time, with 0.04 um more of read stack, added 0.68 um to it.
+
+The n-well tap sits 0.33 um below the top edge, so that the n-well encloses it inside the tile and ends at the
+edge, where the mirrored row's well continues. With the tap on the edge, as before, the well reached 0.33 um
+past the edge and signoff's bounding box came to 30.42 um2, over the stretch row bitcell_area of 30 um2. It is
+now 29.68 um2, which still holds the half rails and the substrate tap shared with the mirrored rows.
 
 The metal2 tracks run from left to right as follows.
 
@@ -83,33 +91,77 @@ All figures are from `signoff run signoff/rf16x8.toml` on the extracted layout.
 
 | Corner | Hold SNM (mV) | Predicted (mV) | Write margin (mV) | Predicted (mV) |
 |---|---|---|---|---|
-| tt_m40 | 482.9 | 475 | 321.5 | 318 |
-| tt_85 | 356.7 | 354 | 406.5 | 406 |
-| ss_m40 | 483.3 | 473 | 265.5 | 263 |
-| ss_85 | 426.6 | 424 | 348.5 | 342 |
-| ff_m40 | 425.5 | 424 | 370.5 | 367 |
-| ff_85 | 279.5 | 275 | 446.5 | 444 |
-| sf_m40 | 483.8 | 478 | 326.5 | 361 |
-| sf_85 | 397.9 | 397 | 428.5 | 427 |
-| fs_m40 | 369.3 | 372 | 330.5 | 328 |
-| fs_85 | 246.7 | 241 | 405.5 | 408 |
+| tt_m40 | 472.9 | 469 | 316.5 | 317 |
+| tt_85 | 387.5 | 385 | 427.5 | 431 |
+| ss_m40 | 474.8 | 470 | 271.5 | 267 |
+| ss_85 | 430.0 | 432 | 393.5 | 394 |
+| ff_m40 | 441.5 | 439 | 356.5 | 357 |
+| ff_85 | 320.8 | 317 | 469.5 | 472 |
+| sf_m40 | 493.0 | 491 | 270.5 | 285 |
+| sf_85 | 419.6 | 415 | 443.5 | 444 |
+| fs_m40 | 360.6 | 357 | 323.5 | 322 |
+| fs_85 | 294.1 | 288 | 378.5 | 380 |
 
 The predicted figures are blesize's, from the same report (the worse bitline level of the SNM, the worse write
-of the margin). The prediction lies within 10 mV of ngspice at nine corners. At sf_m40 it reads 35 mV high on
+of the margin). The prediction lies within 7 mV of ngspice at nine corners. At sf_m40 it reads 15 mV high on
 the write margin, where the nfet passgate alone nearly writes a 1 and the margin bends.
 
-With 40 mismatch samples at each typical corner:
+With 40 mismatch samples at each typical corner (seeds 1 to 40 of `signoff run`; sigma from the samples):
 
 | Corner | Hold SNM, least to greatest (mV) | Sigma | Write margin, least to greatest (mV) | Sigma |
 |---|---|---|---|---|
-| tt_m40 | 433.2 to 488.5 | 11.5 | 266.5 to 332.5 | 14.7 |
-| tt_85 | 329.2 to 374.4 | 11.2 | 344.5 to 430.5 | 20.1 |
+| tt_m40 | 448.0 to 488.2 | 10.3 | 293.5 to 330.5 | 9.4 |
+| tt_85 | 369.3 to 411.4 | 11.2 | 395.5 to 457.5 | 13.6 |
 
-The corner figures did not move when the shields and the implant bands were added. The mismatch samples moved
-by at most 6 mV at their extremes.
+All four rows are met. At both corners the write of 1 has the least nominal margin, and blesize predicted its
+sigma at 12 mV at tt_m40 and 14 mV at tt_85.
 
-All four rows are met. blesize predicted a sigma of the write margin of 15 mV at tt_m40 (write of 1) and 20 mV at
-tt_85 (write of 0).
+## Write time
+
+The bench also bisects the write time on the same two extracted cells, with the forcing resistors open. Each
+trial is a fresh transient from the old state, with the writing port's bitline at the new value, the other
+port off with its bitline at the old value, and WWL and WWLB switched by a pulse with edges of 0.1 ns (10 to
+90%). The 50% width of the pulse is bisected from 0 to 1.5 ns, both cells at once and one port at a time:
+both ends of the bracket first, then 11 halvings, which leaves a bracket of 0.73 ps. The cell is read 3 ns
+after the widest pulse has ended. `bin/blesize measure bitcell` sorts the 13 trials of each write and prints
+`write_time_ns`, the shortest width that left the cell written, worst of a write of 0 and of 1 on ports A
+and B. It stops with no figure when the narrowest trial did not leave the old state standing, when the widest
+did not write the cell (a bracket that never flipped), when a narrower pulse writes and a wider one does not,
+or when the bracket is wider than 2 ps.
+
+The own row bitcell_write_time of `signoff/rf16x8.toml` holds the figure to 0.35 ns at every corner, 70% of
+the shortest wordline pulse of the specification. The cell of commit a933cc3, before this sizing, needed
+0.468 ns at ss_m40 in the same bench (`signoff sim signoff/rf16x8.toml bitcell --samples 0`).
+
+blesize predicts the write time by integrating Q and QB through the same pulse with the currents and gate
+capacitances of its device table, and bisecting the width to 1 ps (see the size report). The table compares
+it with `signoff sim signoff/rf16x8.toml bitcell --samples 0` on the extracted cell, at every corner. The
+prediction is for port A; the error is taken against the slower port.
+
+| Corner | Write 1, A / B (ps) | Predicted (ps) | Error | Write 0, A / B (ps) | Predicted (ps) | Error |
+|---|---|---|---|---|---|---|
+| tt_m40 | 199 / 202 | 206 | +2% | 175 / 174 | 194 | +11% |
+| tt_85 | 166 / 168 | 177 | +5% | 185 / 183 | 204 | +10% |
+| ss_m40 | 270 / 274 | 278 | +1% | 221 / 219 | 253 | +15% |
+| ss_85 | 211 / 215 | 224 | +4% | 229 / 226 | 262 | +15% |
+| ff_m40 | 160 / 163 | 167 | +3% | 147 / 146 | 160 | +8% |
+| ff_85 | 135 / 137 | 147 | +8% | 159 / 157 | 171 | +8% |
+| sf_m40 | 234 / 238 | 242 | +2% | 144 / 144 | 161 | +11% |
+| sf_85 | 174 / 177 | 188 | +6% | 162 / 160 | 178 | +10% |
+| fs_m40 | 188 / 190 | 190 | 0% | 215 / 214 | 240 | +11% |
+| fs_85 | 155 / 157 | 175 | +12% | 209 / 207 | 226 | +8% |
+
+The prediction lies within 15% at every corner and reads high on every write of 0. We compared earlier versions
+of the integration with the same bench on the cell of commit a933cc3, with scripts that are not kept. With each
+gate as a fixed capacitance it read 21 to 40% low on the write of 0, because the long feedback gate loads QB
+little while it is still off. With the gate's C-V curve and the Meyer split the errors were -1 to -18%, and
+with the 0.3 fF of wire between Q and QB, as the extraction of that tile gives it, -13 to +7%.
+
+The slowest corner is ss_m40, for the write of 1 on port B. With 100 mismatch samples there (`signoff sim
+signoff/rf16x8.toml bitcell --corner ss_m40 --samples 100`, seeds 1 to 100), the write time ran from 0.249 to
+0.315 ns with a sigma of 13.3 ps. The largest sample is 35 ps inside the target of 0.35 ns. blesize predicted a
+sigma of 14 ps there and 347 ps at the 4-sigma guard point. The same run gave write margins from 218.5 to
+281.5 mV and hold SNMs from 441.6 to 505.8 mV.
 
 ## Second methods
 
@@ -118,35 +170,37 @@ exits non-zero when they disagree.
 
 | Write bitlines | Lobe | Diagonal method (mV) | Grid search (mV) |
 |---|---|---|---|
-| 0 | upper | 360.2 | 362.0 |
-| 0 | lower | 462.1 | 462.0 |
-| VDD | upper | 356.7 | 358.0 |
-| VDD | lower | 464.4 | 464.0 |
+| 0 | upper | 391.1 | 392.0 |
+| 0 | lower | 431.2 | 432.0 |
+| VDD | upper | 387.5 | 388.0 |
+| VDD | lower | 434.1 | 434.0 |
 
 The grid search assumes nothing about the shape of the curves and finds the largest square of grid points on a
 2 mV grid, so it must agree within one step.
 
 | Write | Margin (mV) | Bitline 20 mV inside (V) | Transient | Bitline 20 mV outside (V) | Transient |
 |---|---|---|---|---|---|
-| 1, ports A and B | 451.5 | 0.768 | flips | 0.728 | holds |
-| 0, ports A and B | 406.5 | 0.386 | flips | 0.426 | holds |
+| 1, ports A and B | 427.5 | 0.792 | flips | 0.752 | holds |
+| 0, ports A and B | 485.5 | 0.465 | flips | 0.505 | holds |
 
-A slow bitline ramp flipped 1.0 mV after the operating-point flip of a write of 1 and 0.4 mV after that of a
+A slow bitline ramp flipped 1.2 mV after the operating-point flip of a write of 1 and 0.5 mV after that of a
 write of 0. With `-offset -0.02`, which puts each held bitline on the wrong side, the script reported every
-transient write as a disagreement when it was tried on an earlier netlist of the cell.
+transient write as a disagreement when it was tried on an earlier netlist of the cell. The figures above are
+from `make crosscheck` on the resized cell.
 
 ## Passgate fault
 
 The fault `passgate_min_width` (`tests/faults/passgate_min_width.patch`) cuts the four write passgates to the
 least width at twice the least length after sizing. blesize predicts that the rail can no longer write a 1 at
-ss_m40. signoff's fault run measured -40.5 mV at ss_m40, with 6 of the 10 corners below the limit of 200 mV, so
-write_margin_corners fails and the fault is caught.
+tt_m40. signoff's fault run measured -225.5 mV at ss_m40, with all 10 corners below the limit of 200 mV, so
+write_margin_corners fails and the fault is caught. Where no pulse up to 1.5 ns writes the faulty cell, the
+bench gives no write time and says so, and the other figures of the run still stand.
 
 ## Array
 
 rf_array holds the 16 words of 8 bits as 16 rows and 8 columns of the tile. blesize writes its Magic script
 (`cells/rf_array/rf_array_layout.tcl`), its schematic of 128 instances and its netlist. Word 0 is the bottom row.
-Columns abut at the tile pitch of 4.51 um. Every odd word is mirrored about the VDD rail that it shares with the
+Columns abut at the tile pitch of 4.49 um. Every odd word is mirrored about the VDD rail that it shares with the
 word below, so each pair of rows shares one n-well and each VSS rail serves the rows on both sides of it.
 
 | Pins | Layer | Edge |
@@ -158,14 +212,14 @@ word below, so each pair of rows shares one n-well and each VSS rail serves the 
 | VDD, VSS | metal1 | left, on the first VDD rail and on the bottom VSS rail |
 
 The index w runs over the words 0 to 15 and b over the bits 0 to 7. The supply pins need one label each, because
-the shields join all rails of a net. The array is 36.08 um by 88.00 um at the tile pitch, 3175 um2 or 24.8 um2
-per bit. Signoff gives a bounding box of 3194.5 um2, which also holds the substrate taps beyond the outer VSS
+the shields join all rails of a net. The array is 35.92 um by 98.88 um at the tile pitch, 3552 um2 or 27.7 um2
+per bit. Signoff gives a bounding box of 3571.2 um2, which also holds the substrate taps beyond the outer VSS
 rails. signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (1536 devices, 130 ports) and pex pass
 on it in `signoff run signoff/rf16x8.toml`.
 
-We also placed the rebuilt rf_bitcell GDS 8 columns by 4 rows in KLayout, as the array places it, and ran the
-kit's deck (`sky130A_mr.drc` with feol, beol and offgrid) on it, with no marker. The same check on the tile of
-the earlier layout gave 28 nsdm.1 and 28 psdm.1 markers at the column boundaries.
+For the tile of commit a933cc3, before the resizing for the write time, we also placed the rf_bitcell GDS
+8 columns by 4 rows in KLayout, as the array places it, and ran the kit's deck (`sky130A_mr.drc` with feol,
+beol and offgrid) on it, with no marker. The same check on the tile before the implant bands gave 28 nsdm.1 and 28 psdm.1 markers at the column boundaries.
 
 ## Read bitline coupling
 
@@ -187,15 +241,18 @@ VDD, because such a case would not test its neighbour.
 | Layout | writes (mV) | read0 (mV) | read1 (mV) | Largest fall |
 |---|---|---|---|---|
 | earlier tile, no shields | 442.2 | 149.5 | 170.5 | 36.9% of VDD, RBL1[7] |
-| shielded tile | 19.3 | 4.2 | 4.4 | 1.6% of VDD, RBL1[7] |
+| shielded tile, commit a933cc3 | 19.3 | 4.2 | 4.4 | 1.6% of VDD, RBL1[7] |
+| shielded tile, resized for the write time | 18.3 | 4.0 | 4.2 | 1.5% of VDD, RBL1[1] |
 
-The shielded figures are from `make coupling` at tt_85. The earlier figures are from `benches/coupling.tcl
+The shielded figures are from `make coupling` at tt_85. The resized tile is 0.68 um taller than that of
+commit a933cc3. The earlier figures are from `benches/coupling.tcl
 -corner tt_85 -netlist FILE` on an extraction of the earlier tile (the layout of commit e2f6072), placed by the
 same array script. For that run the script's WBLA and WBLB labels were moved to the earlier tracks, and a
 metal2 strap outside the array's left edge joined the VDD rails, because the earlier tile has no vertical VDD
 and signoff's match refuses the split rails.
 
-In the extraction the coupling of RBL1 to WBLA fell from 0.44 fF to 0.023 fF per cell. The metal2 shield took
+The extracted capacitances below and the hand check are from the tile of commit a933cc3. In that extraction
+the coupling of RBL1 to WBLA fell from 0.44 fF to 0.023 fF per cell. The metal2 shield took
 most of it. In the lone tile's extraction the li1 part of the right shield, between the end contacts of the two
 strips, took the coupling from 0.043 fF to 0.023 fF per cell. We did not split up what remains. The metal1 via
 pads of the two end contacts face each other 0.42 um apart, with no room for a shield between them. RBL0 couples

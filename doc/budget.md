@@ -206,3 +206,9 @@ CPU-minutes on 8 cores. signoff's drc, lvs and pex of rf_bitcell and rf_array to
 bitcell rows 44 s and the passgate fault 108 s. The coupling study of `make coupling` runs outside CI. Its
 three transients of the extracted array, each with `.ic` on the 256 storage nodes, took about 35 s of wall time
 together and 1.6 CPU-minutes at tt_85.
+
+With the bitcell's write time, blesize sizes the cell in rounds, and each round integrates many transient writes
+in Tcl. `make` on a build folder with the device table cached took 4.1 minutes of wall time, nearly all of it
+the sizing on one core. In `signoff run signoff/rf16x8.toml` the bitcell rows took 75 s, because every run of the
+bench now bisects four writes over 26 transients, and the passgate fault took 302 s, because its rebuild sizes
+the cell again.
