@@ -211,4 +211,5 @@ With the bitcell's write time, blesize sizes the cell in rounds, and each round 
 in Tcl. `make` on a build folder with the device table cached took 4.1 minutes of wall time, nearly all of it
 the sizing on one core. In `signoff run signoff/rf16x8.toml` the bitcell rows took 75 s, because every run of the
 bench now bisects four writes over 26 transients, and the passgate fault took 302 s, because its rebuild sizes
-the cell again.
+the cell again. `.ci/run` on a clean clone with an empty HOME then took 12.4 minutes of wall time and 21.8
+CPU-minutes on 8 cores, with 67 s for the bitcell rows and 359 s for the passgate fault.
