@@ -102,15 +102,25 @@ test bitcell-3.1 {the least margin is picked in either order of the corners} -bo
 } -result {{ss_m40 A 0} {ss_m40 A 0}}
 
 test bitcell-3.2 {the slowest guarded write is picked in either order of the corners} -body {
-    set table [::blesize::devices::table [two_corners] $scratch]
-    set settings [::blesize::rf_bitcell::defaults]
-    set times [lmap corner {tt_85 ss_m40} {::blesize::rf_bitcell::time_of [dict get $table $corner] $sizes 1 $settings}]
+    set spec [two_corners]
+    set table [::blesize::devices::table $spec $scratch]
+    set settings [dict replace [::blesize::rf_bitcell::defaults] guard_near 0.0]
+    set times [lmap corner {tt_85 ss_m40} {lindex [::blesize::rf_bitcell::time_spread $spec [dict get $table $corner] $sizes 1 $settings] 1}]
     set slower [expr {[lindex $times 0] > [lindex $times 1] ? "tt_85" : "ss_m40"}]
-    set both [::blesize::rf_bitcell::slowest_guarded [two_corners] $table $sizes 1 $settings 1.0]
-    set again [::blesize::rf_bitcell::slowest_guarded [two_corners] [reversed $table] $sizes 1 $settings 1.0]
+    set both [::blesize::rf_bitcell::slowest_guarded $spec $table $sizes 1 $settings]
+    set again [::blesize::rf_bitcell::slowest_guarded $spec [reversed $table] $sizes 1 $settings]
     list [expr {[lindex $times 0] != [lindex $times 1]}] [expr {[lindex $both 1] eq $slower}] [expr {[lindex $again 1] eq $slower}] \
-        [expr {[lindex $both 0] > [lindex $both 2]}]
+        [expr {[lindex $both 0] == max([lindex $times 0], [lindex $times 1])}]
 } -result {1 1 1 1}
+
+test bitcell-3.2.1 {a corner whose nominal write time is below the share guard_near of the slowest is not guarded} -body {
+    set spec [two_corners]
+    set table [::blesize::devices::table $spec $scratch]
+    set settings [dict replace [::blesize::rf_bitcell::defaults] guard_near 0.999]
+    set nominal [lmap corner {tt_85 ss_m40} {::blesize::rf_bitcell::time_of [dict get $table $corner] $sizes 1 $settings}]
+    set slower [expr {[lindex $nominal 0] > [lindex $nominal 1] ? "tt_85" : "ss_m40"}]
+    expr {[lindex [::blesize::rf_bitcell::slowest_guarded $spec $table $sizes 1 $settings] 1] eq $slower}
+} -result 1
 
 test bitcell-3.3 {the leakiest corner is picked in either order} -body {
     set table [::blesize::devices::table [two_corners] $scratch]

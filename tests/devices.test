@@ -103,6 +103,46 @@ test devices-2.3 {the kit's Pelgrom coefficients are read from its models} -body
     list [::blesize::devices::pelgrom $spec nfet] [::blesize::devices::pelgrom $spec pfet]
 } -result {5.456e-03 1.089e-02}
 
+# GATE CAPACITANCE
+test devices-2.4 {the nfet channel capacitance at tt_85 lies within 30% of the kit's oxide, 3.9 e0 over toxe 4.148 nm} -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+    set oxide [expr {3.9 * 8.854e-12 / 4.148e-9 * 1e-12}]
+    set ratio [expr {[dict get $entry nfet cox] / $oxide}]
+    list [expr {$ratio > 0.7 && $ratio < 1.3}] [expr {[dict get $entry nfet cov] > 0}]
+} -result {1 1}
+
+test devices-2.5 {the long gate's curve rises from the depleted to the inverted channel at both corners} -body {
+    set table [::blesize::devices::table [two_corners] $scratch]
+    lmap corner {tt_85 ss_m40} {
+        set curve [dict get $table $corner nfet cv]
+        list [llength $curve] [expr {[lindex $curve end] > 2 * [lindex $curve 0]}]
+    }
+} -result {{13 1} {13 1}}
+
+proc gate_values {slope} {
+    set values [dict create]
+    for {set k 0} {$k <= 12} {incr k} {
+        dict set values cv_nfet_$k [expr {-(2e-6 + $slope * $k)}]
+    }
+    return $values
+}
+
+test devices-2.6 {a long gate whose capacitance does not rise fails} -body {
+    ::blesize::devices::gate_curve [gate_values 0.0] nfet 1.2 0.0 run.log
+} -returnCodes error -result {the gate capacitance of the long nfet does not rise from 0 V to 1.2 V; see run.log}
+
+test devices-2.7 {a missing point of the long gate's curve fails} -body {
+    ::blesize::devices::gate_curve [dict remove [gate_values 1e-7] cv_nfet_7] nfet 1.2 0.0 run.log
+} -returnCodes error -result {the measure cv_nfet_7 is missing; see run.log}
+
+test devices-2.8 {a garbled point of the long gate's curve fails} -body {
+    ::blesize::devices::gate_curve [dict replace [gate_values 1e-7] cv_nfet_3 failed] nfet 1.2 0.0 run.log
+} -returnCodes error -result {the measure cv_nfet_3 is missing; see run.log}
+
+test devices-2.9 {gate charges whose long gate holds less than the short one fail} -body {
+    ::blesize::devices::gate_split {vdd 1.2 nfet {cg 1.1e-15 cl 0.9e-15 vt 0.48}} nfet
+} -returnCodes error -match glob -result {the gate charges of the nfet give no channel and overlap capacitance*}
+
 # WORST OF THE TABLE
 test devices-3.1 {the least figure is picked in either order of the corners} -body {
     set first [dict create a {nfet {ion 2.0}} b {nfet {ion 1.0}}]

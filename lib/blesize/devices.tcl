@@ -145,7 +145,6 @@ proc ::blesize::devices::diffusion {w} {
 }
 
 proc ::blesize::devices::parse {spec corner run} {
-    variable long
     variable widths
     variable lengths
     variable step
@@ -212,18 +211,28 @@ proc ::blesize::devices::parse {spec corner run} {
         dict set entry $type $device
         dict set entry $type vt [threshold $entry $type]
         dict set entry $type [dict merge [dict get $entry $type] [gate_split $entry $type]]
-        set curve {}
-        for {set k 0} {$k <= round($vdd / 0.1)} {incr k} {
-            set name cv_${type}_$k
-            if {![dict exists $values $name]} {
-                error "the measure $name is missing; see [file join $run run.log]"
-            }
-            set total [expr {abs([dict get $values $name]) * 1e-9 / $vdd}]
-            lappend curve [expr {max($total - 2 * [dict get $entry $type cov], 0.0) / $long}]
-        }
-        dict set entry $type cv $curve
+        dict set entry $type cv [gate_curve $values $type $vdd [dict get $entry $type cov] [file join $run run.log]]
     }
     return $entry
+}
+
+# Channel capacitance per um2 of the long gate at every 0.1 V of gate voltage, from its current along the
+# ramp, without the overlaps. It must rise from the depleted to the inverted channel.
+proc ::blesize::devices::gate_curve {values type vdd cov log} {
+    variable long
+    set curve {}
+    for {set k 0} {$k <= round($vdd / 0.1)} {incr k} {
+        set name cv_${type}_$k
+        if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+            error "the measure $name is missing; see $log"
+        }
+        set total [expr {abs([dict get $values $name]) * 1e-9 / $vdd}]
+        lappend curve [expr {max($total - 2 * $cov, 0.0) / $long}]
+    }
+    if {[lindex $curve end] <= [lindex $curve 0]} {
+        error "the gate capacitance of the long $type does not rise from 0 V to $vdd V; see $log"
+    }
+    return $curve
 }
 
 # Channel capacitance per um2 and overlap per um of each gate edge, from the gate charge at VDD of the least

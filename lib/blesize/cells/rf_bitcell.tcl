@@ -36,6 +36,7 @@ proc ::blesize::rf_bitcell::defaults {} {
         step_um 0.01 \
         longest_um 3.0 \
         rounds 8 \
+        guard_near 0.8 \
         widest_um {wa_p 1.5 fwd_n 1.5 fwd_p 1.5 wa_n 1.5}]
 }
 
@@ -735,9 +736,10 @@ proc ::blesize::rf_bitcell::time_spread {spec entry sizes data settings} {
 }
 
 # Slowest guarded write time of one data value: {guarded corner nominal sigma}. Only the corners whose
-# nominal time lies within the share near of the slowest one are guarded, because the guard adds far less
-# than the rest of the spread between corners.
-proc ::blesize::rf_bitcell::slowest_guarded {spec table sizes data settings {near 0.8}} {
+# nominal time is at least the share guard_near of the slowest one are guarded, because the guard adds far
+# less than the rest of the spread between corners.
+proc ::blesize::rf_bitcell::slowest_guarded {spec table sizes data settings} {
+    set near [dict get $settings guard_near]
     set nominal [dict create]
     dict for {corner entry} $table {
         dict set nominal $corner [time_of $entry $sizes $data $settings]
@@ -1016,7 +1018,8 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
         "The target is [format %g [expr {100 * [dict get $settings write_share]}]]% of the narrowest wordline pulse of\
          [dict get $settings pulse_ns] ns, at the guard point of $guard sigma at every corner. The sensitivities are\
          taken by raising each threshold of the port, the feedback and the forward inverter by 20 mV. Only the corners\
-         whose nominal write time is at least 80% of the slowest are guarded." ""
+         whose nominal write time is at least [format %g [expr {100 * [dict get $settings guard_near]}]]% of the\
+         slowest are guarded." ""
     set ps {apply {seconds {expr {$seconds == Inf ? "none" : [format %.0f [expr {$seconds * 1e12}]]}}}}
     lappend lines "| corner | write 1: t, sigma, at the guard point (ps) | write 0: t, sigma, at the guard point (ps) |" \
         "|---|---|---|"
@@ -1029,7 +1032,7 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
         set cells {}
         foreach data {1 0} {
             set nominal [time_of $entry $sizes $data $settings]
-            if {$nominal < 0.8 * [dict get $longest $data]} {
+            if {$nominal < [dict get $settings guard_near] * [dict get $longest $data]} {
                 lappend cells "[{*}$ps $nominal], not guarded"
             } else {
                 lassign [time_spread $spec $entry $sizes $data $settings] sigma guarded

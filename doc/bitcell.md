@@ -136,7 +136,9 @@ the shortest wordline pulse of the specification. The cell of commit a933cc3, be
 blesize predicts the write time by integrating Q and QB through the same pulse with the currents and gate
 capacitances of its device table, and bisecting the width to 1 ps (see the size report). The table compares
 it with `signoff sim signoff/rf16x8.toml bitcell --samples 0` on the extracted cell, at every corner. The
-prediction is for port A; the error is taken against the slower port.
+prediction is for port A; the error is taken against the slower port. The device table's nfet channel
+capacitance at tt_85, 9.25 fF/um2 from its long and short gates, lies 11% above 3.9 e0 over the kit's oxide
+thickness of 4.148 nm, 8.32 fF/um2 (unit test devices-2.4).
 
 | Corner | Write 1, A / B (ps) | Predicted (ps) | Error | Write 0, A / B (ps) | Predicted (ps) | Error |
 |---|---|---|---|---|---|---|
