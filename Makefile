@@ -4,8 +4,10 @@ CONFIG := signoff/rf16x8.toml
 TCLSH := tclsh
 VIEWS := rf_bitcell.sch rf_bitcell.sym rf_bitcell.spice rf_bitcell_layout.tcl sizes.md
 ARRAY_VIEWS := rf_array.sch rf_array.sym rf_array.spice rf_array_layout.tcl
+HEAD_CELLS := rf_read_sense rf_read_latch
+STRIP_VIEWS := rf_read_heads.sch rf_read_heads.sym rf_read_heads.spice rf_read_heads_layout.tcl
 
-.PHONY: all test unit signoff views mc crosscheck coupling budget clean
+.PHONY: all test unit signoff views mc crosscheck coupling column budget clean
 
 all:
 	$(TCLSH) bin/blesize build --spec $(SPEC) --build $(BUILD)
@@ -23,6 +25,13 @@ views: all
 	cp $(addprefix $(BUILD)/cells/rf_bitcell/,$(VIEWS)) cells/rf_bitcell/
 	mkdir -p cells/rf_array
 	cp $(addprefix $(BUILD)/cells/rf_array/,$(ARRAY_VIEWS)) cells/rf_array/
+	for cell in $(HEAD_CELLS); do \
+		mkdir -p cells/$$cell && \
+		cp $(BUILD)/cells/$$cell/$$cell.sch $(BUILD)/cells/$$cell/$$cell.sym $(BUILD)/cells/$$cell/$$cell.spice \
+			$(BUILD)/cells/$$cell/$${cell}_layout.tcl $(BUILD)/cells/$$cell/sizes.md cells/$$cell/ || exit 1; \
+	done
+	mkdir -p cells/rf_read_heads
+	cp $(addprefix $(BUILD)/cells/rf_read_heads/,$(STRIP_VIEWS)) cells/rf_read_heads/
 
 mc: all
 	signoff sim $(CONFIG) bitcell --corner tt_m40 --samples 500
@@ -36,6 +45,11 @@ crosscheck: all
 coupling: all
 	signoff extract $(CONFIG) rf_array
 	$(TCLSH) benches/coupling.tcl -corner tt_85
+
+# The column read study on the extracted array and column heads at every corner, outside CI.
+column: all
+	signoff extract $(CONFIG) rf_array rf_read_heads
+	$(TCLSH) benches/read_column.tcl
 
 clean:
 	rm -rf $(BUILD)

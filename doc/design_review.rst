@@ -53,9 +53,11 @@ First review
    * - 5
      - The keeper fault cannot fail the droop row, because leakage droops the bitline by a few mV only.
      - blocking for the fault
-     - The keeper is sized for coupling and charge sharing; the fault's miss is to be listed with its arithmetic.
-     - droop bench and the fault entry
-     - open, in rf_read_sense
+     - The keeper is bounded below by restoring the coupled step and the selected stack's shared charge within
+       one write bitline toggle, and above by its contention in a read; the fault's miss is listed with its figures.
+     - the droop bench (row bitline_droop at ff_85 in ``signoff run``) and the fault keeper_min_width, both in CI
+     - done. The droop bench gives 0.87% of VDD on the extracted array and strip. The fault cuts the keeper from
+       0.46 to 0.42 um and stays uncaught, listed in ``signoff/pending`` under its own key.
    * - 6
      - Read access is over budget at ss_85.
      - serious
@@ -85,8 +87,9 @@ First review
      - Keeper contention was taken at the mildest corner.
      - serious
      - Every worst case is picked from the device table, never from a corner's name.
-     - the bitcell sizing report picks each worst corner from the table; the keeper follows in rf_read_sense
-     - done for the bitcell; open for the keeper
+     - the size reports of rf_bitcell and rf_read_sense, which pick each worst corner from the table; the keeper's
+       contention bound is taken at fs_85, the table's largest pfet to nfet current ratio
+     - done
    * - 11
      - The passgate fault escapes, and a weak feedback lets a stored 0 rise at fs_85.
      - serious
@@ -191,7 +194,9 @@ Second review and review of the revision
      - R0_DATA and R1_DATA each drive at most 50 fF, and every input has a transition of 0.2 ns. The output
        buffers are sized for this load, the benches apply it, and Liberty covers loads from 2 to 50 fF.
      - read slice, pattern bench and Liberty
-     - open, pending as ``unbuilt:case_output_load``
+     - The output inverter of rf_read_latch is sized by logical effort for 50 fF, and the droop bench and the
+       column read study load each output pin with 50 fF. Open for the input transition and Liberty, pending as
+       ``unbuilt:case_output_load``.
    * - 23
      - Abutted columns of the tile break the implant spacing. An array of the landed rf_bitcell gave nsdm and
        psdm gaps below the 0.38 um rule at every column boundary in the kit's KLayout deck. Magic's full DRC
@@ -212,8 +217,9 @@ Second review and review of the revision
      - coupling study on the extracted rf_array at tt_85 (``make coupling``, run outside CI and reported in the
        note "rf_bitcell"), and later the droop bench, which toggles every write bitline while one port reads a 1
        and the other discharges its bitline in the same column
-     - Shielding done. The study gives a largest fall of 1.5% of VDD at tt_85 on the tile resized for the write
-       time, against 36.9% before the shields. Droop bench open, pending as ``unbuilt:bench_droop``.
+     - done. The coupling study gives a largest fall of 1.2% of VDD at tt_85 on the tile with the read stacks of
+       0.94 um, against 36.9% before the shields. The droop bench, with every write bitline toggling every 2 ns,
+       gives 0.87% of VDD at ff_85 on the extracted array and column head strip.
    * - 25
      - With the start latch set by WATS_D and READY, the READY edge that releases the reset also starts a write
        that was held off. TP opens the rail feet while the release of RESET is still travelling to about 80
@@ -260,9 +266,9 @@ Second review and review of the revision
        about 0.52 ns, past the shortest wordline pulse of 0.5 ns.
      - serious
      - blesize integrates the write on Q and QB with the final sizes, and the write time and the write margin
-       are sized together in rounds. The pfet passgates widened to 1.40 um, which let the feedback nfet shorten to
-       1.60 um, and the forward pfet to 0.65 um. The cell is sized to write within 0.35 ns at every corner at the
-       4-sigma guard point with a wordline edge of 0.1 ns.
+       are sized together in rounds. The pfet passgates widened to 1.50 um, which let the feedback nfet shorten to
+       1.48 um, and the forward pfet to 0.70 um, with the read stacks of 0.94 um on QB. The cell is sized to write
+       within 0.35 ns at every corner at the 4-sigma guard point with a wordline edge of 0.1 ns.
      - the own row bitcell_write_time of the bitcell bench, which bisects the write on the extracted cell at
        every corner
      - done

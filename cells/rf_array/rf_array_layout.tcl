@@ -33,712 +33,712 @@ getcell rf_bitcell
 identify xword0_bit7
 
 # WORD 1
-box values 0.000um 6.180um 0.000um 6.180um
+box values 0.000um 6.740um 0.000um 6.740um
 getcell rf_bitcell v
 identify xword1_bit0
-box values 4.490um 6.180um 4.490um 6.180um
+box values 4.490um 6.740um 4.490um 6.740um
 getcell rf_bitcell v
 identify xword1_bit1
-box values 8.980um 6.180um 8.980um 6.180um
+box values 8.980um 6.740um 8.980um 6.740um
 getcell rf_bitcell v
 identify xword1_bit2
-box values 13.470um 6.180um 13.470um 6.180um
+box values 13.470um 6.740um 13.470um 6.740um
 getcell rf_bitcell v
 identify xword1_bit3
-box values 17.960um 6.180um 17.960um 6.180um
+box values 17.960um 6.740um 17.960um 6.740um
 getcell rf_bitcell v
 identify xword1_bit4
-box values 22.450um 6.180um 22.450um 6.180um
+box values 22.450um 6.740um 22.450um 6.740um
 getcell rf_bitcell v
 identify xword1_bit5
-box values 26.940um 6.180um 26.940um 6.180um
+box values 26.940um 6.740um 26.940um 6.740um
 getcell rf_bitcell v
 identify xword1_bit6
-box values 31.430um 6.180um 31.430um 6.180um
+box values 31.430um 6.740um 31.430um 6.740um
 getcell rf_bitcell v
 identify xword1_bit7
 
 # WORD 2
-box values 0.000um 12.360um 0.000um 12.360um
+box values 0.000um 13.480um 0.000um 13.480um
 getcell rf_bitcell
 identify xword2_bit0
-box values 4.490um 12.360um 4.490um 12.360um
+box values 4.490um 13.480um 4.490um 13.480um
 getcell rf_bitcell
 identify xword2_bit1
-box values 8.980um 12.360um 8.980um 12.360um
+box values 8.980um 13.480um 8.980um 13.480um
 getcell rf_bitcell
 identify xword2_bit2
-box values 13.470um 12.360um 13.470um 12.360um
+box values 13.470um 13.480um 13.470um 13.480um
 getcell rf_bitcell
 identify xword2_bit3
-box values 17.960um 12.360um 17.960um 12.360um
+box values 17.960um 13.480um 17.960um 13.480um
 getcell rf_bitcell
 identify xword2_bit4
-box values 22.450um 12.360um 22.450um 12.360um
+box values 22.450um 13.480um 22.450um 13.480um
 getcell rf_bitcell
 identify xword2_bit5
-box values 26.940um 12.360um 26.940um 12.360um
+box values 26.940um 13.480um 26.940um 13.480um
 getcell rf_bitcell
 identify xword2_bit6
-box values 31.430um 12.360um 31.430um 12.360um
+box values 31.430um 13.480um 31.430um 13.480um
 getcell rf_bitcell
 identify xword2_bit7
 
 # WORD 3
-box values 0.000um 18.540um 0.000um 18.540um
+box values 0.000um 20.220um 0.000um 20.220um
 getcell rf_bitcell v
 identify xword3_bit0
-box values 4.490um 18.540um 4.490um 18.540um
+box values 4.490um 20.220um 4.490um 20.220um
 getcell rf_bitcell v
 identify xword3_bit1
-box values 8.980um 18.540um 8.980um 18.540um
+box values 8.980um 20.220um 8.980um 20.220um
 getcell rf_bitcell v
 identify xword3_bit2
-box values 13.470um 18.540um 13.470um 18.540um
+box values 13.470um 20.220um 13.470um 20.220um
 getcell rf_bitcell v
 identify xword3_bit3
-box values 17.960um 18.540um 17.960um 18.540um
+box values 17.960um 20.220um 17.960um 20.220um
 getcell rf_bitcell v
 identify xword3_bit4
-box values 22.450um 18.540um 22.450um 18.540um
+box values 22.450um 20.220um 22.450um 20.220um
 getcell rf_bitcell v
 identify xword3_bit5
-box values 26.940um 18.540um 26.940um 18.540um
+box values 26.940um 20.220um 26.940um 20.220um
 getcell rf_bitcell v
 identify xword3_bit6
-box values 31.430um 18.540um 31.430um 18.540um
+box values 31.430um 20.220um 31.430um 20.220um
 getcell rf_bitcell v
 identify xword3_bit7
 
 # WORD 4
-box values 0.000um 24.720um 0.000um 24.720um
+box values 0.000um 26.960um 0.000um 26.960um
 getcell rf_bitcell
 identify xword4_bit0
-box values 4.490um 24.720um 4.490um 24.720um
+box values 4.490um 26.960um 4.490um 26.960um
 getcell rf_bitcell
 identify xword4_bit1
-box values 8.980um 24.720um 8.980um 24.720um
+box values 8.980um 26.960um 8.980um 26.960um
 getcell rf_bitcell
 identify xword4_bit2
-box values 13.470um 24.720um 13.470um 24.720um
+box values 13.470um 26.960um 13.470um 26.960um
 getcell rf_bitcell
 identify xword4_bit3
-box values 17.960um 24.720um 17.960um 24.720um
+box values 17.960um 26.960um 17.960um 26.960um
 getcell rf_bitcell
 identify xword4_bit4
-box values 22.450um 24.720um 22.450um 24.720um
+box values 22.450um 26.960um 22.450um 26.960um
 getcell rf_bitcell
 identify xword4_bit5
-box values 26.940um 24.720um 26.940um 24.720um
+box values 26.940um 26.960um 26.940um 26.960um
 getcell rf_bitcell
 identify xword4_bit6
-box values 31.430um 24.720um 31.430um 24.720um
+box values 31.430um 26.960um 31.430um 26.960um
 getcell rf_bitcell
 identify xword4_bit7
 
 # WORD 5
-box values 0.000um 30.900um 0.000um 30.900um
+box values 0.000um 33.700um 0.000um 33.700um
 getcell rf_bitcell v
 identify xword5_bit0
-box values 4.490um 30.900um 4.490um 30.900um
+box values 4.490um 33.700um 4.490um 33.700um
 getcell rf_bitcell v
 identify xword5_bit1
-box values 8.980um 30.900um 8.980um 30.900um
+box values 8.980um 33.700um 8.980um 33.700um
 getcell rf_bitcell v
 identify xword5_bit2
-box values 13.470um 30.900um 13.470um 30.900um
+box values 13.470um 33.700um 13.470um 33.700um
 getcell rf_bitcell v
 identify xword5_bit3
-box values 17.960um 30.900um 17.960um 30.900um
+box values 17.960um 33.700um 17.960um 33.700um
 getcell rf_bitcell v
 identify xword5_bit4
-box values 22.450um 30.900um 22.450um 30.900um
+box values 22.450um 33.700um 22.450um 33.700um
 getcell rf_bitcell v
 identify xword5_bit5
-box values 26.940um 30.900um 26.940um 30.900um
+box values 26.940um 33.700um 26.940um 33.700um
 getcell rf_bitcell v
 identify xword5_bit6
-box values 31.430um 30.900um 31.430um 30.900um
+box values 31.430um 33.700um 31.430um 33.700um
 getcell rf_bitcell v
 identify xword5_bit7
 
 # WORD 6
-box values 0.000um 37.080um 0.000um 37.080um
+box values 0.000um 40.440um 0.000um 40.440um
 getcell rf_bitcell
 identify xword6_bit0
-box values 4.490um 37.080um 4.490um 37.080um
+box values 4.490um 40.440um 4.490um 40.440um
 getcell rf_bitcell
 identify xword6_bit1
-box values 8.980um 37.080um 8.980um 37.080um
+box values 8.980um 40.440um 8.980um 40.440um
 getcell rf_bitcell
 identify xword6_bit2
-box values 13.470um 37.080um 13.470um 37.080um
+box values 13.470um 40.440um 13.470um 40.440um
 getcell rf_bitcell
 identify xword6_bit3
-box values 17.960um 37.080um 17.960um 37.080um
+box values 17.960um 40.440um 17.960um 40.440um
 getcell rf_bitcell
 identify xword6_bit4
-box values 22.450um 37.080um 22.450um 37.080um
+box values 22.450um 40.440um 22.450um 40.440um
 getcell rf_bitcell
 identify xword6_bit5
-box values 26.940um 37.080um 26.940um 37.080um
+box values 26.940um 40.440um 26.940um 40.440um
 getcell rf_bitcell
 identify xword6_bit6
-box values 31.430um 37.080um 31.430um 37.080um
+box values 31.430um 40.440um 31.430um 40.440um
 getcell rf_bitcell
 identify xword6_bit7
 
 # WORD 7
-box values 0.000um 43.260um 0.000um 43.260um
+box values 0.000um 47.180um 0.000um 47.180um
 getcell rf_bitcell v
 identify xword7_bit0
-box values 4.490um 43.260um 4.490um 43.260um
+box values 4.490um 47.180um 4.490um 47.180um
 getcell rf_bitcell v
 identify xword7_bit1
-box values 8.980um 43.260um 8.980um 43.260um
+box values 8.980um 47.180um 8.980um 47.180um
 getcell rf_bitcell v
 identify xword7_bit2
-box values 13.470um 43.260um 13.470um 43.260um
+box values 13.470um 47.180um 13.470um 47.180um
 getcell rf_bitcell v
 identify xword7_bit3
-box values 17.960um 43.260um 17.960um 43.260um
+box values 17.960um 47.180um 17.960um 47.180um
 getcell rf_bitcell v
 identify xword7_bit4
-box values 22.450um 43.260um 22.450um 43.260um
+box values 22.450um 47.180um 22.450um 47.180um
 getcell rf_bitcell v
 identify xword7_bit5
-box values 26.940um 43.260um 26.940um 43.260um
+box values 26.940um 47.180um 26.940um 47.180um
 getcell rf_bitcell v
 identify xword7_bit6
-box values 31.430um 43.260um 31.430um 43.260um
+box values 31.430um 47.180um 31.430um 47.180um
 getcell rf_bitcell v
 identify xword7_bit7
 
 # WORD 8
-box values 0.000um 49.440um 0.000um 49.440um
+box values 0.000um 53.920um 0.000um 53.920um
 getcell rf_bitcell
 identify xword8_bit0
-box values 4.490um 49.440um 4.490um 49.440um
+box values 4.490um 53.920um 4.490um 53.920um
 getcell rf_bitcell
 identify xword8_bit1
-box values 8.980um 49.440um 8.980um 49.440um
+box values 8.980um 53.920um 8.980um 53.920um
 getcell rf_bitcell
 identify xword8_bit2
-box values 13.470um 49.440um 13.470um 49.440um
+box values 13.470um 53.920um 13.470um 53.920um
 getcell rf_bitcell
 identify xword8_bit3
-box values 17.960um 49.440um 17.960um 49.440um
+box values 17.960um 53.920um 17.960um 53.920um
 getcell rf_bitcell
 identify xword8_bit4
-box values 22.450um 49.440um 22.450um 49.440um
+box values 22.450um 53.920um 22.450um 53.920um
 getcell rf_bitcell
 identify xword8_bit5
-box values 26.940um 49.440um 26.940um 49.440um
+box values 26.940um 53.920um 26.940um 53.920um
 getcell rf_bitcell
 identify xword8_bit6
-box values 31.430um 49.440um 31.430um 49.440um
+box values 31.430um 53.920um 31.430um 53.920um
 getcell rf_bitcell
 identify xword8_bit7
 
 # WORD 9
-box values 0.000um 55.620um 0.000um 55.620um
+box values 0.000um 60.660um 0.000um 60.660um
 getcell rf_bitcell v
 identify xword9_bit0
-box values 4.490um 55.620um 4.490um 55.620um
+box values 4.490um 60.660um 4.490um 60.660um
 getcell rf_bitcell v
 identify xword9_bit1
-box values 8.980um 55.620um 8.980um 55.620um
+box values 8.980um 60.660um 8.980um 60.660um
 getcell rf_bitcell v
 identify xword9_bit2
-box values 13.470um 55.620um 13.470um 55.620um
+box values 13.470um 60.660um 13.470um 60.660um
 getcell rf_bitcell v
 identify xword9_bit3
-box values 17.960um 55.620um 17.960um 55.620um
+box values 17.960um 60.660um 17.960um 60.660um
 getcell rf_bitcell v
 identify xword9_bit4
-box values 22.450um 55.620um 22.450um 55.620um
+box values 22.450um 60.660um 22.450um 60.660um
 getcell rf_bitcell v
 identify xword9_bit5
-box values 26.940um 55.620um 26.940um 55.620um
+box values 26.940um 60.660um 26.940um 60.660um
 getcell rf_bitcell v
 identify xword9_bit6
-box values 31.430um 55.620um 31.430um 55.620um
+box values 31.430um 60.660um 31.430um 60.660um
 getcell rf_bitcell v
 identify xword9_bit7
 
 # WORD 10
-box values 0.000um 61.800um 0.000um 61.800um
+box values 0.000um 67.400um 0.000um 67.400um
 getcell rf_bitcell
 identify xword10_bit0
-box values 4.490um 61.800um 4.490um 61.800um
+box values 4.490um 67.400um 4.490um 67.400um
 getcell rf_bitcell
 identify xword10_bit1
-box values 8.980um 61.800um 8.980um 61.800um
+box values 8.980um 67.400um 8.980um 67.400um
 getcell rf_bitcell
 identify xword10_bit2
-box values 13.470um 61.800um 13.470um 61.800um
+box values 13.470um 67.400um 13.470um 67.400um
 getcell rf_bitcell
 identify xword10_bit3
-box values 17.960um 61.800um 17.960um 61.800um
+box values 17.960um 67.400um 17.960um 67.400um
 getcell rf_bitcell
 identify xword10_bit4
-box values 22.450um 61.800um 22.450um 61.800um
+box values 22.450um 67.400um 22.450um 67.400um
 getcell rf_bitcell
 identify xword10_bit5
-box values 26.940um 61.800um 26.940um 61.800um
+box values 26.940um 67.400um 26.940um 67.400um
 getcell rf_bitcell
 identify xword10_bit6
-box values 31.430um 61.800um 31.430um 61.800um
+box values 31.430um 67.400um 31.430um 67.400um
 getcell rf_bitcell
 identify xword10_bit7
 
 # WORD 11
-box values 0.000um 67.980um 0.000um 67.980um
+box values 0.000um 74.140um 0.000um 74.140um
 getcell rf_bitcell v
 identify xword11_bit0
-box values 4.490um 67.980um 4.490um 67.980um
+box values 4.490um 74.140um 4.490um 74.140um
 getcell rf_bitcell v
 identify xword11_bit1
-box values 8.980um 67.980um 8.980um 67.980um
+box values 8.980um 74.140um 8.980um 74.140um
 getcell rf_bitcell v
 identify xword11_bit2
-box values 13.470um 67.980um 13.470um 67.980um
+box values 13.470um 74.140um 13.470um 74.140um
 getcell rf_bitcell v
 identify xword11_bit3
-box values 17.960um 67.980um 17.960um 67.980um
+box values 17.960um 74.140um 17.960um 74.140um
 getcell rf_bitcell v
 identify xword11_bit4
-box values 22.450um 67.980um 22.450um 67.980um
+box values 22.450um 74.140um 22.450um 74.140um
 getcell rf_bitcell v
 identify xword11_bit5
-box values 26.940um 67.980um 26.940um 67.980um
+box values 26.940um 74.140um 26.940um 74.140um
 getcell rf_bitcell v
 identify xword11_bit6
-box values 31.430um 67.980um 31.430um 67.980um
+box values 31.430um 74.140um 31.430um 74.140um
 getcell rf_bitcell v
 identify xword11_bit7
 
 # WORD 12
-box values 0.000um 74.160um 0.000um 74.160um
+box values 0.000um 80.880um 0.000um 80.880um
 getcell rf_bitcell
 identify xword12_bit0
-box values 4.490um 74.160um 4.490um 74.160um
+box values 4.490um 80.880um 4.490um 80.880um
 getcell rf_bitcell
 identify xword12_bit1
-box values 8.980um 74.160um 8.980um 74.160um
+box values 8.980um 80.880um 8.980um 80.880um
 getcell rf_bitcell
 identify xword12_bit2
-box values 13.470um 74.160um 13.470um 74.160um
+box values 13.470um 80.880um 13.470um 80.880um
 getcell rf_bitcell
 identify xword12_bit3
-box values 17.960um 74.160um 17.960um 74.160um
+box values 17.960um 80.880um 17.960um 80.880um
 getcell rf_bitcell
 identify xword12_bit4
-box values 22.450um 74.160um 22.450um 74.160um
+box values 22.450um 80.880um 22.450um 80.880um
 getcell rf_bitcell
 identify xword12_bit5
-box values 26.940um 74.160um 26.940um 74.160um
+box values 26.940um 80.880um 26.940um 80.880um
 getcell rf_bitcell
 identify xword12_bit6
-box values 31.430um 74.160um 31.430um 74.160um
+box values 31.430um 80.880um 31.430um 80.880um
 getcell rf_bitcell
 identify xword12_bit7
 
 # WORD 13
-box values 0.000um 80.340um 0.000um 80.340um
+box values 0.000um 87.620um 0.000um 87.620um
 getcell rf_bitcell v
 identify xword13_bit0
-box values 4.490um 80.340um 4.490um 80.340um
+box values 4.490um 87.620um 4.490um 87.620um
 getcell rf_bitcell v
 identify xword13_bit1
-box values 8.980um 80.340um 8.980um 80.340um
+box values 8.980um 87.620um 8.980um 87.620um
 getcell rf_bitcell v
 identify xword13_bit2
-box values 13.470um 80.340um 13.470um 80.340um
+box values 13.470um 87.620um 13.470um 87.620um
 getcell rf_bitcell v
 identify xword13_bit3
-box values 17.960um 80.340um 17.960um 80.340um
+box values 17.960um 87.620um 17.960um 87.620um
 getcell rf_bitcell v
 identify xword13_bit4
-box values 22.450um 80.340um 22.450um 80.340um
+box values 22.450um 87.620um 22.450um 87.620um
 getcell rf_bitcell v
 identify xword13_bit5
-box values 26.940um 80.340um 26.940um 80.340um
+box values 26.940um 87.620um 26.940um 87.620um
 getcell rf_bitcell v
 identify xword13_bit6
-box values 31.430um 80.340um 31.430um 80.340um
+box values 31.430um 87.620um 31.430um 87.620um
 getcell rf_bitcell v
 identify xword13_bit7
 
 # WORD 14
-box values 0.000um 86.520um 0.000um 86.520um
+box values 0.000um 94.360um 0.000um 94.360um
 getcell rf_bitcell
 identify xword14_bit0
-box values 4.490um 86.520um 4.490um 86.520um
+box values 4.490um 94.360um 4.490um 94.360um
 getcell rf_bitcell
 identify xword14_bit1
-box values 8.980um 86.520um 8.980um 86.520um
+box values 8.980um 94.360um 8.980um 94.360um
 getcell rf_bitcell
 identify xword14_bit2
-box values 13.470um 86.520um 13.470um 86.520um
+box values 13.470um 94.360um 13.470um 94.360um
 getcell rf_bitcell
 identify xword14_bit3
-box values 17.960um 86.520um 17.960um 86.520um
+box values 17.960um 94.360um 17.960um 94.360um
 getcell rf_bitcell
 identify xword14_bit4
-box values 22.450um 86.520um 22.450um 86.520um
+box values 22.450um 94.360um 22.450um 94.360um
 getcell rf_bitcell
 identify xword14_bit5
-box values 26.940um 86.520um 26.940um 86.520um
+box values 26.940um 94.360um 26.940um 94.360um
 getcell rf_bitcell
 identify xword14_bit6
-box values 31.430um 86.520um 31.430um 86.520um
+box values 31.430um 94.360um 31.430um 94.360um
 getcell rf_bitcell
 identify xword14_bit7
 
 # WORD 15
-box values 0.000um 92.700um 0.000um 92.700um
+box values 0.000um 101.100um 0.000um 101.100um
 getcell rf_bitcell v
 identify xword15_bit0
-box values 4.490um 92.700um 4.490um 92.700um
+box values 4.490um 101.100um 4.490um 101.100um
 getcell rf_bitcell v
 identify xword15_bit1
-box values 8.980um 92.700um 8.980um 92.700um
+box values 8.980um 101.100um 8.980um 101.100um
 getcell rf_bitcell v
 identify xword15_bit2
-box values 13.470um 92.700um 13.470um 92.700um
+box values 13.470um 101.100um 13.470um 101.100um
 getcell rf_bitcell v
 identify xword15_bit3
-box values 17.960um 92.700um 17.960um 92.700um
+box values 17.960um 101.100um 17.960um 101.100um
 getcell rf_bitcell v
 identify xword15_bit4
-box values 22.450um 92.700um 22.450um 92.700um
+box values 22.450um 101.100um 22.450um 101.100um
 getcell rf_bitcell v
 identify xword15_bit5
-box values 26.940um 92.700um 26.940um 92.700um
+box values 26.940um 101.100um 26.940um 101.100um
 getcell rf_bitcell v
 identify xword15_bit6
-box values 31.430um 92.700um 31.430um 92.700um
+box values 31.430um 101.100um 31.430um 101.100um
 getcell rf_bitcell v
 identify xword15_bit7
 
 # LABEL PINS
-box values 0.040um 1.715um 0.180um 1.855um
+box values 0.040um 2.175um 0.180um 2.315um
 label {WWLA[0]} c m1
 port make 1
 port use signal
 port class bidirectional
-box values 0.040um 10.505um 0.180um 10.645um
+box values 0.040um 11.165um 0.180um 11.305um
 label {WWLA[1]} c m1
 port make 2
 port use signal
 port class bidirectional
-box values 0.040um 14.075um 0.180um 14.215um
+box values 0.040um 15.655um 0.180um 15.795um
 label {WWLA[2]} c m1
 port make 3
 port use signal
 port class bidirectional
-box values 0.040um 22.865um 0.180um 23.005um
+box values 0.040um 24.645um 0.180um 24.785um
 label {WWLA[3]} c m1
 port make 4
 port use signal
 port class bidirectional
-box values 0.040um 26.435um 0.180um 26.575um
+box values 0.040um 29.135um 0.180um 29.275um
 label {WWLA[4]} c m1
 port make 5
 port use signal
 port class bidirectional
-box values 0.040um 35.225um 0.180um 35.365um
+box values 0.040um 38.125um 0.180um 38.265um
 label {WWLA[5]} c m1
 port make 6
 port use signal
 port class bidirectional
-box values 0.040um 38.795um 0.180um 38.935um
+box values 0.040um 42.615um 0.180um 42.755um
 label {WWLA[6]} c m1
 port make 7
 port use signal
 port class bidirectional
-box values 0.040um 47.585um 0.180um 47.725um
+box values 0.040um 51.605um 0.180um 51.745um
 label {WWLA[7]} c m1
 port make 8
 port use signal
 port class bidirectional
-box values 0.040um 51.155um 0.180um 51.295um
+box values 0.040um 56.095um 0.180um 56.235um
 label {WWLA[8]} c m1
 port make 9
 port use signal
 port class bidirectional
-box values 0.040um 59.945um 0.180um 60.085um
+box values 0.040um 65.085um 0.180um 65.225um
 label {WWLA[9]} c m1
 port make 10
 port use signal
 port class bidirectional
-box values 0.040um 63.515um 0.180um 63.655um
+box values 0.040um 69.575um 0.180um 69.715um
 label {WWLA[10]} c m1
 port make 11
 port use signal
 port class bidirectional
-box values 0.040um 72.305um 0.180um 72.445um
+box values 0.040um 78.565um 0.180um 78.705um
 label {WWLA[11]} c m1
 port make 12
 port use signal
 port class bidirectional
-box values 0.040um 75.875um 0.180um 76.015um
+box values 0.040um 83.055um 0.180um 83.195um
 label {WWLA[12]} c m1
 port make 13
 port use signal
 port class bidirectional
-box values 0.040um 84.665um 0.180um 84.805um
+box values 0.040um 92.045um 0.180um 92.185um
 label {WWLA[13]} c m1
 port make 14
 port use signal
 port class bidirectional
-box values 0.040um 88.235um 0.180um 88.375um
+box values 0.040um 96.535um 0.180um 96.675um
 label {WWLA[14]} c m1
 port make 15
 port use signal
 port class bidirectional
-box values 0.040um 97.025um 0.180um 97.165um
+box values 0.040um 105.525um 0.180um 105.665um
 label {WWLA[15]} c m1
 port make 16
 port use signal
 port class bidirectional
-box values 0.040um 5.355um 0.180um 5.495um
+box values 0.040um 5.915um 0.180um 6.055um
 label {WWLAB[0]} c m1
 port make 17
 port use signal
 port class bidirectional
-box values 0.040um 6.865um 0.180um 7.005um
+box values 0.040um 7.425um 0.180um 7.565um
 label {WWLAB[1]} c m1
 port make 18
 port use signal
 port class bidirectional
-box values 0.040um 17.715um 0.180um 17.855um
+box values 0.040um 19.395um 0.180um 19.535um
 label {WWLAB[2]} c m1
 port make 19
 port use signal
 port class bidirectional
-box values 0.040um 19.225um 0.180um 19.365um
+box values 0.040um 20.905um 0.180um 21.045um
 label {WWLAB[3]} c m1
 port make 20
 port use signal
 port class bidirectional
-box values 0.040um 30.075um 0.180um 30.215um
+box values 0.040um 32.875um 0.180um 33.015um
 label {WWLAB[4]} c m1
 port make 21
 port use signal
 port class bidirectional
-box values 0.040um 31.585um 0.180um 31.725um
+box values 0.040um 34.385um 0.180um 34.525um
 label {WWLAB[5]} c m1
 port make 22
 port use signal
 port class bidirectional
-box values 0.040um 42.435um 0.180um 42.575um
+box values 0.040um 46.355um 0.180um 46.495um
 label {WWLAB[6]} c m1
 port make 23
 port use signal
 port class bidirectional
-box values 0.040um 43.945um 0.180um 44.085um
+box values 0.040um 47.865um 0.180um 48.005um
 label {WWLAB[7]} c m1
 port make 24
 port use signal
 port class bidirectional
-box values 0.040um 54.795um 0.180um 54.935um
+box values 0.040um 59.835um 0.180um 59.975um
 label {WWLAB[8]} c m1
 port make 25
 port use signal
 port class bidirectional
-box values 0.040um 56.305um 0.180um 56.445um
+box values 0.040um 61.345um 0.180um 61.485um
 label {WWLAB[9]} c m1
 port make 26
 port use signal
 port class bidirectional
-box values 0.040um 67.155um 0.180um 67.295um
+box values 0.040um 73.315um 0.180um 73.455um
 label {WWLAB[10]} c m1
 port make 27
 port use signal
 port class bidirectional
-box values 0.040um 68.665um 0.180um 68.805um
+box values 0.040um 74.825um 0.180um 74.965um
 label {WWLAB[11]} c m1
 port make 28
 port use signal
 port class bidirectional
-box values 0.040um 79.515um 0.180um 79.655um
+box values 0.040um 86.795um 0.180um 86.935um
 label {WWLAB[12]} c m1
 port make 29
 port use signal
 port class bidirectional
-box values 0.040um 81.025um 0.180um 81.165um
+box values 0.040um 88.305um 0.180um 88.445um
 label {WWLAB[13]} c m1
 port make 30
 port use signal
 port class bidirectional
-box values 0.040um 91.875um 0.180um 92.015um
+box values 0.040um 100.275um 0.180um 100.415um
 label {WWLAB[14]} c m1
 port make 31
 port use signal
 port class bidirectional
-box values 0.040um 93.385um 0.180um 93.525um
+box values 0.040um 101.785um 0.180um 101.925um
 label {WWLAB[15]} c m1
 port make 32
 port use signal
 port class bidirectional
-box values 0.040um 2.085um 0.180um 2.225um
+box values 0.040um 2.545um 0.180um 2.685um
 label {WWLB[0]} c m1
 port make 33
 port use signal
 port class bidirectional
-box values 0.040um 10.135um 0.180um 10.275um
+box values 0.040um 10.795um 0.180um 10.935um
 label {WWLB[1]} c m1
 port make 34
 port use signal
 port class bidirectional
-box values 0.040um 14.445um 0.180um 14.585um
+box values 0.040um 16.025um 0.180um 16.165um
 label {WWLB[2]} c m1
 port make 35
 port use signal
 port class bidirectional
-box values 0.040um 22.495um 0.180um 22.635um
+box values 0.040um 24.275um 0.180um 24.415um
 label {WWLB[3]} c m1
 port make 36
 port use signal
 port class bidirectional
-box values 0.040um 26.805um 0.180um 26.945um
+box values 0.040um 29.505um 0.180um 29.645um
 label {WWLB[4]} c m1
 port make 37
 port use signal
 port class bidirectional
-box values 0.040um 34.855um 0.180um 34.995um
+box values 0.040um 37.755um 0.180um 37.895um
 label {WWLB[5]} c m1
 port make 38
 port use signal
 port class bidirectional
-box values 0.040um 39.165um 0.180um 39.305um
+box values 0.040um 42.985um 0.180um 43.125um
 label {WWLB[6]} c m1
 port make 39
 port use signal
 port class bidirectional
-box values 0.040um 47.215um 0.180um 47.355um
+box values 0.040um 51.235um 0.180um 51.375um
 label {WWLB[7]} c m1
 port make 40
 port use signal
 port class bidirectional
-box values 0.040um 51.525um 0.180um 51.665um
+box values 0.040um 56.465um 0.180um 56.605um
 label {WWLB[8]} c m1
 port make 41
 port use signal
 port class bidirectional
-box values 0.040um 59.575um 0.180um 59.715um
+box values 0.040um 64.715um 0.180um 64.855um
 label {WWLB[9]} c m1
 port make 42
 port use signal
 port class bidirectional
-box values 0.040um 63.885um 0.180um 64.025um
+box values 0.040um 69.945um 0.180um 70.085um
 label {WWLB[10]} c m1
 port make 43
 port use signal
 port class bidirectional
-box values 0.040um 71.935um 0.180um 72.075um
+box values 0.040um 78.195um 0.180um 78.335um
 label {WWLB[11]} c m1
 port make 44
 port use signal
 port class bidirectional
-box values 0.040um 76.245um 0.180um 76.385um
+box values 0.040um 83.425um 0.180um 83.565um
 label {WWLB[12]} c m1
 port make 45
 port use signal
 port class bidirectional
-box values 0.040um 84.295um 0.180um 84.435um
+box values 0.040um 91.675um 0.180um 91.815um
 label {WWLB[13]} c m1
 port make 46
 port use signal
 port class bidirectional
-box values 0.040um 88.605um 0.180um 88.745um
+box values 0.040um 96.905um 0.180um 97.045um
 label {WWLB[14]} c m1
 port make 47
 port use signal
 port class bidirectional
-box values 0.040um 96.655um 0.180um 96.795um
+box values 0.040um 105.155um 0.180um 105.295um
 label {WWLB[15]} c m1
 port make 48
 port use signal
 port class bidirectional
-box values 0.040um 5.725um 0.180um 5.865um
+box values 0.040um 6.285um 0.180um 6.425um
 label {WWLBB[0]} c m1
 port make 49
 port use signal
 port class bidirectional
-box values 0.040um 6.495um 0.180um 6.635um
+box values 0.040um 7.055um 0.180um 7.195um
 label {WWLBB[1]} c m1
 port make 50
 port use signal
 port class bidirectional
-box values 0.040um 18.085um 0.180um 18.225um
+box values 0.040um 19.765um 0.180um 19.905um
 label {WWLBB[2]} c m1
 port make 51
 port use signal
 port class bidirectional
-box values 0.040um 18.855um 0.180um 18.995um
+box values 0.040um 20.535um 0.180um 20.675um
 label {WWLBB[3]} c m1
 port make 52
 port use signal
 port class bidirectional
-box values 0.040um 30.445um 0.180um 30.585um
+box values 0.040um 33.245um 0.180um 33.385um
 label {WWLBB[4]} c m1
 port make 53
 port use signal
 port class bidirectional
-box values 0.040um 31.215um 0.180um 31.355um
+box values 0.040um 34.015um 0.180um 34.155um
 label {WWLBB[5]} c m1
 port make 54
 port use signal
 port class bidirectional
-box values 0.040um 42.805um 0.180um 42.945um
+box values 0.040um 46.725um 0.180um 46.865um
 label {WWLBB[6]} c m1
 port make 55
 port use signal
 port class bidirectional
-box values 0.040um 43.575um 0.180um 43.715um
+box values 0.040um 47.495um 0.180um 47.635um
 label {WWLBB[7]} c m1
 port make 56
 port use signal
 port class bidirectional
-box values 0.040um 55.165um 0.180um 55.305um
+box values 0.040um 60.205um 0.180um 60.345um
 label {WWLBB[8]} c m1
 port make 57
 port use signal
 port class bidirectional
-box values 0.040um 55.935um 0.180um 56.075um
+box values 0.040um 60.975um 0.180um 61.115um
 label {WWLBB[9]} c m1
 port make 58
 port use signal
 port class bidirectional
-box values 0.040um 67.525um 0.180um 67.665um
+box values 0.040um 73.685um 0.180um 73.825um
 label {WWLBB[10]} c m1
 port make 59
 port use signal
 port class bidirectional
-box values 0.040um 68.295um 0.180um 68.435um
+box values 0.040um 74.455um 0.180um 74.595um
 label {WWLBB[11]} c m1
 port make 60
 port use signal
 port class bidirectional
-box values 0.040um 79.885um 0.180um 80.025um
+box values 0.040um 87.165um 0.180um 87.305um
 label {WWLBB[12]} c m1
 port make 61
 port use signal
 port class bidirectional
-box values 0.040um 80.655um 0.180um 80.795um
+box values 0.040um 87.935um 0.180um 88.075um
 label {WWLBB[13]} c m1
 port make 62
 port use signal
 port class bidirectional
-box values 0.040um 92.245um 0.180um 92.385um
+box values 0.040um 100.645um 0.180um 100.785um
 label {WWLBB[14]} c m1
 port make 63
 port use signal
 port class bidirectional
-box values 0.040um 93.015um 0.180um 93.155um
+box values 0.040um 101.415um 0.180um 101.555um
 label {WWLBB[15]} c m1
 port make 64
 port use signal
@@ -748,77 +748,77 @@ label {RWL0[0]} c m1
 port make 65
 port use signal
 port class bidirectional
-box values 35.740um 11.535um 35.880um 11.675um
+box values 35.740um 12.655um 35.880um 12.795um
 label {RWL0[1]} c m1
 port make 66
 port use signal
 port class bidirectional
-box values 35.740um 13.045um 35.880um 13.185um
+box values 35.740um 14.165um 35.880um 14.305um
 label {RWL0[2]} c m1
 port make 67
 port use signal
 port class bidirectional
-box values 35.740um 23.895um 35.880um 24.035um
+box values 35.740um 26.135um 35.880um 26.275um
 label {RWL0[3]} c m1
 port make 68
 port use signal
 port class bidirectional
-box values 35.740um 25.405um 35.880um 25.545um
+box values 35.740um 27.645um 35.880um 27.785um
 label {RWL0[4]} c m1
 port make 69
 port use signal
 port class bidirectional
-box values 35.740um 36.255um 35.880um 36.395um
+box values 35.740um 39.615um 35.880um 39.755um
 label {RWL0[5]} c m1
 port make 70
 port use signal
 port class bidirectional
-box values 35.740um 37.765um 35.880um 37.905um
+box values 35.740um 41.125um 35.880um 41.265um
 label {RWL0[6]} c m1
 port make 71
 port use signal
 port class bidirectional
-box values 35.740um 48.615um 35.880um 48.755um
+box values 35.740um 53.095um 35.880um 53.235um
 label {RWL0[7]} c m1
 port make 72
 port use signal
 port class bidirectional
-box values 35.740um 50.125um 35.880um 50.265um
+box values 35.740um 54.605um 35.880um 54.745um
 label {RWL0[8]} c m1
 port make 73
 port use signal
 port class bidirectional
-box values 35.740um 60.975um 35.880um 61.115um
+box values 35.740um 66.575um 35.880um 66.715um
 label {RWL0[9]} c m1
 port make 74
 port use signal
 port class bidirectional
-box values 35.740um 62.485um 35.880um 62.625um
+box values 35.740um 68.085um 35.880um 68.225um
 label {RWL0[10]} c m1
 port make 75
 port use signal
 port class bidirectional
-box values 35.740um 73.335um 35.880um 73.475um
+box values 35.740um 80.055um 35.880um 80.195um
 label {RWL0[11]} c m1
 port make 76
 port use signal
 port class bidirectional
-box values 35.740um 74.845um 35.880um 74.985um
+box values 35.740um 81.565um 35.880um 81.705um
 label {RWL0[12]} c m1
 port make 77
 port use signal
 port class bidirectional
-box values 35.740um 85.695um 35.880um 85.835um
+box values 35.740um 93.535um 35.880um 93.675um
 label {RWL0[13]} c m1
 port make 78
 port use signal
 port class bidirectional
-box values 35.740um 87.205um 35.880um 87.345um
+box values 35.740um 95.045um 35.880um 95.185um
 label {RWL0[14]} c m1
 port make 79
 port use signal
 port class bidirectional
-box values 35.740um 98.055um 35.880um 98.195um
+box values 35.740um 107.015um 35.880um 107.155um
 label {RWL0[15]} c m1
 port make 80
 port use signal
@@ -828,77 +828,77 @@ label {RWL1[0]} c m1
 port make 81
 port use signal
 port class bidirectional
-box values 35.740um 11.905um 35.880um 12.045um
+box values 35.740um 13.025um 35.880um 13.165um
 label {RWL1[1]} c m1
 port make 82
 port use signal
 port class bidirectional
-box values 35.740um 12.675um 35.880um 12.815um
+box values 35.740um 13.795um 35.880um 13.935um
 label {RWL1[2]} c m1
 port make 83
 port use signal
 port class bidirectional
-box values 35.740um 24.265um 35.880um 24.405um
+box values 35.740um 26.505um 35.880um 26.645um
 label {RWL1[3]} c m1
 port make 84
 port use signal
 port class bidirectional
-box values 35.740um 25.035um 35.880um 25.175um
+box values 35.740um 27.275um 35.880um 27.415um
 label {RWL1[4]} c m1
 port make 85
 port use signal
 port class bidirectional
-box values 35.740um 36.625um 35.880um 36.765um
+box values 35.740um 39.985um 35.880um 40.125um
 label {RWL1[5]} c m1
 port make 86
 port use signal
 port class bidirectional
-box values 35.740um 37.395um 35.880um 37.535um
+box values 35.740um 40.755um 35.880um 40.895um
 label {RWL1[6]} c m1
 port make 87
 port use signal
 port class bidirectional
-box values 35.740um 48.985um 35.880um 49.125um
+box values 35.740um 53.465um 35.880um 53.605um
 label {RWL1[7]} c m1
 port make 88
 port use signal
 port class bidirectional
-box values 35.740um 49.755um 35.880um 49.895um
+box values 35.740um 54.235um 35.880um 54.375um
 label {RWL1[8]} c m1
 port make 89
 port use signal
 port class bidirectional
-box values 35.740um 61.345um 35.880um 61.485um
+box values 35.740um 66.945um 35.880um 67.085um
 label {RWL1[9]} c m1
 port make 90
 port use signal
 port class bidirectional
-box values 35.740um 62.115um 35.880um 62.255um
+box values 35.740um 67.715um 35.880um 67.855um
 label {RWL1[10]} c m1
 port make 91
 port use signal
 port class bidirectional
-box values 35.740um 73.705um 35.880um 73.845um
+box values 35.740um 80.425um 35.880um 80.565um
 label {RWL1[11]} c m1
 port make 92
 port use signal
 port class bidirectional
-box values 35.740um 74.475um 35.880um 74.615um
+box values 35.740um 81.195um 35.880um 81.335um
 label {RWL1[12]} c m1
 port make 93
 port use signal
 port class bidirectional
-box values 35.740um 86.065um 35.880um 86.205um
+box values 35.740um 93.905um 35.880um 94.045um
 label {RWL1[13]} c m1
 port make 94
 port use signal
 port class bidirectional
-box values 35.740um 86.835um 35.880um 86.975um
+box values 35.740um 94.675um 35.880um 94.815um
 label {RWL1[14]} c m1
 port make 95
 port use signal
 port class bidirectional
-box values 35.740um 98.425um 35.880um 98.565um
+box values 35.740um 107.385um 35.880um 107.525um
 label {RWL1[15]} c m1
 port make 96
 port use signal
@@ -983,87 +983,87 @@ label {WBLB[7]} c m2
 port make 112
 port use signal
 port class bidirectional
-box values 0.570um 98.700um 0.710um 98.840um
+box values 0.570um 107.660um 0.710um 107.800um
 label {RBL0[0]} c m2
 port make 113
 port use signal
 port class bidirectional
-box values 5.060um 98.700um 5.200um 98.840um
+box values 5.060um 107.660um 5.200um 107.800um
 label {RBL0[1]} c m2
 port make 114
 port use signal
 port class bidirectional
-box values 9.550um 98.700um 9.690um 98.840um
+box values 9.550um 107.660um 9.690um 107.800um
 label {RBL0[2]} c m2
 port make 115
 port use signal
 port class bidirectional
-box values 14.040um 98.700um 14.180um 98.840um
+box values 14.040um 107.660um 14.180um 107.800um
 label {RBL0[3]} c m2
 port make 116
 port use signal
 port class bidirectional
-box values 18.530um 98.700um 18.670um 98.840um
+box values 18.530um 107.660um 18.670um 107.800um
 label {RBL0[4]} c m2
 port make 117
 port use signal
 port class bidirectional
-box values 23.020um 98.700um 23.160um 98.840um
+box values 23.020um 107.660um 23.160um 107.800um
 label {RBL0[5]} c m2
 port make 118
 port use signal
 port class bidirectional
-box values 27.510um 98.700um 27.650um 98.840um
+box values 27.510um 107.660um 27.650um 107.800um
 label {RBL0[6]} c m2
 port make 119
 port use signal
 port class bidirectional
-box values 32.000um 98.700um 32.140um 98.840um
+box values 32.000um 107.660um 32.140um 107.800um
 label {RBL0[7]} c m2
 port make 120
 port use signal
 port class bidirectional
-box values 2.150um 98.700um 2.290um 98.840um
+box values 2.150um 107.660um 2.290um 107.800um
 label {RBL1[0]} c m2
 port make 121
 port use signal
 port class bidirectional
-box values 6.640um 98.700um 6.780um 98.840um
+box values 6.640um 107.660um 6.780um 107.800um
 label {RBL1[1]} c m2
 port make 122
 port use signal
 port class bidirectional
-box values 11.130um 98.700um 11.270um 98.840um
+box values 11.130um 107.660um 11.270um 107.800um
 label {RBL1[2]} c m2
 port make 123
 port use signal
 port class bidirectional
-box values 15.620um 98.700um 15.760um 98.840um
+box values 15.620um 107.660um 15.760um 107.800um
 label {RBL1[3]} c m2
 port make 124
 port use signal
 port class bidirectional
-box values 20.110um 98.700um 20.250um 98.840um
+box values 20.110um 107.660um 20.250um 107.800um
 label {RBL1[4]} c m2
 port make 125
 port use signal
 port class bidirectional
-box values 24.600um 98.700um 24.740um 98.840um
+box values 24.600um 107.660um 24.740um 107.800um
 label {RBL1[5]} c m2
 port make 126
 port use signal
 port class bidirectional
-box values 29.090um 98.700um 29.230um 98.840um
+box values 29.090um 107.660um 29.230um 107.800um
 label {RBL1[6]} c m2
 port make 127
 port use signal
 port class bidirectional
-box values 33.580um 98.700um 33.720um 98.840um
+box values 33.580um 107.660um 33.720um 107.800um
 label {RBL1[7]} c m2
 port make 128
 port use signal
 port class bidirectional
-box values 0.040um 6.080um 0.180um 6.160um
+box values 0.040um 6.640um 0.180um 6.720um
 label VDD c m1
 port make 129
 port use power
@@ -1075,7 +1075,7 @@ port use ground
 port class default
 
 # SAVE
-box values 0.000um 0.000um 35.920um 98.880um
+box values 0.000um 0.000um 35.920um 107.840um
 property FIXED_BBOX [box values]
 set here [pwd]
 cd .

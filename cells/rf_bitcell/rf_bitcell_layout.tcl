@@ -6,67 +6,67 @@ cellname create rf_bitcell
 load rf_bitcell
 
 # PLACE DEVICES
-box values 0.180um 2.350um 0.465um 2.770um
+box values 0.180um 2.810um 0.465um 3.230um
 paint ndiff
-box values 0.615um 2.350um 1.140um 2.770um
+box values 0.615um 2.810um 1.140um 3.230um
 paint ndiff
-box values 2.740um 2.350um 3.025um 2.770um
+box values 2.620um 2.810um 2.905um 3.230um
 paint ndiff
-box values 0.465um 2.350um 0.615um 2.770um
+box values 0.465um 2.810um 0.615um 3.230um
 paint ndiff
-box values 0.465um 2.220um 0.615um 2.900um
+box values 0.465um 2.680um 0.615um 3.360um
 paint poly
-box values 0.465um 2.350um 0.615um 2.770um
+box values 0.465um 2.810um 0.615um 3.230um
 paint nfetlvt
-box values 1.140um 2.350um 2.740um 2.770um
+box values 1.140um 2.810um 2.620um 3.230um
 paint ndiff
-box values 1.140um 2.220um 2.740um 2.900um
+box values 1.140um 2.680um 2.620um 3.360um
 paint poly
-box values 1.140um 2.350um 2.740um 2.770um
+box values 1.140um 2.810um 2.620um 3.230um
 paint nfetlvt
-box values 0.240um 2.490um 0.410um 2.710um
+box values 0.240um 2.950um 0.410um 3.170um
 paint ndc
-box values 0.240um 2.410um 0.410um 2.790um
+box values 0.240um 2.870um 0.410um 3.250um
 paint li
-box values 0.670um 2.490um 0.840um 2.710um
+box values 0.670um 2.950um 0.840um 3.170um
 paint ndc
-box values 0.670um 2.410um 0.840um 2.790um
+box values 0.670um 2.870um 0.840um 3.250um
 paint li
-box values 2.795um 2.490um 2.965um 2.710um
+box values 2.675um 2.950um 2.845um 3.170um
 paint ndc
-box values 2.795um 2.410um 2.965um 2.790um
+box values 2.675um 2.870um 2.845um 3.250um
 paint li
-box values 0.180um 3.705um 0.465um 4.355um
+box values 0.180um 4.165um 0.465um 4.865um
 paint pdiff
-box values 0.815um 3.705um 1.140um 4.125um
+box values 0.815um 4.165um 1.140um 4.585um
 paint pdiff
-box values 0.815um 3.705um 1.065um 4.355um
+box values 0.815um 4.165um 1.065um 4.865um
 paint pdiff
-box values 1.490um 3.705um 1.775um 4.125um
+box values 1.490um 4.165um 1.775um 4.585um
 paint pdiff
-box values 0.465um 3.705um 0.815um 4.355um
+box values 0.465um 4.165um 0.815um 4.865um
 paint pdiff
-box values 0.465um 3.575um 0.815um 4.485um
+box values 0.465um 4.035um 0.815um 4.995um
 paint poly
-box values 0.465um 3.705um 0.815um 4.355um
+box values 0.465um 4.165um 0.815um 4.865um
 paint pfetlvt
-box values 1.140um 3.705um 1.490um 4.125um
+box values 1.140um 4.165um 1.490um 4.585um
 paint pdiff
-box values 1.140um 3.575um 1.490um 4.255um
+box values 1.140um 4.035um 1.490um 4.715um
 paint poly
-box values 1.140um 3.705um 1.490um 4.125um
+box values 1.140um 4.165um 1.490um 4.585um
 paint pfetlvt
-box values 0.240um 3.765um 0.410um 4.295um
+box values 0.240um 4.225um 0.410um 4.805um
 paint pdc
-box values 0.240um 3.685um 0.410um 4.375um
+box values 0.240um 4.145um 0.410um 4.885um
 paint li
-box values 0.870um 3.765um 1.040um 4.065um
+box values 0.870um 4.225um 1.040um 4.525um
 paint pdc
-box values 0.870um 3.685um 1.040um 4.145um
+box values 0.870um 4.145um 1.040um 4.605um
 paint li
-box values 1.545um 3.765um 1.715um 4.065um
+box values 1.545um 4.225um 1.715um 4.525um
 paint pdc
-box values 1.545um 3.685um 1.715um 4.145um
+box values 1.545um 4.145um 1.715um 4.605um
 paint li
 box values 2.755um 1.030um 3.040um 1.450um
 paint ndiff
@@ -98,121 +98,121 @@ box values 3.675um 1.090um 3.845um 1.390um
 paint ndc
 box values 3.675um 1.010um 3.845um 1.470um
 paint li
-box values 2.755um 3.705um 3.040um 5.105um
+box values 2.755um 4.165um 3.040um 5.665um
 paint pdiff
-box values 3.390um 3.705um 3.670um 5.105um
+box values 3.390um 4.165um 3.670um 5.665um
 paint pdiff
-box values 4.020um 3.705um 4.305um 5.105um
+box values 4.020um 4.165um 4.305um 5.665um
 paint pdiff
-box values 3.040um 3.705um 3.390um 5.105um
+box values 3.040um 4.165um 3.390um 5.665um
 paint pdiff
-box values 3.040um 3.575um 3.390um 5.235um
+box values 3.040um 4.035um 3.390um 5.795um
 paint poly
-box values 3.040um 3.705um 3.390um 5.105um
+box values 3.040um 4.165um 3.390um 5.665um
 paint pfetlvt
-box values 3.670um 3.705um 4.020um 5.105um
+box values 3.670um 4.165um 4.020um 5.665um
 paint pdiff
-box values 3.670um 3.575um 4.020um 5.235um
+box values 3.670um 4.035um 4.020um 5.795um
 paint poly
-box values 3.670um 3.705um 4.020um 5.105um
+box values 3.670um 4.165um 4.020um 5.665um
 paint pfetlvt
-box values 2.815um 3.765um 2.985um 5.045um
+box values 2.815um 4.225um 2.985um 5.605um
 paint pdc
-box values 2.815um 3.685um 2.985um 5.125um
+box values 2.815um 4.145um 2.985um 5.685um
 paint li
-box values 3.445um 3.765um 3.615um 5.045um
+box values 3.445um 4.225um 3.615um 5.605um
 paint pdc
-box values 3.445um 3.685um 3.615um 5.125um
+box values 3.445um 4.145um 3.615um 5.685um
 paint li
-box values 4.075um 3.765um 4.245um 5.045um
+box values 4.075um 4.225um 4.245um 5.605um
 paint pdc
-box values 4.075um 3.685um 4.245um 5.125um
+box values 4.075um 4.145um 4.245um 5.685um
 paint li
-box values 0.495um 1.030um 0.780um 1.510um
+box values 0.495um 1.030um 0.780um 1.970um
 paint ndiff
-box values 0.930um 1.030um 1.140um 1.510um
+box values 0.930um 1.030um 1.140um 1.970um
 paint ndiff
-box values 1.290um 1.030um 1.570um 1.510um
+box values 1.290um 1.030um 1.570um 1.970um
 paint ndiff
-box values 1.720um 1.030um 1.930um 1.510um
+box values 1.720um 1.030um 1.930um 1.970um
 paint ndiff
-box values 2.080um 1.030um 2.365um 1.510um
+box values 2.080um 1.030um 2.365um 1.970um
 paint ndiff
-box values 0.780um 1.030um 0.930um 1.510um
+box values 0.780um 1.030um 0.930um 1.970um
 paint ndiff
-box values 0.780um 0.900um 0.930um 1.640um
+box values 0.780um 0.900um 0.930um 2.100um
 paint poly
-box values 0.780um 1.030um 0.930um 1.510um
+box values 0.780um 1.030um 0.930um 1.970um
 paint nfetlvt
-box values 1.140um 1.030um 1.290um 1.510um
+box values 1.140um 1.030um 1.290um 1.970um
 paint ndiff
-box values 1.140um 0.900um 1.290um 1.640um
+box values 1.140um 0.900um 1.290um 2.100um
 paint poly
-box values 1.140um 1.030um 1.290um 1.510um
+box values 1.140um 1.030um 1.290um 1.970um
 paint nfetlvt
-box values 1.570um 1.030um 1.720um 1.510um
+box values 1.570um 1.030um 1.720um 1.970um
 paint ndiff
-box values 1.570um 0.900um 1.720um 1.640um
+box values 1.570um 0.900um 1.720um 2.100um
 paint poly
-box values 1.570um 1.030um 1.720um 1.510um
+box values 1.570um 1.030um 1.720um 1.970um
 paint nfetlvt
-box values 1.930um 1.030um 2.080um 1.510um
+box values 1.930um 1.030um 2.080um 1.970um
 paint ndiff
-box values 1.930um 0.900um 2.080um 1.640um
+box values 1.930um 0.900um 2.080um 2.100um
 paint poly
-box values 1.930um 1.030um 2.080um 1.510um
+box values 1.930um 1.030um 2.080um 1.970um
 paint nfetlvt
-box values 0.555um 1.090um 0.725um 1.450um
+box values 0.555um 1.090um 0.725um 1.910um
 paint ndc
-box values 0.555um 1.010um 0.725um 1.530um
+box values 0.555um 1.010um 0.725um 1.990um
 paint li
-box values 1.345um 1.090um 1.515um 1.450um
+box values 1.345um 1.090um 1.515um 1.910um
 paint ndc
-box values 1.345um 1.010um 1.515um 1.530um
+box values 1.345um 1.010um 1.515um 1.990um
 paint li
-box values 2.135um 1.090um 2.305um 1.450um
+box values 2.135um 1.090um 2.305um 1.910um
 paint ndc
-box values 2.135um 1.010um 2.305um 1.530um
+box values 2.135um 1.010um 2.305um 1.990um
 paint li
 
 # CONNECT GATES
-box values 0.465um 2.770um 0.615um 3.705um
+box values 0.465um 3.230um 0.615um 4.165um
 paint poly
-box values 0.465um 3.220um 0.880um 3.575um
+box values 0.465um 3.680um 0.880um 4.035um
 paint poly
-box values 0.660um 3.300um 0.830um 3.470um
+box values 0.660um 3.760um 0.830um 3.930um
 paint pc
-box values 0.580um 3.300um 0.910um 3.470um
+box values 0.580um 3.760um 0.910um 3.930um
 paint li
-box values 1.140um 2.770um 1.490um 3.705um
+box values 1.140um 3.230um 1.490um 4.165um
 paint poly
-box values 1.140um 2.880um 1.490um 3.210um
+box values 1.140um 3.340um 1.490um 3.670um
 paint poly
-box values 1.190um 2.960um 1.360um 3.130um
+box values 1.190um 3.420um 1.360um 3.590um
 paint pc
-box values 1.110um 2.960um 1.440um 3.130um
+box values 1.110um 3.420um 1.440um 3.590um
 paint li
-box values 1.140um 2.070um 1.720um 2.220um
+box values 1.140um 2.530um 1.720um 2.680um
 paint poly
-box values 1.140um 1.510um 1.290um 2.220um
+box values 1.140um 1.970um 1.290um 2.680um
 paint poly
-box values 1.570um 1.510um 1.720um 2.220um
+box values 1.570um 1.970um 1.720um 2.680um
 paint poly
 
 # ROUTE STORAGE
-box values 0.240um 2.410um 0.410um 3.765um
+box values 0.240um 2.870um 0.410um 4.225um
 paint li
-box values 0.240um 2.960um 1.440um 3.130um
+box values 0.240um 3.420um 1.440um 3.590um
 paint li
-box values 1.545um 3.300um 1.715um 3.765um
+box values 1.545um 3.760um 1.715um 4.225um
 paint li
-box values 3.445um 3.300um 3.615um 3.765um
+box values 3.445um 3.760um 3.615um 4.225um
 paint li
-box values 0.580um 3.300um 4.185um 3.470um
+box values 0.580um 3.760um 4.185um 3.930um
 paint li
-box values 2.795um 2.410um 4.185um 2.790um
+box values 2.675um 2.870um 4.185um 3.250um
 paint li
-box values 4.015um 0.670um 4.185um 3.470um
+box values 4.015um 0.670um 4.185um 3.930um
 paint li
 box values 3.245um 0.670um 3.415um 1.090um
 paint li
@@ -250,65 +250,65 @@ box values 1.920um 0.270um 2.210um 0.500um
 paint m1
 box values 0.000um 0.270um 4.490um 0.500um
 paint m1
-box values 3.040um 1.450um 3.190um 1.620um
+box values 3.040um 1.450um 3.190um 2.080um
 paint poly
-box values 2.920um 1.620um 3.190um 1.950um
+box values 2.920um 2.080um 3.190um 2.410um
 paint poly
-box values 2.970um 1.700um 3.140um 1.870um
+box values 2.970um 2.160um 3.140um 2.330um
 paint pc
-box values 2.890um 1.700um 3.220um 1.870um
+box values 2.890um 2.160um 3.220um 2.330um
 paint li
-box values 2.970um 1.700um 3.140um 1.870um
+box values 2.970um 2.160um 3.140um 2.330um
 paint mcon
-box values 2.910um 1.670um 3.200um 1.900um
+box values 2.910um 2.130um 3.200um 2.360um
 paint m1
-box values 0.000um 1.670um 4.490um 1.900um
+box values 0.000um 2.130um 4.490um 2.360um
 paint m1
-box values 3.470um 1.450um 3.620um 1.620um
+box values 3.470um 1.450um 3.620um 2.080um
 paint poly
-box values 3.470um 1.620um 3.740um 1.950um
+box values 3.470um 2.080um 3.740um 2.410um
 paint poly
-box values 3.520um 1.700um 3.690um 1.870um
+box values 3.520um 2.160um 3.690um 2.330um
 paint pc
-box values 3.440um 1.700um 3.770um 1.870um
+box values 3.440um 2.160um 3.770um 2.330um
 paint li
-box values 3.520um 1.700um 3.690um 2.240um
+box values 3.520um 2.160um 3.690um 2.700um
 paint li
-box values 3.520um 2.070um 3.690um 2.240um
+box values 3.520um 2.530um 3.690um 2.700um
 paint mcon
-box values 3.460um 2.040um 3.750um 2.270um
+box values 3.460um 2.500um 3.750um 2.730um
 paint m1
-box values 0.000um 2.040um 4.490um 2.270um
+box values 0.000um 2.500um 4.490um 2.730um
 paint m1
-box values 3.040um 5.105um 3.390um 5.260um
+box values 3.040um 5.665um 3.390um 5.820um
 paint poly
-box values 3.040um 5.260um 3.390um 5.590um
+box values 3.040um 5.820um 3.390um 6.150um
 paint poly
-box values 3.170um 5.340um 3.340um 5.510um
+box values 3.170um 5.900um 3.340um 6.070um
 paint pc
-box values 3.090um 5.340um 3.420um 5.510um
+box values 3.090um 5.900um 3.420um 6.070um
 paint li
-box values 3.170um 5.340um 3.340um 5.510um
+box values 3.170um 5.900um 3.340um 6.070um
 paint mcon
-box values 3.110um 5.310um 3.400um 5.540um
+box values 3.110um 5.870um 3.400um 6.100um
 paint m1
-box values 0.000um 5.310um 4.490um 5.540um
+box values 0.000um 5.870um 4.490um 6.100um
 paint m1
-box values 3.670um 5.105um 4.020um 5.260um
+box values 3.670um 5.665um 4.020um 5.820um
 paint poly
-box values 3.670um 5.260um 4.020um 5.590um
+box values 3.670um 5.820um 4.020um 6.150um
 paint poly
-box values 3.720um 5.340um 3.890um 5.510um
+box values 3.720um 5.900um 3.890um 6.070um
 paint pc
-box values 3.640um 5.340um 3.970um 5.510um
+box values 3.640um 5.900um 3.970um 6.070um
 paint li
-box values 3.720um 5.340um 3.890um 5.880um
+box values 3.720um 5.900um 3.890um 6.440um
 paint li
-box values 3.720um 5.710um 3.890um 5.880um
+box values 3.720um 6.270um 3.890um 6.440um
 paint mcon
-box values 3.660um 5.680um 3.950um 5.910um
+box values 3.660um 6.240um 3.950um 6.470um
 paint m1
-box values 0.000um 5.680um 4.490um 5.910um
+box values 0.000um 6.240um 4.490um 6.470um
 paint m1
 
 # ROUTE BITLINES
@@ -320,7 +320,7 @@ box values 0.510um 1.110um 0.770um 1.370um
 paint via1
 box values 0.510um 1.080um 0.770um 1.400um
 paint m2
-box values 0.570um 0.000um 0.710um 6.180um
+box values 0.570um 0.000um 0.710um 6.740um
 paint m2
 box values 2.135um 1.155um 2.305um 1.325um
 paint mcon
@@ -330,7 +330,7 @@ box values 2.090um 1.110um 2.350um 1.370um
 paint via1
 box values 2.090um 1.080um 2.350um 1.400um
 paint m2
-box values 2.150um 0.000um 2.290um 6.180um
+box values 2.150um 0.000um 2.290um 6.740um
 paint m2
 box values 2.815um 1.155um 2.985um 1.325um
 paint mcon
@@ -340,15 +340,15 @@ box values 2.770um 1.110um 3.030um 1.370um
 paint via1
 box values 2.770um 1.080um 3.030um 1.400um
 paint m2
-box values 2.815um 3.830um 2.985um 4.000um
+box values 2.815um 4.290um 2.985um 4.460um
 paint mcon
-box values 2.770um 3.755um 3.030um 4.075um
+box values 2.770um 4.215um 3.030um 4.535um
 paint m1
-box values 2.770um 3.785um 3.030um 4.045um
+box values 2.770um 4.245um 3.030um 4.505um
 paint via1
-box values 2.770um 3.755um 3.030um 4.075um
+box values 2.770um 4.215um 3.030um 4.535um
 paint m2
-box values 2.830um 0.000um 2.970um 6.180um
+box values 2.830um 0.000um 2.970um 6.740um
 paint m2
 box values 3.675um 1.155um 3.845um 1.325um
 paint mcon
@@ -358,21 +358,21 @@ box values 3.630um 1.110um 3.890um 1.370um
 paint via1
 box values 3.630um 1.080um 3.890um 1.400um
 paint m2
-box values 4.075um 3.830um 4.245um 4.000um
+box values 4.075um 4.290um 4.245um 4.460um
 paint mcon
-box values 4.030um 3.755um 4.290um 4.075um
+box values 4.030um 4.215um 4.290um 4.535um
 paint m1
-box values 4.030um 3.785um 4.290um 4.045um
+box values 4.030um 4.245um 4.290um 4.505um
 paint via1
-box values 4.030um 3.755um 4.290um 4.075um
+box values 4.030um 4.215um 4.290um 4.535um
 paint m2
-box values 4.090um 0.000um 4.230um 6.180um
+box values 4.090um 0.000um 4.230um 6.740um
 paint m2
 box values 3.630um 1.080um 4.230um 1.400um
 paint m2
 
 # SHIELD BITLINES
-box values 0.000um 0.000um 0.140um 6.180um
+box values 0.000um 0.000um 0.140um 6.740um
 paint m2
 box values 0.030um -0.130um 0.290um 0.130um
 paint via1
@@ -380,15 +380,15 @@ box values 0.000um -0.130um 0.320um 0.130um
 paint m1
 box values 0.030um -0.160um 0.290um 0.160um
 paint m2
-box values 1.360um 0.000um 1.500um 6.180um
+box values 1.360um 0.000um 1.500um 6.740um
 paint m2
-box values 1.300um 6.050um 1.560um 6.310um
+box values 1.300um 6.610um 1.560um 6.870um
 paint via1
-box values 1.270um 6.050um 1.590um 6.310um
+box values 1.270um 6.610um 1.590um 6.870um
 paint m1
-box values 1.300um 6.020um 1.560um 6.340um
+box values 1.300um 6.580um 1.560um 6.900um
 paint m2
-box values 2.490um 0.000um 2.630um 6.180um
+box values 2.490um 0.000um 2.630um 6.740um
 paint m2
 box values 2.430um -0.130um 2.690um 0.130um
 paint via1
@@ -396,7 +396,7 @@ box values 2.400um -0.130um 2.720um 0.130um
 paint m1
 box values 2.430um -0.160um 2.690um 0.160um
 paint m2
-box values 2.475um -0.085um 2.645um 1.510um
+box values 2.475um -0.085um 2.645um 1.970um
 paint li
 box values 2.475um -0.085um 2.645um 0.085um
 paint mcon
@@ -404,15 +404,15 @@ paint mcon
 # ROUTE SUPPLIES
 box values 0.000um -0.130um 4.490um 0.130um
 paint m1
-box values 0.000um 6.050um 4.490um 6.310um
+box values 0.000um 6.610um 4.490um 6.870um
 paint m1
-box values 0.670um 1.700um 0.840um 2.490um
+box values 0.670um 2.160um 0.840um 2.950um
 paint li
-box values 0.670um 1.700um 1.515um 1.870um
+box values 0.670um 2.160um 1.515um 2.330um
 paint li
-box values 1.345um -0.085um 1.515um 1.870um
+box values 1.345um -0.085um 1.515um 2.330um
 paint li
-box values 0.870um 4.065um 1.040um 6.095um
+box values 0.870um 4.525um 1.040um 6.655um
 paint li
 
 # TIE WELLS
@@ -424,40 +424,40 @@ box values 1.265um -0.085um 1.595um 0.085um
 paint li
 box values 1.345um -0.085um 1.515um 0.085um
 paint mcon
-box values 0.750um 5.710um 1.160um 6.000um
+box values 0.750um 6.270um 1.160um 6.560um
 paint nsd
-box values 0.870um 5.770um 1.040um 5.940um
+box values 0.870um 6.330um 1.040um 6.500um
 paint nsc
-box values 0.790um 5.770um 1.120um 6.265um
+box values 0.790um 6.330um 1.120um 6.825um
 paint li
-box values 0.870um 6.095um 1.040um 6.265um
+box values 0.870um 6.655um 1.040um 6.825um
 paint mcon
-box values 0.000um 3.525um 4.490um 6.180um
+box values 0.000um 3.985um 4.490um 6.740um
 paint nwell
 
 # MARK IMPLANTS
-box values 0.000um 0.905um 4.490um 2.895um
+box values 0.000um 0.905um 4.490um 3.355um
 property MASKHINTS_NSDM {*}[box values]
-box values 0.000um 3.580um 4.490um 5.230um
+box values 0.000um 4.040um 4.490um 5.790um
 property MASKHINTS_PSDM {*}[box values]
 
 # LABEL PORTS
-box values 0.040um 1.715um 0.180um 1.855um
+box values 0.040um 2.175um 0.180um 2.315um
 label WWLA c m1
 port make 1
 port use signal
 port class bidirectional
-box values 0.040um 5.355um 0.180um 5.495um
+box values 0.040um 5.915um 0.180um 6.055um
 label WWLAB c m1
 port make 2
 port use signal
 port class bidirectional
-box values 0.040um 2.085um 0.180um 2.225um
+box values 0.040um 2.545um 0.180um 2.685um
 label WWLB c m1
 port make 3
 port use signal
 port class bidirectional
-box values 0.040um 5.725um 0.180um 5.865um
+box values 0.040um 6.285um 0.180um 6.425um
 label WWLBB c m1
 port make 4
 port use signal
@@ -492,7 +492,7 @@ label RBL1 c m2
 port make 10
 port use signal
 port class bidirectional
-box values 0.040um 6.080um 0.180um 6.160um
+box values 0.040um 6.640um 0.180um 6.720um
 label VDD c m1
 port make 11
 port use power
@@ -502,21 +502,21 @@ label VSS c m1
 port make 12
 port use ground
 port class default
-box values 4.015um 3.300um 4.185um 3.470um
+box values 4.015um 3.760um 4.185um 3.930um
 paint mcon
-box values 3.925um 3.240um 4.215um 3.530um
+box values 3.925um 3.700um 4.215um 3.990um
 paint m1
-box values 3.965um 3.320um 4.175um 3.450um
+box values 3.965um 3.780um 4.175um 3.910um
 label Q c m1
-box values 0.240um 2.960um 0.410um 3.130um
+box values 0.240um 3.420um 0.410um 3.590um
 paint mcon
-box values 0.210um 2.900um 0.500um 3.190um
+box values 0.210um 3.360um 0.500um 3.650um
 paint m1
-box values 0.250um 2.980um 0.460um 3.110um
+box values 0.250um 3.440um 0.460um 3.570um
 label QB c m1
 
 # SAVE
-box values 0.000um 0.000um 4.490um 6.180um
+box values 0.000um 0.000um 4.490um 6.740um
 property FIXED_BBOX [box values]
 set here [pwd]
 cd .

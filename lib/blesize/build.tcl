@@ -8,14 +8,31 @@ proc ::blesize::build::magic_command {script} {
     return [list magic -dnull -noconsole -rcfile $rc $script]
 }
 
-# Sizes are searched once for each device table, setting and sizing source, since the search takes a minute.
-proc ::blesize::build::sized {spec table folder cell} {
+# SIZING CACHE
+# The sources that each cell's sizing reads. An edit to one of them, a new device table or new inputs size the
+# cell again; otherwise its sizes are read back.
+namespace eval ::blesize::build {
+    variable recipes {
+        rf_bitcell {devices.tcl transient.tcl cells/rf_bitcell.tcl cells/rf_bitcell_layout.tcl
+            cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl}
+        rf_read_sense {devices.tcl transient.tcl cells/rf_bitcell.tcl cells/rf_bitcell_layout.tcl
+            cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl cells/rf_read_sense.tcl}
+    }
+}
+
+proc ::blesize::build::recipe_key {spec cell inputs} {
+    variable recipes
+    package require sha256
     set sources {}
-    foreach part [list devices.tcl cells/$cell.tcl cells/${cell}_layout.tcl] {
+    foreach part [dict get $recipes $cell] {
         append sources [::blesize::read_file [file join $::blesize::library $part]]
     }
-    package require sha256
-    set key [::sha2::sha256 -hex [list $table [::blesize::${cell}::defaults] $sources]]
+    set shape [dict filter $spec key words bits vdd corners]
+    return [::sha2::sha256 -hex [list [::blesize::devices::keys $spec] $shape $inputs $sources]]
+}
+
+# The result of script, kept in folder under the key.
+proc ::blesize::build::cached {folder key script} {
     set cache [file join $folder sizing.tcl]
     if {[file readable $cache]} {
         set stored [::blesize::read_file $cache]
@@ -23,19 +40,67 @@ proc ::blesize::build::sized {spec table folder cell} {
             return [lindex $stored 1]
         }
     }
-    lassign [::blesize::${cell}::size $spec $table] sizes notes settings
-    set report [::blesize::${cell}::report $spec $table $sizes $notes $settings]
-    set guard [dict get $settings guard_sigma]
-    set worst [::blesize::${cell}::worst_margin $spec $table $sizes $guard]
-    set weak [::blesize::${cell}::worst_margin $spec $table [::blesize::${cell}::with_weak_passgates $sizes] 0]
-    set slowest [lindex [dict get $notes rounds] end 1]
-    set result [list $sizes $report $settings $worst $weak $slowest]
+    set result [uplevel 1 $script]
     ::blesize::write_file $cache [list $key $result]\n
     return $result
 }
 
-# Runs a cell's layout script in its folder, where the script writes the .mag and the GDS.
-proc ::blesize::build::run_magic {folder cell} {
+proc ::blesize::build::size_bitcell {spec table folder} {
+    set key [recipe_key $spec rf_bitcell [::blesize::rf_bitcell::defaults]]
+    return [cached $folder $key {
+        lassign [::blesize::rf_bitcell::size $spec $table] sizes notes settings
+        set report [::blesize::rf_bitcell::report $spec $table $sizes $notes $settings]
+        set guard [dict get $settings guard_sigma]
+        set worst [::blesize::rf_bitcell::worst_margin $spec $table $sizes $guard]
+        set weak [::blesize::rf_bitcell::worst_margin $spec $table [::blesize::rf_bitcell::with_weak_passgates $sizes] 0]
+        set slowest [lindex [dict get $notes rounds] end 1]
+        list $sizes $report $settings $worst $weak $slowest
+    }]
+}
+
+proc ::blesize::build::size_column {spec table bitcell folder} {
+    set key [recipe_key $spec rf_read_sense [list $bitcell [::blesize::rf_read_sense::defaults] [::blesize::rf_read_sense::keeper_defaults]]]
+    return [cached $folder $key {
+        lassign [::blesize::rf_read_sense::size $spec $table $bitcell] sense latch notes settings
+        set predicted [::blesize::rf_read_sense::predictions $table $bitcell $sense $latch $settings]
+        set sense_report [::blesize::rf_read_sense::report $spec $table $bitcell $sense $latch $notes $settings $predicted]
+        set latch_report [::blesize::rf_read_latch::report $spec $latch $notes $settings]
+        list $sense $latch $sense_report $latch_report $predicted
+    }]
+}
+
+# FILES
+# A file is written only where its text changes, so that the steps after it can tell what is new.
+proc ::blesize::build::update {path text} {
+    if {[file readable $path] && [::blesize::read_file $path] eq $text} {
+        return 0
+    }
+    ::blesize::write_file $path $text
+    return 1
+}
+
+proc ::blesize::build::stale {target sources} {
+    if {![file exists $target]} {
+        return 1
+    }
+    foreach source $sources {
+        if {![file exists $source] || [file mtime $source] > [file mtime $target]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Runs a cell's layout script in its folder, where the script writes the .mag and the GDS, unless the GDS is
+# newer than the script and every subcell that it reads.
+proc ::blesize::build::run_magic {folder cell {subcells {}}} {
+    set sources [list [file join $folder ${cell}_layout.tcl]]
+    foreach subcell $subcells {
+        lappend sources [file join [file dirname $folder] $subcell $subcell.mag]
+    }
+    if {![stale [file join $folder $cell.gds] $sources] && [file exists [file join $folder $cell.mag]]} {
+        return
+    }
     file delete -force [file join $folder $cell.gds] [file join $folder $cell.mag]
     set here [pwd]
     cd $folder
@@ -46,53 +111,63 @@ proc ::blesize::build::run_magic {folder cell} {
     }
     set log [::blesize::read_file [file join $folder magic.log]]
     if {[regexp -line {^.*(Error|error:|couldn't|invalid command).*$} $log trouble]} {
+        file delete -force [file join $folder $cell.gds]
         error "Magic reported '$trouble'; see [file join $folder magic.log]"
     }
 }
 
+# Schematic, symbol and netlist of a cell. xschem runs only where the schematic, or a symbol or schematic of a
+# cell that it places, is newer than the netlist.
+proc ::blesize::build::views {folder cell ports schematic note {libraries {}} {devices {}}} {
+    set sch [file join $folder $cell.sch]
+    update $sch $schematic
+    update [file join $folder $cell.sym] [::blesize::xschem::symbol $cell $ports $note]
+    set symbols [list $sch]
+    foreach library $libraries {
+        lappend symbols {*}[glob -nocomplain -directory $library *.sym *.sch]
+    }
+    if {[stale [file join $folder $cell.spice] $symbols]} {
+        if {[llength $devices]} {
+            ::blesize::xschem::netlist $sch $folder $libraries $devices
+        } else {
+            ::blesize::xschem::netlist $sch $folder $libraries
+        }
+    }
+}
+
+proc ::blesize::build::ports_of {namespace} {
+    set ports [set ::blesize::${namespace}::ports]
+    set directions [set ::blesize::${namespace}::directions]
+    return [lmap port $ports {list $port [dict get $directions $port]}]
+}
+
 proc ::blesize::build::run {spec_path build} {
     set spec [::blesize::spec::read $spec_path]
+    set note "from [dict get $spec file]"
+    set words [dict get $spec words]
+    set bits [dict get $spec bits]
 
     # DEVICE TABLE
+    set start [clock milliseconds]
     set table [::blesize::devices::table $spec $build]
-    ::blesize::write_file [file join $build devices table.md] [::blesize::devices::summary $table]\n
-    puts "device table: [dict size $table] corners in [file join $build devices]"
+    update [file join $build devices table.md] [::blesize::devices::summary $table]\n
+    puts "device table: [dict size $table] corners in [file join $build devices] ([seconds $start])"
 
     # BITCELL
+    set start [clock milliseconds]
     set cell rf_bitcell
     set folder [file join $build cells $cell]
     file mkdir $folder
-    lassign [sized $spec $table [file join $build sizing $cell] $cell] sizes report settings worst weak slowest
-    set note "from [dict get $spec file]"
-    ::blesize::write_file [file join $folder sizes.md] $report
-
-    # SCHEMATIC, SYMBOL AND NETLIST
-    set ports [lmap port $::blesize::rf_bitcell::ports {list $port [dict get $::blesize::rf_bitcell::directions $port]}]
-    set devices [::blesize::rf_bitcell::devices $sizes]
-    ::blesize::write_file [file join $folder $cell.sch] [::blesize::xschem::schematic $cell $ports $devices $note]
-    ::blesize::write_file [file join $folder $cell.sym] [::blesize::xschem::symbol $cell $ports $note]
-    ::blesize::xschem::netlist [file join $folder $cell.sch] $folder
-
-    # LAYOUT
-    ::blesize::write_file [file join $folder ${cell}_layout.tcl] [::blesize::rf_bitcell::layout $sizes .]
+    lassign [size_bitcell $spec $table [file join $build sizing $cell]] sizes report settings worst weak slowest
+    update [file join $folder sizes.md] $report
+    views $folder $cell [ports_of rf_bitcell] [::blesize::rf_bitcell::schematic $sizes $note] $note {} \
+        [::blesize::rf_bitcell::devices $sizes]
+    update [file join $folder ${cell}_layout.tcl] [::blesize::rf_bitcell::layout $sizes .]
     run_magic $folder $cell
-
-    # ARRAY
-    set words [dict get $spec words]
-    set bits [dict get $spec bits]
-    set array [file join $build cells rf_array]
-    file mkdir $array
-    set ports [::blesize::rf_array::ports $words $bits]
-    ::blesize::write_file [file join $array rf_array.sch] [::blesize::rf_array::schematic $words $bits $note]
-    ::blesize::write_file [file join $array rf_array.sym] [::blesize::xschem::symbol rf_array $ports $note]
-    ::blesize::xschem::netlist [file join $array rf_array.sch] $array [list $folder]
-    ::blesize::write_file [file join $array rf_array_layout.tcl] [::blesize::rf_array::layout $sizes $words $bits .]
-    run_magic $array rf_array
-
-    # SUMMARY
+    set count [llength [::blesize::rf_bitcell::devices $sizes]]
+    puts "$cell: $count transistors ([seconds $start])"
     lassign $worst guarded corner port data nominal sigma
     lassign $weak weak weak_corner weak_port weak_data
-    puts "$cell: [llength $devices] transistors"
     set sigmas [format %g [dict get $settings guard_sigma]]
     set at_guard [expr {$guarded < 0 ? "no write up to the rail" : [format "%.0f mV" [expr {$guarded * 1000}]]}]
     puts [format "%s: predicted write margin %.0f mV, write of %s on port %s at %s (%s at the %s sigma guard point)" \
@@ -109,18 +184,71 @@ proc ::blesize::build::run {spec_path build} {
         puts [format "%s: predicted write margin with the passgate test sizes %.0f mV, write of %s on port %s at %s" \
             $cell [expr {$weak * 1000}] $weak_data $weak_port $weak_corner]
     }
-    puts "rf_array: $words words of $bits bits, [expr {$words * $bits * [llength $devices]}] transistors"
-    puts "rf16x8: [expr {$words * $bits * [llength $devices]}] transistors in the array so far; the periphery is not built yet"
+
+    # ARRAY
+    set start [clock milliseconds]
+    set array [file join $build cells rf_array]
+    file mkdir $array
+    views $array rf_array [::blesize::rf_array::ports $words $bits] [::blesize::rf_array::schematic $words $bits $note] $note [list $folder]
+    update [file join $array rf_array_layout.tcl] [::blesize::rf_array::layout $sizes $words $bits .]
+    run_magic $array rf_array rf_bitcell
+    puts "rf_array: $words words of $bits bits, [expr {$words * $bits * $count}] transistors ([seconds $start])"
+
+    # COLUMN HEADS
+    set start [clock milliseconds]
+    lassign [size_column $spec $table $sizes [file join $build sizing rf_read_sense]] sense latch sense_report latch_report predicted
+    puts "rf_read_sense and rf_read_latch: sized together ([seconds $start])"
+    set column_settings [::blesize::rf_read_sense::settings $spec]
+    foreach {cell cell_sizes cell_report} [list rf_read_sense $sense $sense_report rf_read_latch $latch $latch_report] {
+        set cell_start [clock milliseconds]
+        set folder [file join $build cells $cell]
+        file mkdir $folder
+        update [file join $folder sizes.md] $cell_report
+        views $folder $cell [ports_of $cell] [::blesize::${cell}::schematic $cell_sizes $note] $note {} \
+            [::blesize::${cell}::devices $cell_sizes]
+        update [file join $folder ${cell}_layout.tcl] [::blesize::${cell}::layout $cell_sizes .]
+        run_magic $folder $cell
+        puts "$cell: [llength [::blesize::${cell}::devices $cell_sizes]] transistors ([seconds $cell_start])"
+    }
+    lassign [dict get $predicted [dict get $column_settings budget_corner]] step latch_step read0 read1
+    puts [format "rf_read_sense: predicted bitline and sense step %.0f ps, latch step %.0f ps at %s" \
+        [expr {$step * 1e12}] [expr {$latch_step * 1e12}] [dict get $column_settings budget_corner]]
+    foreach {name corner value} [::blesize::rf_read_sense::slowest_reads $predicted] {
+        puts [format "rf_read_sense: predicted column delay, read wordline to output, of a %s %.0f ps at %s" $name [expr {$value * 1e12}] $corner]
+    }
+
+    # COLUMN HEAD STRIP
+    set cell_start [clock milliseconds]
+    set strip [file join $build cells rf_read_heads]
+    file mkdir $strip
+    set libraries [list [file join $build cells rf_read_sense] [file join $build cells rf_read_latch]]
+    views $strip rf_read_heads [::blesize::rf_read_heads::ports $bits] [::blesize::rf_read_heads::schematic $bits $note] $note $libraries
+    update [file join $strip rf_read_heads_layout.tcl] [::blesize::rf_read_heads::layout $sense $latch $bits .]
+    run_magic $strip rf_read_heads {rf_read_sense rf_read_latch}
+    set heads [expr {2 * $bits * ([llength [::blesize::rf_read_sense::devices $sense]] + [llength [::blesize::rf_read_latch::devices $latch]])}]
+    puts "rf_read_heads: $bits columns of both read ports, $heads transistors ([seconds $cell_start])"
+
+    # SUMMARY
+    set total [expr {$words * $bits * $count + $heads}]
+    puts "rf16x8: $total transistors in the array and column heads so far; the rest of the periphery is not built yet"
 }
 
-proc ::blesize::measure_bitcell {folder} {
+proc ::blesize::build::seconds {start} {
+    return [format "%.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+proc ::blesize::measure_folder {folder} {
     if {$folder eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
             error "no run folder given and SIGNOFF_DIR is not set"
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    set result [::blesize::measure::bitcell $folder]
+    return $folder
+}
+
+proc ::blesize::measure_bitcell {folder} {
+    set result [::blesize::measure::bitcell [measure_folder $folder]]
     puts [format "hold_snm_mv = %.1f" [dict get $result hold_snm_mv]]
     puts [format "write_margin_mv = %.1f" [dict get $result write_margin_mv]]
     if {[dict exists $result write_time_error]} {
@@ -130,15 +258,22 @@ proc ::blesize::measure_bitcell {folder} {
     }
 }
 
+proc ::blesize::measure_droop {folder} {
+    set result [::blesize::measure::droop [measure_folder $folder]]
+    puts [format "droop_pct = %.2f" [dict get $result droop_pct]]
+    puts [format "hold_ns = %.3f" [dict get $result hold_ns]]
+}
+
 proc ::blesize::main {arguments} {
-    set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell ?RUN_FOLDER?"
+    set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell|droop ?RUN_FOLDER?"
     set command [lindex $arguments 0]
     if {$command eq "measure"} {
-        if {[lindex $arguments 1] ne "bitcell" || [llength $arguments] > 3} {
+        set bench [lindex $arguments 1]
+        if {$bench ni {bitcell droop} || [llength $arguments] > 3} {
             puts stderr $usage
             return 2
         }
-        if {[catch {::blesize::measure_bitcell [lindex $arguments 2]} message]} {
+        if {[catch {::blesize::measure_$bench [lindex $arguments 2]} message]} {
             puts stderr "blesize: $message"
             return 1
         }

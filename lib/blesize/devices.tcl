@@ -47,6 +47,11 @@ proc ::blesize::devices::table {spec build} {
     return $table
 }
 
+# The cache keys of the table's corners, which name it without reading it.
+proc ::blesize::devices::keys {spec} {
+    return [lmap corner [dict get $spec corners] {key $spec $corner [deck $spec $corner]}]
+}
+
 proc ::blesize::devices::key {spec corner deck} {
     package require sha256
     set models [::blesize::read_file [dict get $spec models_file]]

@@ -1,10 +1,21 @@
 namespace eval ::blesize::measure {
-    namespace export read_curve is_number hold_snm hold_snm_by_search flip_point write_time worst bitcell
+    namespace export read_curve is_number hold_snm hold_snm_by_search flip_point write_time worst bitcell \
+        hold_windows window_values droop
 
     variable hold_columns {v-sweep qb_of_q q_of_qb vdd}
     variable write_columns {wbl q qb vdd}
     variable write_cases {write1_a 1 write1_b 1 write0_a 0 write0_b 0}
     variable time_columns {pulse q qb vdd}
+    variable droop_columns {time pchb vdd rbl0 rbl1 sense0 sense1}
+    variable droop_least 10
+
+    # The droop bench's hold windows in time order, each with the port that holds and the port that
+    # discharges its bitline.
+    variable droop_windows {{hold 1 discharge 0} {hold 0 discharge 1}}
+
+    # A window holds while the precharge enable stays within 5% of the supply, where the precharge pfet is off.
+    # Its gate couples the bitline down as it turns on again, and that edge ends the hold.
+    variable droop_off_share 0.95
 }
 
 # READING
@@ -458,4 +469,115 @@ proc ::blesize::measure::bitcell {folder} {
     dict set result write_time_ns [expr {$seconds * 1e9}]
     dict set result time_worst $case
     return $result
+}
+
+# BITLINE DROOP
+proc ::blesize::measure::check_rising {name times} {
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        if {$b <= $a} {
+            error "$name: time does not rise at $b s"
+        }
+    }
+}
+
+# The spans where the precharge enable stands above the share of the supply. An enable that does not start and
+# end low decides no window.
+proc ::blesize::measure::hold_windows {times levels rail name share} {
+    set level [expr {$share * $rail}]
+    if {[lindex $levels 0] > 0.1 * $rail || [lindex $levels end] > 0.1 * $rail} {
+        error "$name: the precharge enable does not start and end low, so its hold windows cannot be decided"
+    }
+    set windows {}
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [lindex $times $i-1]
+        set t1 [lindex $times $i]
+        set v0 [lindex $levels $i-1]
+        set v1 [lindex $levels $i]
+        if {($v0 < $level) == ($v1 < $level)} {
+            continue
+        }
+        set crossing [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        if {$v1 >= $level} {
+            set start $crossing
+        } else {
+            lappend windows [list $start $crossing]
+        }
+    }
+    return $windows
+}
+
+# The samples inside a window and the values interpolated at its two ends.
+proc ::blesize::measure::window_values {times values start end} {
+    set inside {}
+    foreach time $times value $values {
+        if {$time > $start && $time < $end} {
+            lappend inside $value
+        }
+    }
+    return [list [interpolate $times $values $start] {*}$inside [interpolate $times $values $end]]
+}
+
+proc ::blesize::measure::nanoseconds {seconds} {
+    return [format %.3f [expr {$seconds * 1e9}]]
+}
+
+# The largest fall below the supply of a bitline over the window in which it holds, in % of the supply,
+# over every bit and window, and the shortest window. A holding port whose sense output crosses half the
+# supply has failed, and counts as 100 %.
+proc ::blesize::measure::droop {folder {bits 8}} {
+    variable droop_columns
+    variable droop_windows
+    variable droop_least
+    variable droop_off_share
+    if {![file isdirectory $folder]} {
+        error "$folder: no such run folder"
+    }
+
+    set falls {}
+    set lengths {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set path [file join $folder droop_bit$bit.txt]
+        set curve [read_curve $path $droop_columns $droop_least]
+        set rail [supply_level $path [dict get $curve vdd]]
+        set half [expr {$rail / 2.0}]
+        set times [dict get $curve time]
+        check_rising $path $times
+        set windows [hold_windows $times [dict get $curve pchb] $rail $path $droop_off_share]
+        if {[llength $windows] != [llength $droop_windows]} {
+            error "$path: [llength $windows] hold windows in the precharge enable, expected [llength $droop_windows]"
+        }
+
+        foreach window $windows roles $droop_windows {
+            lassign $window start end
+            set hold [dict get $roles hold]
+            set discharge [dict get $roles discharge]
+            set span "from [nanoseconds $start] to [nanoseconds $end] ns"
+            set holding [window_values $times [dict get $curve rbl$hold] $start $end]
+            set count [expr {[llength $holding] - 2}]
+            if {$count < $droop_least} {
+                error "$path: $count points in the hold window $span, at least $droop_least needed"
+            }
+
+            # The sense inverter is skewed to trip above half the supply, so a bitline that falls below
+            # half the supply has passed the trip.
+            set low [tcl::mathfunc::min {*}[window_values $times [dict get $curve rbl$discharge] $start $end]]
+            if {!($low < $half)} {
+                error "$path: rbl$discharge, which port $discharge reads, falls only to $low V $span,\
+                       not below the sense trip of $half V, so the bench did not discharge it"
+            }
+
+            set sense [tcl::mathfunc::max {*}[window_values $times [dict get $curve sense$hold] $start $end]]
+            if {$sense > $half} {
+                set percent 100.0
+            } else {
+                set percent [expr {max(0.0, 100.0 * ($rail - [tcl::mathfunc::min {*}$holding]) / $rail)}]
+            }
+            dict set falls "RBL$hold\[$bit\]" $percent
+            lappend lengths [expr {$end - $start}]
+        }
+    }
+
+    lassign [worst $falls greatest] bitline percent
+    return [dict create droop_pct $percent droop_worst $bitline falls $falls \
+        hold_ns [expr {[tcl::mathfunc::min {*}$lengths] * 1e9}]]
 }

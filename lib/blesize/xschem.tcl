@@ -3,6 +3,7 @@ namespace eval ::blesize::xschem {
     variable device_keys {name model d g s b w l}
     variable models {nfet_01v8_lvt pfet_01v8_lvt}
     variable directions {in ipin out opin inout iopin}
+    variable sides {left {0 0} right {0 1} up {1 0} down {3 0}}
 }
 
 # VALIDATION
@@ -122,11 +123,11 @@ proc ::blesize::xschem::pin_offsets {model} {
     return {d {20 30} g {-20 0} s {20 -30} b {20 0}}
 }
 
-proc ::blesize::xschem::device_text {device x y} {
+proc ::blesize::xschem::device_instance {device x y {rotation 0} {flip 0}} {
     set model [dict get $device model]
     set w [expr {double([dict get $device w])}]
     set l [expr {double([dict get $device l])}]
-    set text "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=M[dict get $device name]\n"
+    set text "C {sky130_fd_pr/$model.sym} $x $y $rotation $flip {name=M[dict get $device name]\n"
     append text "L=$l\nW=$w\nnf=1\nmult=1\n"
     append text "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
     append text "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
@@ -135,9 +136,14 @@ proc ::blesize::xschem::device_text {device x y} {
     append text "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
     append text "sa=0 sb=0 sd=0\n"
     append text "model=$model\nspiceprefix=X\n}\n"
+    return $text
+}
+
+proc ::blesize::xschem::device_text {device x y} {
+    set text [device_instance $device $x $y]
 
     # pin wires and labels
-    foreach {pin offset} [pin_offsets $model] {
+    foreach {pin offset} [pin_offsets [dict get $device model]] {
         lassign $offset dx dy
         set net [dict get $device $pin]
         set x1 [expr {$x + $dx}]
@@ -190,6 +196,409 @@ proc ::blesize::xschem::schematic {cell ports devices {note ""}} {
             incr y 160
         }
         incr x 280
+    }
+    return $text
+}
+
+# DRAWING
+
+# The offset of a symbol's pin once placed: xschem mirrors x first, then turns by quarter turns
+# clockwise on the screen, whose y axis points down.
+proc ::blesize::xschem::turn {dx dy rotation flip} {
+    if {$flip} {
+        set dx [expr {-$dx}]
+    }
+    switch -- $rotation {
+        0 {return [list $dx $dy]}
+        1 {return [list [expr {-$dy}] $dx]}
+        2 {return [list [expr {-$dx}] [expr {-$dy}]]}
+        3 {return [list $dy [expr {-$dx}]]}
+    }
+    error "rotation \"$rotation\" is not 0 to 3"
+}
+
+proc ::blesize::xschem::pin_points {model x y rotation flip} {
+    set points {}
+    foreach {pin offset} [pin_offsets $model] {
+        lassign [turn {*}$offset $rotation $flip] dx dy
+        dict set points $pin [list [expr {$x + $dx}] [expr {$y + $dy}]]
+    }
+    return $points
+}
+
+# The fet symbol's outline, with its pins on the edge.
+proc ::blesize::xschem::device_box {x y rotation flip} {
+    lassign [turn -20 -30 $rotation $flip] x1 y1
+    lassign [turn 20 30 $rotation $flip] x2 y2
+    return [list [expr {$x + min($x1, $x2)}] [expr {$y + min($y1, $y2)}] \
+        [expr {$x + max($x1, $x2)}] [expr {$y + max($y1, $y2)}]]
+}
+
+proc ::blesize::xschem::check_point {what x y step} {
+    foreach value [list $x $y] {
+        if {![regexp {^(0|-?[1-9][0-9]*)$} $value]} {
+            error "$what: \"$value\" is not a whole number"
+        }
+    }
+    if {$x % $step || $y % $step} {
+        error "$what: $x $y is off the $step grid"
+    }
+}
+
+proc ::blesize::xschem::check_sheet {sheet} {
+    if {[catch {dict size $sheet}]} {
+        error "the sheet is not a dict of places, wires, pins, labels and names"
+    }
+    foreach key {places wires pins labels names} {
+        if {![dict exists $sheet $key]} {
+            error "the sheet has no $key"
+        }
+    }
+    foreach key [dict keys $sheet] {
+        if {$key ni {places wires pins labels names}} {
+            error "the sheet has an unknown key $key"
+        }
+    }
+}
+
+proc ::blesize::xschem::on_segment {x y x1 y1 x2 y2} {
+    expr {$x >= min($x1, $x2) && $x <= max($x1, $x2) && $y >= min($y1, $y2) && $y <= max($y1, $y2)}
+}
+
+# Device places as name -> {x y rotation flip}, each device once.
+proc ::blesize::xschem::check_places {devices places} {
+    set names [lmap device $devices {dict get $device name}]
+    if {[llength $places] % 2} {
+        error "places \"$places\" are not pairs of device and place"
+    }
+    set placed {}
+    foreach {name place} $places {
+        if {$name ni $names} {
+            error "places name an unknown device $name"
+        }
+        if {[dict exists $placed $name]} {
+            error "device $name is placed twice"
+        }
+        if {[llength $place] != 4} {
+            error "device $name: place \"$place\" is not x, y, rotation and flip"
+        }
+        lassign $place x y rotation flip
+        check_point "device $name" $x $y 20
+        if {$rotation ni {0 1 2 3}} {
+            error "device $name: rotation \"$rotation\" is not 0 to 3"
+        }
+        if {$flip ni {0 1}} {
+            error "device $name: flip \"$flip\" is not 0 or 1"
+        }
+        dict set placed $name $place
+    }
+    foreach name $names {
+        if {![dict exists $placed $name]} {
+            error "device $name is not placed"
+        }
+    }
+    return $placed
+}
+
+# Port pins as name -> {x y side}, each port once.
+proc ::blesize::xschem::check_pins {ports pins} {
+    set names [lmap port $ports {lindex $port 0}]
+    if {[llength $pins] % 2} {
+        error "pins \"$pins\" are not pairs of port and place"
+    }
+    set pinned {}
+    foreach {name pin} $pins {
+        if {$name ni $names} {
+            error "pins name an unknown port $name"
+        }
+        if {[dict exists $pinned $name]} {
+            error "port $name has two pins"
+        }
+        if {[llength $pin] != 3} {
+            error "pin $name: \"$pin\" is not x, y and side"
+        }
+        lassign $pin x y side
+        check_point "pin $name" $x $y 10
+        if {$side ni {left right}} {
+            error "pin $name: side \"$side\" is not left or right"
+        }
+        dict set pinned $name $pin
+    }
+    foreach name $names {
+        if {![dict exists $pinned $name]} {
+            error "port $name has no pin"
+        }
+    }
+    return $pinned
+}
+
+proc ::blesize::xschem::device_nets {devices} {
+    set nets {}
+    foreach device $devices {
+        foreach key {d g s b} {
+            dict set nets [dict get $device $key] 1
+        }
+    }
+    return $nets
+}
+
+proc ::blesize::xschem::check_labels {devices labels} {
+    variable sides
+    set nets [device_nets $devices]
+    foreach label $labels {
+        if {[llength $label] != 4} {
+            error "label \"$label\" is not net, x, y and side"
+        }
+        lassign $label net x y side
+        check_net label $net
+        check_point "label $net" $x $y 10
+        if {![dict exists $nets $net]} {
+            error "label $net names no net of the devices"
+        }
+        if {![dict exists $sides $side]} {
+            error "label $net: side \"$side\" is not left, right, up or down"
+        }
+    }
+}
+
+# Net names sit on a wire, each net named once.
+proc ::blesize::xschem::check_names {devices names} {
+    variable sides
+    set nets [device_nets $devices]
+    set named {}
+    foreach name $names {
+        if {[llength $name] != 4} {
+            error "name \"$name\" is not net, x, y and side"
+        }
+        lassign $name net x y side
+        check_net name $net
+        check_point "name $net" $x $y 10
+        if {![dict exists $nets $net]} {
+            error "name $net names no net of the devices"
+        }
+        if {![dict exists $sides $side]} {
+            error "name $net: side \"$side\" is not left, right, up or down"
+        }
+        if {$net in $named} {
+            error "net $net is named twice"
+        }
+        lappend named $net
+    }
+}
+
+# Wire segments as {wire x1 y1 x2 y2}, wires numbered from 1, each segment horizontal or vertical.
+proc ::blesize::xschem::wire_segments {wires} {
+    set segments {}
+    set index 0
+    foreach wire $wires {
+        incr index
+        if {[llength $wire] < 4 || [llength $wire] % 2} {
+            error "wire $index \"$wire\" is not a list of two or more points"
+        }
+        foreach {x y} $wire {
+            check_point "wire $index" $x $y 10
+        }
+        for {set i 0} {$i + 3 < [llength $wire]} {incr i 2} {
+            lassign [lrange $wire $i $i+3] x1 y1 x2 y2
+            if {$x1 == $x2 && $y1 == $y2} {
+                error "wire $index: segment $x1 $y1 $x2 $y2 has no length"
+            }
+            if {$x1 != $x2 && $y1 != $y2} {
+                error "wire $index: segment $x1 $y1 $x2 $y2 is not horizontal or vertical"
+            }
+            lappend segments [list $index $x1 $y1 $x2 $y2]
+        }
+    }
+    return $segments
+}
+
+# xschem joins a pin to a wire anywhere along it and a wire end to any wire it lands on, but not two
+# wires that cross. A pin under a wire is easily missed, so pins and labels may touch wires only at
+# their ends; only net names sit along a wire.
+proc ::blesize::xschem::check_geometry {devices placed pinned labels names wires} {
+    set segments [wire_segments $wires]
+
+    # connection points
+    set nodes {}
+    set boxes {}
+    foreach device $devices {
+        set name [dict get $device name]
+        lassign [dict get $placed $name] x y rotation flip
+        dict for {pin point} [pin_points [dict get $device model] $x $y $rotation $flip] {
+            lappend nodes [list device "device $name pin $pin" {*}$point]
+        }
+        lappend boxes $name [device_box $x $y $rotation $flip]
+    }
+    dict for {name pin} $pinned {
+        lappend nodes [list pin "pin $name" {*}[lrange $pin 0 1]]
+    }
+    foreach label $labels {
+        lassign $label net x y
+        lappend nodes [list label "label $net" $x $y]
+    }
+    set ends {}
+    foreach wire $wires {
+        lappend ends [lrange $wire 0 1] [lrange $wire end-1 end]
+    }
+
+    # wire ends
+    set index 0
+    foreach wire $wires {
+        incr index
+        foreach point [list [lrange $wire 0 1] [lrange $wire end-1 end]] {
+            lassign $point x y
+            set landed 0
+            foreach node $nodes {
+                if {[lrange $node 2 3] eq $point} {
+                    set landed 1
+                }
+            }
+            foreach segment $segments {
+                if {[lindex $segment 0] != $index && [on_segment $x $y {*}[lrange $segment 1 4]]} {
+                    set landed 1
+                }
+            }
+            if {!$landed} {
+                error "wire $index \"$wire\": end $x $y is on no pin or wire"
+            }
+        }
+    }
+
+    # pins and labels on wires
+    set count [llength $nodes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $nodes $i] kind what x y
+        foreach segment $segments {
+            set index [lindex $segment 0]
+            set wire [lindex $wires $index-1]
+            if {[on_segment $x $y {*}[lrange $segment 1 4]] && [list $x $y] ni [list [lrange $wire 0 1] [lrange $wire end-1 end]]} {
+                error "wire $index runs over $what at $x $y"
+            }
+        }
+        set joined [expr {[list $x $y] in $ends}]
+        for {set j 0} {$j < $count} {incr j} {
+            set other [lindex $nodes $j]
+            if {$j != $i && [lrange $other 2 3] eq [list $x $y] && ($kind eq "device" || [lindex $other 0] eq "device")} {
+                set joined 1
+            }
+        }
+        if {!$joined && $kind eq "device"} {
+            error "$what at $x $y is not connected"
+        }
+        if {!$joined && $kind eq "label"} {
+            error "$what at $x $y is on no wire end or device pin"
+        }
+    }
+
+    # net names, read along their wire
+    foreach name $names {
+        lassign $name net x y side
+        set touched {}
+        set along 0
+        foreach segment $segments {
+            lassign $segment index x1 y1 x2 y2
+            if {[on_segment $x $y $x1 $y1 $x2 $y2]} {
+                if {$index ni $touched} {
+                    lappend touched $index
+                }
+                if {($x1 == $x2) == ($side in {up down})} {
+                    set along 1
+                }
+            }
+        }
+        if {[llength $touched] != 1} {
+            error "name $net at $x $y is on [llength $touched] wires, not one"
+        }
+        if {!$along} {
+            error "name $net at $x $y: side $side runs across its wire"
+        }
+        foreach node $nodes {
+            if {[lrange $node 2 3] eq [list $x $y]} {
+                error "name $net at $x $y is on [lindex $node 1]"
+            }
+        }
+    }
+
+    # device bodies
+    foreach segment $segments {
+        lassign $segment index x1 y1 x2 y2
+        foreach {name box} $boxes {
+            lassign $box left top right bottom
+            if {min($x1, $x2) < $right && max($x1, $x2) > $left && min($y1, $y2) < $bottom && max($y1, $y2) > $top} {
+                error "wire $index crosses device $name"
+            }
+        }
+    }
+
+    # overlaps
+    set count [llength $segments]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $segments $i] first ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $segments $j] second bx1 by1 bx2 by2
+            if {$ay1 == $ay2 && $by1 == $by2 && $ay1 == $by1} {
+                set shared [expr {min(max($ax1, $ax2), max($bx1, $bx2)) - max(min($ax1, $ax2), min($bx1, $bx2))}]
+            } elseif {$ax1 == $ax2 && $bx1 == $bx2 && $ax1 == $bx1} {
+                set shared [expr {min(max($ay1, $ay2), max($by1, $by2)) - max(min($ay1, $ay2), min($by1, $by2))}]
+            } else {
+                continue
+            }
+            if {$shared > 0} {
+                error [expr {$first == $second ? "wire $first overlaps itself" : "wires $first and $second overlap"}]
+            }
+        }
+    }
+    return $segments
+}
+
+# A schematic drawn as a designer reads it. The sheet is a dict of places (device -> x y rotation flip),
+# wires (lists of points), pins (port -> x y side), labels ({net x y side}) for nets that leave a group
+# and names ({net x y side}) for nets that stay inside; a side is where the symbol or text stands from
+# its point. Devices keep the grid of 20; the fets' drain and source fall on the grid of 10.
+proc ::blesize::xschem::drawing {cell ports devices sheet {note ""}} {
+    variable directions
+    variable sides
+    check_cell $cell
+    check_ports $ports
+    check_devices $devices
+    check_sheet $sheet
+    set text [header $note]
+    set placed [check_places $devices [dict get $sheet places]]
+    set pinned [check_pins $ports [dict get $sheet pins]]
+    set labels [dict get $sheet labels]
+    check_labels $devices $labels
+    set names [dict get $sheet names]
+    check_names $devices $names
+    set segments [check_geometry $devices $placed $pinned $labels $names [dict get $sheet wires]]
+
+    # pins in port order, which xschem keeps for the subcircuit
+    set index 0
+    foreach port $ports {
+        lassign $port name direction
+        lassign [dict get $pinned $name] x y side
+        set symbol [dict get $directions $direction]
+        set orientation [expr {($symbol eq "ipin") == ($side eq "left") ? "0 0" : "0 1"}]
+        append text "C {devices/$symbol.sym} $x $y $orientation {name=p[incr index] lab=$name}\n"
+    }
+
+    foreach device $devices {
+        append text [device_instance $device {*}[dict get $placed [dict get $device name]]]
+    }
+
+    foreach segment $segments {
+        append text "N [lrange $segment 1 4] {}\n"
+    }
+
+    set index 0
+    foreach label $labels {
+        lassign $label net x y side
+        append text "C {devices/lab_pin.sym} $x $y [dict get $sides $side] {name=l[incr index] lab=$net}\n"
+    }
+
+    set index 0
+    foreach name $names {
+        lassign $name net x y side
+        append text "C {devices/lab_wire.sym} $x $y [dict get $sides $side] {name=n[incr index] lab=$net}\n"
     }
     return $text
 }
@@ -256,52 +665,15 @@ proc ::blesize::xschem::symbol {cell ports {note ""}} {
 # A schematic of instances of a generated symbol. Each instance is a dict of name, x, y and nets
 # (the symbol's port to the net it takes); pins join by label.
 proc ::blesize::xschem::instances {cell ports symbol symbol_ports instances {note ""}} {
-    check_cell $cell
-    check_cell $symbol
-    check_ports $ports
-    check_ports $symbol_ports
-    set text [header $note]
-
-    append text [port_pins $ports]
-
-    # instances
-    set pins [dict get [symbol_pins $symbol_ports] pins]
-    set names {}
+    set placed {}
     foreach instance $instances {
         if {[catch {dict size $instance}] || ![dict exists $instance name] || ![dict exists $instance x] \
                 || ![dict exists $instance y] || ![dict exists $instance nets]} {
             error "instance \"$instance\" is not a dict of name, x, y and nets"
         }
-        set name [dict get $instance name]
-        if {![regexp {^x[A-Za-z0-9_]+$} $name] || $name in $names} {
-            error "instance \"$name\" is not a new name starting with x"
-        }
-        lappend names $name
-        set x [dict get $instance x]
-        set y [dict get $instance y]
-        set nets [dict get $instance nets]
-        foreach pin [dict keys $nets] {
-            if {![dict exists $pins $pin]} {
-                error "instance $name connects pin $pin, which $symbol lacks"
-            }
-        }
-        append text "C {$symbol.sym} $x $y 0 0 {name=$name}\n"
-        foreach port $symbol_ports {
-            set pin [lindex $port 0]
-            if {![dict exists $nets $pin]} {
-                error "instance $name leaves pin $pin unconnected"
-            }
-            set net [dict get $nets $pin]
-            check_net "instance $name pin $pin" $net
-            lassign [dict get $pins $pin] dx dy
-            set x1 [expr {$x + $dx}]
-            set y1 [expr {$y + $dy}]
-            set x2 [expr {$x1 + ($dx < 0 ? -20 : 20)}]
-            append text "N $x1 $y1 $x2 $y1 {lab=$net}\n"
-            append text "C {devices/lab_pin.sym} $x2 $y1 0 [expr {$dx < 0 ? 0 : 1}] {name=l_${name}_$pin lab=$net}\n"
-        }
+        lappend placed [dict replace $instance symbol $symbol]
     }
-    return $text
+    return [placed $cell $ports [dict create $symbol $symbol_ports] $placed $note]
 }
 
 # NETLIST
@@ -327,9 +699,19 @@ proc ::blesize::xschem::schematic_instances {text} {
     return $count
 }
 
-proc ::blesize::xschem::netlist {sch outdir {libraries {}}} {
+# Given a device list after the libraries, each fet of the netlist must be one of the list with its
+# nets, model, W and L. An empty list fails rather than skip the check.
+proc ::blesize::xschem::netlist {sch outdir {libraries {}} args} {
+    if {[llength $args] > 1} {
+        error "usage: netlist schematic folder ?libraries? ?devices?"
+    }
     if {![file readable $sch]} {
         error "schematic $sch is not readable"
+    }
+    set compared [llength $args]
+    if {$compared} {
+        set devices [lindex $args 0]
+        check_devices $devices
     }
     if {[auto_execok xschem] eq ""} {
         error "xschem is not on the PATH"
@@ -391,12 +773,17 @@ proc ::blesize::xschem::netlist {sch outdir {libraries {}}} {
         file delete $target
         error $text
     }
+    if {$compared && [catch {compare $text $cell $devices $target} message]} {
+        file delete $target
+        error $message
+    }
     file delete $log
     ::blesize::write_file $target $text
     return $target
 }
 
-proc ::blesize::xschem::clean {text cell ports expected target} {
+# Netlist lines with their continuation lines joined.
+proc ::blesize::xschem::statements {text} {
     set statements {}
     foreach line [split $text \n] {
         if {[string match +* $line] && [llength $statements] > 0} {
@@ -405,12 +792,15 @@ proc ::blesize::xschem::clean {text cell ports expected target} {
             lappend statements $line
         }
     }
+    return $statements
+}
 
+proc ::blesize::xschem::clean {text cell ports expected target} {
     # top subcircuit and its instances
     set header {}
     set devices 0
     set inside 0
-    foreach statement $statements {
+    foreach statement [statements $text] {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $statement -> name]} {
             set inside [expr {$name eq $cell}]
             if {$inside} {
@@ -442,6 +832,118 @@ proc ::blesize::xschem::clean {text cell ports expected target} {
     set text "* generated by blesize with xschem from $cell.sch\n[join $lines \n]"
     if {[regexp -line {(?:^|[\s"'=])(/[A-Za-z0-9_.][^\s]*)} $text -> path]} {
         error "xschem netlist $target names the path $path"
+    }
+    return $text
+}
+
+# The fets of the top subcircuit against the device list: a misdrawn wire netlists without complaint.
+proc ::blesize::xschem::compare {text cell devices target} {
+    set found {}
+    set inside 0
+    foreach statement [statements $text] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $statement -> name]} {
+            set inside [expr {$name eq $cell}]
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $statement]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp {^[^*.\s]} $statement]} {
+            continue
+        }
+        set words [join [lrange [regexp -all -inline {\S+} $statement] 0 5]]
+        if {![regexp {^XM(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s(.*)$} $statement -> name d g s b model parameters]} {
+            error "xschem netlist $target: unparsed line in $cell: $words"
+        }
+        set size {}
+        foreach key {W L} {
+            set values [regexp -all -inline "(?:^|\\s)$key=(\\S+)" $parameters]
+            if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
+                error "xschem netlist $target: no single number $key in $cell: $words"
+            }
+            lappend size [lindex $values 1]
+        }
+        if {[dict exists $found $name]} {
+            error "xschem netlist $target holds device M$name twice"
+        }
+        dict set found $name [list $d $g $s $b $model {*}$size]
+    }
+
+    foreach device $devices {
+        set name [dict get $device name]
+        if {![dict exists $found $name]} {
+            error "xschem netlist $target lacks device M$name"
+        }
+        lassign [dict get $found $name] d g s b model w l
+        set nets [list $d $g $s $b]
+        set intended [lmap key {d g s b} {dict get $device $key}]
+        if {$nets ne $intended} {
+            error "xschem netlist $target: device M$name has d g s b \"$nets\", the device list \"$intended\""
+        }
+        if {$model ne [dict get $device model] || $w != [dict get $device w] || $l != [dict get $device l]} {
+            error "xschem netlist $target: device M$name is $model W=$w L=$l, the device list\
+                [dict get $device model] W=[dict get $device w] L=[dict get $device l]"
+        }
+        dict unset found $name
+    }
+    if {[dict size $found] > 0} {
+        error "xschem netlist $target holds M[lindex [dict keys $found] 0], which the device list lacks"
+    }
+}
+
+# A schematic of instances of several generated symbols. Each instance is a dict of name, symbol, x, y and nets
+# (the symbol's port to the net it takes); symbols maps each symbol to its ports. Pins join by label.
+proc ::blesize::xschem::placed {cell ports symbols instances {note ""}} {
+    check_cell $cell
+    check_ports $ports
+    dict for {symbol symbol_ports} $symbols {
+        check_cell $symbol
+        check_ports $symbol_ports
+    }
+    set text [header $note]
+    append text [port_pins $ports]
+    set names {}
+    foreach instance $instances {
+        foreach key {name symbol x y nets} {
+            if {[catch {dict exists $instance $key} found] || !$found} {
+                error "instance \"$instance\" is not a dict of name, symbol, x, y and nets"
+            }
+        }
+        set name [dict get $instance name]
+        set symbol [dict get $instance symbol]
+        if {![regexp {^x[A-Za-z0-9_]+$} $name] || $name in $names} {
+            error "instance \"$name\" is not a new name starting with x"
+        }
+        if {![dict exists $symbols $symbol]} {
+            error "instance $name places the unknown symbol $symbol"
+        }
+        lappend names $name
+        set symbol_ports [dict get $symbols $symbol]
+        set pins [dict get [symbol_pins $symbol_ports] pins]
+        set nets [dict get $instance nets]
+        foreach pin [dict keys $nets] {
+            if {![dict exists $pins $pin]} {
+                error "instance $name connects pin $pin, which $symbol lacks"
+            }
+        }
+        set x [dict get $instance x]
+        set y [dict get $instance y]
+        append text "C {$symbol.sym} $x $y 0 0 {name=$name}\n"
+        foreach port $symbol_ports {
+            set pin [lindex $port 0]
+            if {![dict exists $nets $pin]} {
+                error "instance $name leaves pin $pin unconnected"
+            }
+            set net [dict get $nets $pin]
+            check_net "instance $name pin $pin" $net
+            lassign [dict get $pins $pin] dx dy
+            set x1 [expr {$x + $dx}]
+            set y1 [expr {$y + $dy}]
+            set x2 [expr {$x1 + ($dx < 0 ? -20 : 20)}]
+            append text "N $x1 $y1 $x2 $y1 {lab=$net}\n"
+            append text "C {devices/lab_pin.sym} $x2 $y1 0 [expr {$dx < 0 ? 0 : 1}] {name=l_${name}_$pin lab=$net}\n"
+        }
     }
     return $text
 }

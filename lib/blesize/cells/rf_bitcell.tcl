@@ -27,12 +27,11 @@ proc ::blesize::rf_bitcell::defaults {} {
         margin_mv 200.0 \
         guard_sigma 4.0 \
         snm_mv 150.0 \
-        words 16 \
         wire_ff_per_um 0.2 \
-        head_ff 3.0 \
-        discharge_ns 0.40 \
-        sense_trip 0.7 \
-        keeper_share 0.2 \
+        keeper_share 0.1 \
+        keeper_l 0.5 \
+        stack_um {0.42 1.2} \
+        passes 3 \
         step_um 0.01 \
         longest_um 3.0 \
         rounds 8 \
@@ -632,15 +631,14 @@ proc ::blesize::rf_bitcell::tile_height {sizes} {
     return [expr {[dict get [tile::plan [tile::check_sizes $sizes]] height] / 1000.0}]
 }
 
-proc ::blesize::rf_bitcell::bitline_time {entry sizes settings height} {
-    set vdd [dict get $entry vdd]
-    set words [dict get $settings words]
-    set load [expr {$words * [drain_cap $entry $sizes r0_t] + ($words * $height * [dict get $settings wire_ff_per_um] \
-        + [dict get $settings head_ff]) * 1e-15}]
-    set swing [expr {(1 - [dict get $settings sense_trip]) * $vdd}]
-    set average [expr {(1 - [dict get $settings keeper_share]) * ([stack_current $entry $sizes $vdd] \
-        + [stack_current $entry $sizes [expr {$vdd - $swing}]]) / 2}]
-    return [list [expr {$load * $swing / $average}] $load $average]
+# The bitline and sense step of a read of 0 at the budget corner, with the head sized for these cells and a
+# keeper that takes the given share of the stack current there.
+proc ::blesize::rf_bitcell::read_step {spec table sizes settings} {
+    set column [::blesize::rf_read_sense::settings $spec]
+    lassign [::blesize::rf_read_sense::head $table $sizes $column] sense latch
+    set time [::blesize::rf_read_sense::step_with_share $table $sizes $sense $latch $column \
+        [dict get $settings keeper_l] [dict get $settings keeper_share]]
+    return [list $time [expr {[dict get $column bitline_step_ns] * 1e-9}] [dict get $column budget_corner] $sense]
 }
 
 # SIZING
@@ -879,84 +877,105 @@ proc ::blesize::rf_bitcell::size {spec table {settings {}}} {
     # passgates.
     set guard [dict get $settings guard_sigma]
     set rounds {}
-    for {set round 1} 1 {incr round} {
-        set sizes [feedback $spec $table $sizes $settings]
-        set slowest [dict create]
-        set over {}
-        foreach data {1 0} {
-            dict set slowest $data [slowest_guarded $spec $table $sizes $data $settings]
-            if {[lindex [dict get $slowest $data] 0] > $target} {
-                lappend over $data
+    for {set pass 1} 1 {incr pass} {
+        for {set round 1} 1 {incr round} {
+            set sizes [feedback $spec $table $sizes $settings]
+            set slowest [dict create]
+            set over {}
+            foreach data {1 0} {
+                dict set slowest $data [slowest_guarded $spec $table $sizes $data $settings]
+                if {[lindex [dict get $slowest $data] 0] > $target} {
+                    lappend over $data
+                }
             }
-        }
-        lappend rounds [list $sizes $slowest]
-        if {![llength $over]} {
-            break
-        }
-        if {$round == [dict get $settings rounds]} {
-            error "rf_bitcell: after $round rounds the guarded write time of a [lindex $over 0] is still\
-                   [format %.0f [expr {[lindex [dict get $slowest [lindex $over 0]] 0] * 1e12}]] ps, over the target of\
-                   [format %.0f [expr {$target * 1e12}]] ps"
-        }
-        foreach data $over {
-            set time [lindex [dict get $slowest $data] 0]
-            set choices [expr {$data == 1 ? {{wa_p wb_p} fwd_n} : {fwd_p {wa_n wb_n}}}]
-            foreach names $choices {
-                set name [lindex $names 0]
-                set w [dict get $sizes $name w]
-                set most [dict get $settings widest_um $name]
-                if {$w >= $most - 1e-9} {
-                    continue
-                }
-
-                # The width goes up in proportion to the excess, or along the secant through the last round
-                # where that round widened the same device.
-                set wider [expr {$w * min($time / $target, 2.0)}]
-                if {[llength $rounds] > 1} {
-                    lassign [lindex $rounds end-1] sizes_before slowest_before
-                    set w_before [dict get $sizes_before $name w]
-                    set time_before [lindex [dict get $slowest_before $data] 0]
-                    if {$w > $w_before + 1e-9 && $time_before > $time} {
-                        set wider [expr {$w + ($time - $target) * ($w - $w_before) / ($time_before - $time)}]
-                    }
-                }
-                set wider [expr {min($most, max($w + 0.05, ceil(min($wider, 2 * $w) / 0.05 - 1e-9) * 0.05))}]
-                foreach name $names {
-                    dict set sizes $name w [format %.2f $wider]
-                }
+            lappend rounds [list $sizes $slowest $pass]
+            if {![llength $over]} {
                 break
             }
-        }
-    }
-    dict set notes rounds $rounds
+            if {$round == [dict get $settings rounds]} {
+                error "rf_bitcell: after $round rounds the guarded write time of a [lindex $over 0] is still\
+                       [format %.0f [expr {[lindex [dict get $slowest [lindex $over 0]] 0] * 1e12}]] ps, over the target of\
+                       [format %.0f [expr {$target * 1e12}]] ps"
+            }
+            foreach data $over {
+                set time [lindex [dict get $slowest $data] 0]
+                set choices [expr {$data == 1 ? {{wa_p wb_p} fwd_n} : {fwd_p {wa_n wb_n}}}]
+                foreach names $choices {
+                    set name [lindex $names 0]
+                    set w [dict get $sizes $name w]
+                    set most [dict get $settings widest_um $name]
+                    if {$w >= $most - 1e-9} {
+                        continue
+                    }
 
-    # HOLD AT THE LEAKIEST CORNER
-    # The feedback is bounded below by the hold of the cell against the leakage of both off ports, with the
-    # write bitlines at either rail, where the table's off-current is largest.
-    lassign [::blesize::devices::worst $table {expr {[dict get $entry pfet ioff] + [dict get $entry nfet ioff]}} greatest] leaky
-    lassign [snm_spread $spec [dict get $table $leaky] $sizes $guard] snm sigma guarded wbl
-    if {$guarded * 1000 < [dict get $settings snm_mv]} {
-        error "rf_bitcell: the predicted hold SNM at $leaky with the write bitlines at $wbl V is\
-               [format %.0f [expr {$guarded * 1000}]] mV at the guard point, below [dict get $settings snm_mv] mV"
-    }
-    dict set notes hold [list $leaky $snm $sigma $guarded $wbl [hold_lift [dict get $table $leaky] $sizes]]
-
-    # READ STACK FROM THE BITLINE BUDGET
-    set budget [expr {[dict get $settings discharge_ns] * 1e-9}]
-    while 1 {
-        set worst {}
-        dict for {corner entry} $table {
-            set timing [bitline_time $entry $sizes $settings [tile_height $sizes]]
-            if {$worst eq "" || [lindex $timing 0] > [lindex $worst 0]} {
-                set worst [list {*}$timing $corner]
+                    # The width goes up in proportion to the excess, or along the secant through the last round
+                    # where that round widened the same device.
+                    set wider [expr {$w * min($time / $target, 2.0)}]
+                    if {[llength $rounds] > 1} {
+                        lassign [lindex $rounds end-1] sizes_before slowest_before
+                        set w_before [dict get $sizes_before $name w]
+                        set time_before [lindex [dict get $slowest_before $data] 0]
+                        if {$w > $w_before + 1e-9 && $time_before > $time} {
+                            set wider [expr {$w + ($time - $target) * ($w - $w_before) / ($time_before - $time)}]
+                        }
+                    }
+                    set wider [expr {min($most, max($w + 0.05, ceil(min($wider, 2 * $w) / 0.05 - 1e-9) * 0.05))}]
+                    foreach name $names {
+                        dict set sizes $name w [format %.2f $wider]
+                    }
+                    break
+                }
             }
         }
-        if {[lindex $worst 0] <= $budget} {
+        dict set notes rounds $rounds
+
+        # HOLD AT THE LEAKIEST CORNER
+        # The feedback is bounded below by the hold of the cell against the leakage of both off ports, with the
+        # write bitlines at either rail, where the table's off-current is largest.
+        lassign [::blesize::devices::worst $table {expr {[dict get $entry pfet ioff] + [dict get $entry nfet ioff]}} greatest] leaky
+        lassign [snm_spread $spec [dict get $table $leaky] $sizes $guard] snm sigma guarded wbl
+        if {$guarded * 1000 < [dict get $settings snm_mv]} {
+            error "rf_bitcell: the predicted hold SNM at $leaky with the write bitlines at $wbl V is\
+                   [format %.0f [expr {$guarded * 1000}]] mV at the guard point, below [dict get $settings snm_mv] mV"
+        }
+        dict set notes hold [list $leaky $snm $sigma $guarded $wbl [hold_lift [dict get $table $leaky] $sizes]]
+
+        # READ STACK FROM THE BITLINE AND SENSE STEP
+        # The stack is the least width, to 0.01 um, whose bitline and sense step meets the read access budget
+        # with the head sized for it. Its gates load QB, so where it widens the write time is taken again.
+        lassign [read_step $spec $table $sizes $settings] time limit corner
+        if {$time <= $limit} {
             break
         }
-        set sizes [widen $sizes {r0_t r0_b r1_t r1_b} $step]
+        lassign [dict get $settings stack_um] low high
+        set wider $sizes
+        foreach name {r0_t r0_b r1_t r1_b} {
+            dict set wider $name w [format %.2f $high]
+        }
+        if {[lindex [read_step $spec $table $wider $settings] 0] > $limit} {
+            error "rf_bitcell: even read stacks of $high um miss the bitline and sense step of [format %.0f [expr {$limit * 1e12}]] ps at $corner"
+        }
+        set low [dict get $sizes r0_t w]
+        while {$high - $low > 0.011} {
+            set middle [format %.2f [expr {round(($low + $high) * 50) / 100.0}]]
+            foreach name {r0_t r0_b r1_t r1_b} {
+                dict set wider $name w $middle
+            }
+            if {[lindex [read_step $spec $table $wider $settings] 0] <= $limit} {
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+        foreach name {r0_t r0_b r1_t r1_b} {
+            dict set sizes $name w [format %.2f $high]
+        }
+        if {$pass == [dict get $settings passes]} {
+            error "rf_bitcell: the read stack still widens after $pass passes of the write time and read stack steps"
+        }
     }
-    dict set notes read $worst
+    lassign [read_step $spec $table $sizes $settings] time limit corner sense
+    dict set notes read [list $time $limit $corner $sense]
     return [list [check $sizes] $notes $settings]
 }
 
@@ -991,8 +1010,6 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
     set guard [format %g [dict get $settings guard_sigma]]
     set ps {apply {seconds {format %.0f [expr {$seconds * 1e12}]}}}
     set mv {apply {volts {format %.0f [expr {$volts * 1000}]}}}
-    set ff {apply {farads {format %.2f [expr {$farads * 1e15}]}}}
-    set ua {apply {amperes {format %.1f [expr {$amperes * 1e6}]}}}
     set lines [list "Generated by blesize from [dict get $spec file]; rebuild with make rather than editing." "" \
         "# rf_bitcell sizes" "" \
         "The cell is sized from blesize's device table of the $vdd V corners of the spec. The write time and the\
@@ -1047,14 +1064,20 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
     }
     lappend lines "" "The pfet passgates widen for a write of 1, since a stronger port lets the feedback nfet shorten and\
         so unloads QB, then the forward nfet. The forward pfet widens for a write of 0, then the nfet passgates. Each\
-        round sizes the feedback from the write margin (next section) before the write time is taken." "" \
-        "| round | wa_p, wb_p W | fwd_n W | fwd_p W | wa_n, wb_n W | fb_n L | fb_p L | guarded write 1 (ps) | guarded write 0 (ps) |" \
-        "|---|---|---|---|---|---|---|---|---|"
+        round sizes the feedback from the write margin (next section) before the write time is taken. A second pass\
+        follows where the read stack (last section) widened, since its gates load QB." "" \
+        "| pass | round | wa_p, wb_p W | fwd_n W | fwd_p W | wa_n, wb_n W | r0_b, r1_b W | fb_n L | fb_p L | guarded write 1 (ps) | guarded write 0 (ps) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
     set round 0
+    set previous 0
     foreach pair [dict get $notes rounds] {
-        lassign $pair kept times
-        lappend lines "| [incr round] | [dict get $kept wa_p w] | [dict get $kept fwd_n w] | [dict get $kept fwd_p w] |\
-            [dict get $kept wa_n w] | [dict get $kept fb_n l] | [dict get $kept fb_p l] |\
+        lassign $pair kept times pass
+        if {$pass != $previous} {
+            set round 0
+            set previous $pass
+        }
+        lappend lines "| $pass | [incr round] | [dict get $kept wa_p w] | [dict get $kept fwd_n w] | [dict get $kept fwd_p w] |\
+            [dict get $kept wa_n w] | [dict get $kept r0_b w] | [dict get $kept fb_n l] | [dict get $kept fb_p l] |\
             [{*}$ps [lindex [dict get $times 1] 0]] at [lindex [dict get $times 1] 1] |\
             [{*}$ps [lindex [dict get $times 0] 0]] at [lindex [dict get $times 0] 1] |"
     }
@@ -1098,17 +1121,24 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
     }
 
     # STEP 3
-    lassign [dict get $notes read] seconds load current corner
+    lassign [dict get $notes read] seconds limit corner sense
     lappend lines "" "## Read stack from the read access budget" "" \
-        "The read bitline of [dict get $settings words] words must fall to the sense inverter's trip at\
-         [dict get $settings sense_trip] VDD within [dict get $settings discharge_ns] ns of the 0.60 ns step of the read\
-         access budget, with [dict get $settings keeper_share] of the stack current taken by the keeper." "" \
-        "    C_RBL = words * C_drain(r_t) + words * height * C_wire + C_head" \
-        "    t_bl = C_RBL * (1 - trip) * VDD / ((1 - keeper share) * I_stack) <= [dict get $settings discharge_ns] ns" "" \
-        "At $corner, the slowest corner, C_RBL is [{*}$ff $load] fF with the tile height of\
-         [format %.2f [tile_height $sizes]] um from the layout's floorplan and [dict get $settings wire_ff_per_um] fF/um\
-         of wire, the mean stack current is [{*}$ua $current] uA, and t_bl is [{*}$ps $seconds] ps." \
-        "The read ports do not load QB beyond their gates, so the forward inverter is sized by the write time alone."
+        "A read of 0 must take the read bitline of [dict get $spec words] words from VDD to the sense inverter's\
+         trip and turn the sense output over within the [format %.2f [expr {$limit * 1e9}]] ns that the read access\
+         budget gives the bitline and sense step at $corner. blesize integrates the bitline and the sense output with\
+         the currents of the device table, from the read wordline's 50% point to the sense output's, with the head\
+         that rf_read_sense sizes for these cells (its sense inverter, precharge pfet and the latch input on the sense\
+         output) and a keeper of length [dict get $settings keeper_l] um that takes\
+         [format %g [expr {100 * [dict get $settings keeper_share]}]]% of the stack current. The stack is the least width, to 0.01 um, that meets the step. Its gates load QB, so the write time\
+         and the write margin are taken again after it widens." "" \
+        "    C_RBL dV_RBL/dt = -I_stack(RWL(t), V_RBL) + I_keeper(V_RBL)" \
+        "    C_SENSE dV_SENSE/dt = I_sense_p(V_RBL, V_SENSE) - I_sense_n(V_RBL, V_SENSE)" \
+        "    t(V_SENSE = VDD/2) - t(RWL = VDD/2) <= [format %.2f [expr {$limit * 1e9}]] ns" "" \
+        "With read stacks of [dict get $sizes r0_t w] um the step takes [{*}$ps $seconds] ps at $corner, the bitline\
+         running [format %.2f [tile_height $sizes]] um a word with [dict get $settings wire_ff_per_um] fF/um of wire.\
+         The head of that step has a precharge pfet of [dict get $sense pre_p w] um and a sense inverter of\
+         [dict get $sense sense_p w] um (pfet) and [dict get $sense sense_n w] um (nfet); rf_read_sense's own\
+         report gives the final head."
 
     # SIZES
     lappend lines "" "## Sizes" "" "| device | type | drain gate source body | W (um) | L (um) |" "|---|---|---|---|---|"

@@ -9,9 +9,9 @@ layout.
 The tool is proven on rf16x8, a register file of 16 words of 8 bits with write ports A and B and two single-ended
 dynamic read ports. Its specification is `signoff/rf16x8.limits.toml`, a copy of the locked file, and
 `signoff/rf16x8.toml` adds rows of our own, such as bitcell_write_time, which holds the bitcell's write time to
-0.35 ns at every corner. So far the
-bitcell rf_bitcell and the array rf_array of 16 by 8 bitcells are built and signed off. Every other cell, bench,
-fault and view of the macro stands in `signoff/pending`.
+0.35 ns at every corner. So far the bitcell rf_bitcell, the array rf_array of 16 by 8 bitcells, the read
+column heads rf_read_sense and rf_read_latch, and the strip rf_read_heads that places them above the array are
+built and signed off. Every other cell, bench, fault and view of the macro stands in `signoff/pending`.
 
 ## Set-up
 
@@ -20,8 +20,10 @@ On a fresh machine two commands do the whole set-up:
     make        # device table, sizing and every view, into build/
     make test   # the Tcl unit tests, then signoff run signoff/rf16x8.toml
 
-`make test` runs the unit tests, then `make` (which reuses the cached device table and sizes where nothing
-changed), then `signoff run`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+`make test` runs the unit tests, then `make`, then `signoff run`. `make` reuses the cached device table, and
+the sizes of each cell whose spec, device table and sizing sources are unchanged, and prints the time that each
+cell took. A rebuild with nothing changed takes seconds, while the bitcell's sizing takes most of a clean build;
+`doc/budget.md` gives the times. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
 Other targets:
 
@@ -31,6 +33,7 @@ Other targets:
 | `make mc` | 500 mismatch samples of the bitcell bench at tt_m40 and tt_85 with `signoff sim` |
 | `make crosscheck` | the second-method checks of the hold SNM and write margin on the extracted bitcell at tt_85 |
 | `make coupling` | the read bitline coupling study on the extracted rf_array at tt_85 |
+| `make column` | the column read study on the extracted rf_array and rf_read_heads at every corner, beside blesize's prediction |
 | `make budget` | the ngspice timing of a generated stand-in netlist of about 3,000 devices |
 | `make clean` | removes build/ |
 
@@ -56,7 +59,7 @@ datasheets.
 
 | Path | Contents |
 |---|---|
-| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell` |
+| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell`, `measure droop` |
 | `lib/blesize/` | the Tcl package: spec reader, device table, ngspice runs, xschem and Magic writers, bench measurements |
 | `lib/blesize/cells/` | one sizing and layout recipe for each cell |
 | `spec/rf16x8.spec` | the spec of rf16x8 |

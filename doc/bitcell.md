@@ -29,22 +29,28 @@ blesize sizes the cell from its device table, and picks each worst case from the
   so that the cell writes within 0.35 ns at every corner at the 4-sigma guard point with a wordline edge of
   0.1 ns (10 to 90%). The two steps repeat in rounds until both hold;
 - the hold, as the predicted hold SNM at the leakiest corner with both write bitlines at either rail;
-- the read stack from the bitline step of the read access budget.
+- the read stack from the bitline and sense step of the read access budget, with the head that rf_read_sense
+  sizes for it (see "Read column"). The read stacks load QB, so where they widen the write time and the write
+  margin are sized again in a second pass.
 
 The write of a 1 at ss_m40 binds the write time. A stronger port lets the feedback nfet shorten, and the long
-feedback gate was most of QB's load. The pfet passgates came out at 1.40 um, the feedback nfet at L 1.60 um
-(2.99 um before) and the forward pfet at 0.65 um. The forward nfet and the nfet passgates stay at the least
-size.
+feedback gate was most of QB's load. The read stacks came out at 0.94 um (0.48 um before), because the head as
+drawn trips at 0.63 VDD and its sense output rises slowly behind a slowly falling bitline. Their gates added to
+QB's load, and the second pass widened the pfet passgates to 1.50 um (1.40 um before) and the forward pfet to
+0.70 um (0.65 um), with the feedback nfet at L 1.48 um (1.60 um). The forward nfet and the nfet passgates stay at
+the least size.
 
-The layout is a tile of the array, 4.49 um wide and 6.18 um high, 27.7 um2. Wordlines and rails run in metal1
+The layout is a tile of the array, 4.49 um wide and 6.74 um high, 30.3 um2. Wordlines and rails run in metal1
 across the cell and the bitlines in metal2 down it. Rows mirror about the rails and columns abut. The n-well and
-the substrate are tied inside the cell. The pfet passgates run across the tile's height, so their growth of
-0.64 um for the write time, with 0.04 um more of read stack, added 0.68 um to it.
+the substrate are tied inside the cell. The pfet passgates and the read strip run across the tile's height, so
+the read stacks' growth of 0.46 um and the passgates' of 0.10 um added 0.56 um to it.
 
 The n-well tap sits 0.33 um below the top edge, so that the n-well encloses it inside the tile and ends at the
 edge, where the mirrored row's well continues. With the tap on the edge, as before, the well reached 0.33 um
-past the edge and signoff's bounding box came to 30.42 um2, over the stretch row bitcell_area of 30 um2. It is
-now 29.68 um2, which still holds the half rails and the substrate tap shared with the mirrored rows.
+past the edge and signoff's bounding box came to 30.42 um2, over the stretch row bitcell_area of 30 um2. With the
+tap inside, the box was 29.68 um2 for the tile of 6.18 um. With the read stacks widened for the read access
+budget it is 32.19 um2, which misses the stretch row. The stretch row gates nothing, and we kept the read access,
+a binding row, ahead of it.
 
 The metal2 tracks run from left to right as follows.
 
@@ -91,30 +97,31 @@ All figures are from `signoff run signoff/rf16x8.toml` on the extracted layout.
 
 | Corner | Hold SNM (mV) | Predicted (mV) | Write margin (mV) | Predicted (mV) |
 |---|---|---|---|---|
-| tt_m40 | 472.9 | 469 | 316.5 | 317 |
-| tt_85 | 387.5 | 385 | 427.5 | 431 |
-| ss_m40 | 474.8 | 470 | 271.5 | 267 |
-| ss_85 | 430.0 | 432 | 393.5 | 394 |
-| ff_m40 | 441.5 | 439 | 356.5 | 357 |
-| ff_85 | 320.8 | 317 | 469.5 | 472 |
-| sf_m40 | 493.0 | 491 | 270.5 | 285 |
-| sf_85 | 419.6 | 415 | 443.5 | 444 |
-| fs_m40 | 360.6 | 357 | 323.5 | 322 |
-| fs_85 | 294.1 | 288 | 378.5 | 380 |
+| tt_m40 | 471.4 | 468 | 315.5 | 316 |
+| tt_85 | 393.9 | 391 | 423.5 | 423 |
+| ss_m40 | 472.9 | 469 | 271.5 | 269 |
+| ss_85 | 426.4 | 428 | 390.5 | 391 |
+| ff_m40 | 445.9 | 443 | 355.5 | 356 |
+| ff_85 | 328.2 | 324 | 463.5 | 467 |
+| sf_m40 | 495.6 | 492 | 265.5 | 279 |
+| sf_85 | 424.5 | 420 | 447.5 | 448 |
+| fs_m40 | 359.6 | 356 | 321.5 | 321 |
+| fs_85 | 301.6 | 291 | 374.5 | 377 |
 
 The predicted figures are blesize's, from the same report (the worse bitline level of the SNM, the worse write
-of the margin). The prediction lies within 7 mV of ngspice at nine corners. At sf_m40 it reads 15 mV high on
-the write margin, where the nfet passgate alone nearly writes a 1 and the margin bends.
+of the margin). The prediction of the hold SNM lies within 5 mV of ngspice at nine corners and 11 mV low at fs_85.
+That of the write margin lies within 4 mV at nine corners. At sf_m40 it reads 14 mV high, where the nfet
+passgate alone nearly writes a 1 and the margin bends.
 
 With 40 mismatch samples at each typical corner (seeds 1 to 40 of `signoff run`; sigma from the samples):
 
 | Corner | Hold SNM, least to greatest (mV) | Sigma | Write margin, least to greatest (mV) | Sigma |
 |---|---|---|---|---|
-| tt_m40 | 448.0 to 488.2 | 10.3 | 293.5 to 330.5 | 9.4 |
-| tt_85 | 369.3 to 411.4 | 11.2 | 395.5 to 457.5 | 13.6 |
+| tt_m40 | 446.5 to 489.7 | 10.2 | 281.5 to 328.5 | 10.1 |
+| tt_85 | 361.3 to 412.8 | 10.1 | 400.5 to 449.5 | 12.0 |
 
 All four rows are met. At both corners the write of 1 has the least nominal margin, and blesize predicted its
-sigma at 12 mV at tt_m40 and 14 mV at tt_85.
+sigma at 11 mV at tt_m40 and 14 mV at tt_85.
 
 ## Write time
 
@@ -135,35 +142,36 @@ the shortest wordline pulse of the specification. The cell of commit a933cc3, be
 
 blesize predicts the write time by integrating Q and QB through the same pulse with the currents and gate
 capacitances of its device table, and bisecting the width to 1 ps (see the size report). The table compares
-it with `signoff sim signoff/rf16x8.toml bitcell --samples 0` on the extracted cell, at every corner. The
-prediction is for port A; the error is taken against the slower port. The device table's nfet channel
+it with the write times of each port on the extracted cell, read by `blesize measure bitcell` from the run
+folders of `signoff run signoff/rf16x8.toml` at every corner. The prediction is for port A; the error is taken
+against the slower port. The device table's nfet channel
 capacitance at tt_85, 9.25 fF/um2 from its long and short gates, lies 11% above 3.9 e0 over the kit's oxide
 thickness of 4.148 nm, 8.32 fF/um2 (unit test devices-2.4).
 
 | Corner | Write 1, A / B (ps) | Predicted (ps) | Error | Write 0, A / B (ps) | Predicted (ps) | Error |
 |---|---|---|---|---|---|---|
-| tt_m40 | 199 / 202 | 206 | +2% | 175 / 174 | 194 | +11% |
-| tt_85 | 166 / 168 | 177 | +5% | 185 / 183 | 204 | +10% |
-| ss_m40 | 270 / 274 | 278 | +1% | 221 / 219 | 253 | +15% |
-| ss_85 | 211 / 215 | 224 | +4% | 229 / 226 | 262 | +15% |
-| ff_m40 | 160 / 163 | 167 | +3% | 147 / 146 | 160 | +8% |
-| ff_85 | 135 / 137 | 147 | +8% | 159 / 157 | 171 | +8% |
-| sf_m40 | 234 / 238 | 242 | +2% | 144 / 144 | 161 | +11% |
-| sf_85 | 174 / 177 | 188 | +6% | 162 / 160 | 178 | +10% |
-| fs_m40 | 188 / 190 | 190 | 0% | 215 / 214 | 240 | +11% |
-| fs_85 | 155 / 157 | 175 | +12% | 209 / 207 | 226 | +8% |
+| tt_m40 | 195 / 198 | 204 | +3% | 177 / 175 | 195 | +10% |
+| tt_85 | 163 / 166 | 175 | +5% | 185 / 184 | 204 | +10% |
+| ss_m40 | 261 / 266 | 275 | +3% | 223 / 221 | 255 | +14% |
+| ss_85 | 207 / 211 | 221 | +5% | 229 / 227 | 262 | +14% |
+| ff_m40 | 158 / 160 | 165 | +3% | 149 / 148 | 161 | +8% |
+| ff_85 | 134 / 135 | 146 | +8% | 159 / 158 | 171 | +8% |
+| sf_m40 | 227 / 231 | 240 | +4% | 146 / 144 | 162 | +11% |
+| sf_85 | 172 / 175 | 186 | +6% | 163 / 160 | 179 | +10% |
+| fs_m40 | 183 / 186 | 188 | +1% | 217 / 215 | 240 | +11% |
+| fs_85 | 153 / 155 | 174 | +12% | 209 / 207 | 225 | +8% |
 
-The prediction lies within 15% at every corner and reads high on every write of 0. We compared earlier versions
+The prediction lies within 14% at every corner and reads high on every write. We compared earlier versions
 of the integration with the same bench on the cell of commit a933cc3, with scripts that are not kept. With each
 gate as a fixed capacitance it read 21 to 40% low on the write of 0, because the long feedback gate loads QB
 little while it is still off. With the gate's C-V curve and the Meyer split the errors were -1 to -18%, and
 with the 0.3 fF of wire between Q and QB, as the extraction of that tile gives it, -13 to +7%.
 
-The slowest corner is ss_m40, for the write of 1 on port B. With 100 mismatch samples there (`signoff sim
-signoff/rf16x8.toml bitcell --corner ss_m40 --samples 100`, seeds 1 to 100), the write time ran from 0.249 to
-0.315 ns with a sigma of 13.3 ps. The largest sample is 35 ps inside the target of 0.35 ns. blesize predicted a
-sigma of 14 ps there and 347 ps at the 4-sigma guard point. The same run gave write margins from 218.5 to
-281.5 mV and hold SNMs from 441.6 to 505.8 mV.
+The slowest corner is ss_m40, for the write of 1. With 100 mismatch samples there (`signoff sim
+signoff/rf16x8.toml bitcell --corner ss_m40 --samples 100`, seeds 1 to 100), the write time ran from 0.241 to
+0.300 ns with a sigma of 13.2 ps. The largest sample is 50 ps inside the target of 0.35 ns. blesize predicted a
+sigma of 14 ps there and 344 ps at the 4-sigma guard point. The same run gave write margins from 210.5 to
+279.5 mV and hold SNMs from 440.9 to 503.9 mV.
 
 ## Second methods
 
@@ -172,30 +180,31 @@ exits non-zero when they disagree.
 
 | Write bitlines | Lobe | Diagonal method (mV) | Grid search (mV) |
 |---|---|---|---|
-| 0 | upper | 391.1 | 392.0 |
-| 0 | lower | 431.2 | 432.0 |
-| VDD | upper | 387.5 | 388.0 |
-| VDD | lower | 434.1 | 434.0 |
+| 0 | upper | 397.6 | 398.0 |
+| 0 | lower | 427.0 | 428.0 |
+| VDD | upper | 393.9 | 394.0 |
+| VDD | lower | 430.0 | 430.0 |
 
 The grid search assumes nothing about the shape of the curves and finds the largest square of grid points on a
 2 mV grid, so it must agree within one step.
 
 | Write | Margin (mV) | Bitline 20 mV inside (V) | Transient | Bitline 20 mV outside (V) | Transient |
 |---|---|---|---|---|---|
-| 1, ports A and B | 427.5 | 0.792 | flips | 0.752 | holds |
-| 0, ports A and B | 485.5 | 0.465 | flips | 0.505 | holds |
+| 1, ports A and B | 423.5 | 0.796 | flips | 0.756 | holds |
+| 0, ports A and B | 503.5 | 0.484 | flips | 0.524 | holds |
 
-A slow bitline ramp flipped 1.2 mV after the operating-point flip of a write of 1 and 0.5 mV after that of a
+A slow bitline ramp flipped 0.9 mV after the operating-point flip of a write of 1 and 0.7 mV after that of a
 write of 0. With `-offset -0.02`, which puts each held bitline on the wrong side, the script reported every
 transient write as a disagreement when it was tried on an earlier netlist of the cell. The figures above are
-from `make crosscheck` on the resized cell.
+from `make crosscheck` on the cell with the read stacks of 0.94 um.
 
 ## Passgate fault
 
 The fault `passgate_min_width` (`tests/faults/passgate_min_width.patch`) cuts the four write passgates to the
 least width at twice the least length after sizing. blesize predicts that the rail can no longer write a 1 at
-tt_m40. signoff's fault run measured -225.5 mV at ss_m40, with all 10 corners below the limit of 200 mV, so
-write_margin_corners fails and the fault is caught. Where no pulse up to 1.5 ns writes the faulty cell, the
+tt_m40. signoff's fault run measured -256.5 mV at sf_m40, with all 10 corners below the limit of 200 mV (the
+greatest is 61.5 mV), so write_margin_corners fails and the fault is caught. The patch cuts the passgates in
+`make` once the sizes are read, so its copy reuses the cached sizing. Where no pulse up to 1.5 ns writes the faulty cell, the
 bench gives no write time and says so, and the other figures of the run still stand.
 
 ## Array
@@ -214,8 +223,8 @@ word below, so each pair of rows shares one n-well and each VSS rail serves the 
 | VDD, VSS | metal1 | left, on the first VDD rail and on the bottom VSS rail |
 
 The index w runs over the words 0 to 15 and b over the bits 0 to 7. The supply pins need one label each, because
-the shields join all rails of a net. The array is 35.92 um by 98.88 um at the tile pitch, 3552 um2 or 27.7 um2
-per bit. Signoff gives a bounding box of 3571.2 um2, which also holds the substrate taps beyond the outer VSS
+the shields join all rails of a net. The array is 35.92 um by 107.84 um at the tile pitch, 3874 um2 or 30.3 um2
+per bit. Signoff gives a bounding box of 3893 um2, which also holds the substrate taps beyond the outer VSS
 rails. signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (1536 devices, 130 ports) and pex pass
 on it in `signoff run signoff/rf16x8.toml`.
 
@@ -245,9 +254,12 @@ VDD, because such a case would not test its neighbour.
 | earlier tile, no shields | 442.2 | 149.5 | 170.5 | 36.9% of VDD, RBL1[7] |
 | shielded tile, commit a933cc3 | 19.3 | 4.2 | 4.4 | 1.6% of VDD, RBL1[7] |
 | shielded tile, resized for the write time | 18.3 | 4.0 | 4.2 | 1.5% of VDD, RBL1[1] |
+| shielded tile with read stacks of 0.94 um | 14.7 | 4.0 | 4.2 | 1.2% of VDD, RBL1[1] |
 
-The shielded figures are from `make coupling` at tt_85. The resized tile is 0.68 um taller than that of
-commit a933cc3. The earlier figures are from `benches/coupling.tcl
+The shielded figures are from `make coupling` at tt_85. The tile resized for the write time is 0.68 um taller
+than that of commit a933cc3, and the tile with the wider read stacks 0.56 um taller again. The wider stacks add
+drain capacitance to each read bitline, which we take to be why the coupled step fell; we did not split up the
+new extraction. The earlier figures are from `benches/coupling.tcl
 -corner tt_85 -netlist FILE` on an extraction of the earlier tile (the layout of commit e2f6072), placed by the
 same array script. For that run the script's WBLA and WBLB labels were moved to the earlier tracks, and a
 metal2 strap outside the array's left edge joined the VDD rails, because the earlier tile has no vertical VDD

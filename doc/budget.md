@@ -213,3 +213,17 @@ the sizing on one core. In `signoff run signoff/rf16x8.toml` the bitcell rows to
 bench now bisects four writes over 26 transients, and the passgate fault took 302 s, because its rebuild sizes
 the cell again. `.ci/run` on a clean clone with an empty HOME then took 12.4 minutes of wall time and 21.8
 CPU-minutes on 8 cores, with 67 s for the bitcell rows and 359 s for the passgate fault.
+
+With the read column heads, `make` also sizes rf_read_sense and rf_read_latch and builds the strip, and the
+bitcell's read stack is sized from the column model, which adds a second and a third pass of the write time and
+margin rounds. On this machine, with signoff's runs and ngspice studies sharing the cores, `make` from an empty
+sizing cache took 18.2 minutes of wall time, of which 1,051 s was the bitcell's sizing and 31 s the column's
+(`tclsh bin/blesize build`, times as it prints them). A second `make` with nothing changed took 7.6 s, because
+each cell's sizes are cached under a key of its spec, device table and sizing sources.
+
+`signoff run signoff/rf16x8.toml` on that build took 5.2 minutes of wall time and 25 CPU-minutes: drc, lvs and
+pex of the five cells 17, 9 and 10 s, the spec rows 175 s with the droop bench's one run of about 2 minutes at
+ff_85, and the faults 132 s. Both fault patches leave the bitcell's sizing sources alone, so each copy reads the
+cached sizes: the passgate patch cuts the passgates in the build step, and the keeper patch changes only the
+keeper's own sizing, which takes the column's 31 s again. The unit tests took 1.8 minutes. A clean clone sizes
+the bitcell from scratch, so the bitcell's sizing is now the largest single item of CI, on one core.

@@ -17,29 +17,33 @@ The target is 70% of the narrowest wordline pulse of 0.5 ns, at the guard point 
 
 | corner | write 1: t, sigma, at the guard point (ps) | write 0: t, sigma, at the guard point (ps) |
 |---|---|---|
-| tt_m40 | 206, not guarded | 194, not guarded |
-| tt_85 | 177, not guarded | 204, not guarded |
-| ss_m40 | 278, 14, 347 | 253, 18, 340 |
-| ss_85 | 224, 9, 264 | 262, 16, 339 |
-| ff_m40 | 167, not guarded | 160, not guarded |
-| ff_85 | 147, not guarded | 171, not guarded |
-| sf_m40 | 242, 14, 305 | 161, not guarded |
-| sf_85 | 188, not guarded | 178, not guarded |
-| fs_m40 | 190, not guarded | 240, 16, 322 |
-| fs_85 | 175, not guarded | 226, 12, 284 |
+| tt_m40 | 204, not guarded | 195, not guarded |
+| tt_85 | 175, not guarded | 204, not guarded |
+| ss_m40 | 275, 14, 344 | 255, 17, 340 |
+| ss_85 | 221, 9, 261 | 262, 16, 338 |
+| ff_m40 | 165, not guarded | 161, not guarded |
+| ff_85 | 146, not guarded | 171, not guarded |
+| sf_m40 | 240, 12, 300 | 162, not guarded |
+| sf_85 | 186, not guarded | 179, not guarded |
+| fs_m40 | 188, not guarded | 240, 17, 322 |
+| fs_85 | 174, not guarded | 225, 12, 282 |
 
-The slowest guarded write of 1 is 346 ps at ss_m40.
+The slowest guarded write of 1 is 344 ps at ss_m40.
 
-The slowest guarded write of 0 is 338 ps at ss_m40.
+The slowest guarded write of 0 is 340 ps at ss_m40.
 
-The pfet passgates widen for a write of 1, since a stronger port lets the feedback nfet shorten and so unloads QB, then the forward nfet. The forward pfet widens for a write of 0, then the nfet passgates. Each round sizes the feedback from the write margin (next section) before the write time is taken.
+The pfet passgates widen for a write of 1, since a stronger port lets the feedback nfet shorten and so unloads QB, then the forward nfet. The forward pfet widens for a write of 0, then the nfet passgates. Each round sizes the feedback from the write margin (next section) before the write time is taken. A second pass follows where the read stack (last section) widened, since its gates load QB.
 
-| round | wa_p, wb_p W | fwd_n W | fwd_p W | wa_n, wb_n W | fb_n L | fb_p L | guarded write 1 (ps) | guarded write 0 (ps) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 0.76 | 0.42 | 0.42 | 0.42 | 2.99 | 0.38 | 548 at ss_m40 | 488 at ss_85 |
-| 2 | 1.20 | 0.42 | 0.60 | 0.42 | 1.87 | 0.35 | 381 at ss_m40 | 356 at ss_85 |
-| 3 | 1.30 | 0.42 | 0.65 | 0.42 | 1.72 | 0.35 | 363 at ss_m40 | 340 at ss_85 |
-| 4 | 1.40 | 0.42 | 0.65 | 0.42 | 1.60 | 0.35 | 346 at ss_m40 | 338 at ss_m40 |
+| pass | round | wa_p, wb_p W | fwd_n W | fwd_p W | wa_n, wb_n W | r0_b, r1_b W | fb_n L | fb_p L | guarded write 1 (ps) | guarded write 0 (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | 0.76 | 0.42 | 0.42 | 0.42 | 0.42 | 2.99 | 0.38 | 548 at ss_m40 | 488 at ss_85 |
+| 1 | 2 | 1.20 | 0.42 | 0.60 | 0.42 | 0.42 | 1.87 | 0.35 | 381 at ss_m40 | 356 at ss_85 |
+| 1 | 3 | 1.30 | 0.42 | 0.65 | 0.42 | 0.42 | 1.72 | 0.35 | 363 at ss_m40 | 340 at ss_85 |
+| 1 | 4 | 1.40 | 0.42 | 0.65 | 0.42 | 0.42 | 1.60 | 0.35 | 346 at ss_m40 | 338 at ss_m40 |
+| 2 | 1 | 1.40 | 0.42 | 0.65 | 0.42 | 0.93 | 1.60 | 0.35 | 355 at ss_m40 | 352 at ss_85 |
+| 2 | 2 | 1.45 | 0.42 | 0.70 | 0.42 | 0.93 | 1.54 | 0.35 | 350 at ss_m40 | 340 at ss_m40 |
+| 2 | 3 | 1.50 | 0.42 | 0.70 | 0.42 | 0.93 | 1.48 | 0.35 | 343 at ss_m40 | 339 at ss_m40 |
+| 3 | 1 | 1.50 | 0.42 | 0.70 | 0.42 | 0.94 | 1.48 | 0.35 | 344 at ss_m40 | 340 at ss_m40 |
 
 ## Feedback from the write margin
 
@@ -53,60 +57,60 @@ The feedback nfet sets the margin of a write of 1 and the feedback pfet that of 
 
 | corner | V_M (mV) | write 1: M, sigma, at the guard point (mV) | write 0: M, sigma, at the guard point (mV) |
 |---|---|---|---|
-| tt_m40 | 676 | 317, 12, 267 | 341, 25, 257 |
-| tt_85 | 685 | 431, 14, 377 | 480, 37, 387 |
-| ss_m40 | 679 | 269, 12, 221 | 267, 23, 204 |
-| ss_85 | 703 | 394, 10, 349 | 445, 31, 316 |
-| ff_m40 | 663 | 357, 13, 311 | 418, 21, 321 |
-| ff_85 | 666 | 472, 17, 405 | 513, 18, 428 |
-| sf_m40 | 550 | 285, 34, 201 | 407, 18, 334 |
-| sf_85 | 569 | 499, 30, 392 | 444, 21, 373 |
-| fs_m40 | 803 | 322, 15, 271 | 665, 48, 459 |
-| fs_85 | 798 | 380, 17, 312 | 714, 29, 603 |
+| tt_m40 | 677 | 316, 11, 272 | 345, 26, 261 |
+| tt_85 | 689 | 423, 14, 374 | 499, 40, 400 |
+| ss_m40 | 681 | 269, 11, 223 | 269, 23, 206 |
+| ss_85 | 706 | 391, 11, 346 | 469, 34, 335 |
+| ff_m40 | 664 | 356, 13, 311 | 424, 20, 338 |
+| ff_85 | 670 | 467, 16, 402 | 525, 17, 438 |
+| sf_m40 | 552 | 279, 34, 201 | 407, 18, 334 |
+| sf_85 | 573 | 488, 28, 387 | 448, 21, 376 |
+| fs_m40 | 804 | 321, 14, 264 | 684, 45, 507 |
+| fs_85 | 802 | 377, 16, 309 | 731, 30, 624 |
 
 The least guarded margin is 201 mV, a write of 1 on port A at sf_m40.
 
-The lower bound on the feedback is the hold of the cell against the leakage of both off ports. At fs_85, the corner of the table with the largest off-current, the two off ports lift a stored 0 to 64 mV with the write bitlines at VDD. The hold SNM predicted from the table's transfer curves is 297 mV there with the write bitlines at 0.0 V, the worse level, and 235 mV at the guard point of 4 sigma (sigma 14 mV), against the limit of 150 mV.
+The lower bound on the feedback is the hold of the cell against the leakage of both off ports. At fs_85, the corner of the table with the largest off-current, the two off ports lift a stored 0 to 63 mV with the write bitlines at VDD. The hold SNM predicted from the table's transfer curves is 291 mV there with the write bitlines at 0.0 V, the worse level, and 228 mV at the guard point of 4 sigma (sigma 14 mV), against the limit of 150 mV.
 
 | corner | predicted hold SNM, write bitlines at 0 (mV) | at VDD (mV) |
 |---|---|---|
-| tt_m40 | 469 | 469 |
-| tt_85 | 388 | 385 |
-| ss_m40 | 470 | 470 |
-| ss_85 | 432 | 433 |
-| ff_m40 | 439 | 439 |
-| ff_85 | 335 | 317 |
-| sf_m40 | 491 | 491 |
-| sf_85 | 415 | 415 |
-| fs_m40 | 357 | 358 |
-| fs_85 | 297 | 288 |
+| tt_m40 | 468 | 468 |
+| tt_85 | 395 | 391 |
+| ss_m40 | 469 | 469 |
+| ss_85 | 428 | 429 |
+| ff_m40 | 443 | 443 |
+| ff_85 | 343 | 324 |
+| sf_m40 | 492 | 492 |
+| sf_85 | 420 | 420 |
+| fs_m40 | 356 | 356 |
+| fs_85 | 291 | 294 |
 
 ## Read stack from the read access budget
 
-The read bitline of 16 words must fall to the sense inverter's trip at 0.7 VDD within 0.40 ns of the 0.60 ns step of the read access budget, with 0.2 of the stack current taken by the keeper.
+A read of 0 must take the read bitline of 16 words from VDD to the sense inverter's trip and turn the sense output over within the 0.60 ns that the read access budget gives the bitline and sense step at ss_85. blesize integrates the bitline and the sense output with the currents of the device table, from the read wordline's 50% point to the sense output's, with the head that rf_read_sense sizes for these cells (its sense inverter, precharge pfet and the latch input on the sense output) and a keeper of length 0.5 um that takes 10% of the stack current. The stack is the least width, to 0.01 um, that meets the step. Its gates load QB, so the write time and the write margin are taken again after it widens.
 
-    C_RBL = words * C_drain(r_t) + words * height * C_wire + C_head
-    t_bl = C_RBL * (1 - trip) * VDD / ((1 - keeper share) * I_stack) <= 0.40 ns
+    C_RBL dV_RBL/dt = -I_stack(RWL(t), V_RBL) + I_keeper(V_RBL)
+    C_SENSE dV_SENSE/dt = I_sense_p(V_RBL, V_SENSE) - I_sense_n(V_RBL, V_SENSE)
+    t(V_SENSE = VDD/2) - t(RWL = VDD/2) <= 0.60 ns
 
-At ss_85, the slowest corner, C_RBL is 28.56 fF with the tile height of 6.18 um from the layout's floorplan and 0.2 fF/um of wire, the mean stack current is 25.9 uA, and t_bl is 396 ps.
-The read ports do not load QB beyond their gates, so the forward inverter is sized by the write time alone.
+With read stacks of 0.94 um the step takes 600 ps at ss_85, the bitline running 6.74 um a word with 0.2 fF/um of wire. The head of that step has a precharge pfet of 2.57 um and a sense inverter of 2.28 um (pfet) and 0.42 um (nfet); rf_read_sense's own report gives the final head.
 
 ## Sizes
 
 | device | type | drain gate source body | W (um) | L (um) |
 |---|---|---|---|---|
 | fwd_n | nfet | QB Q VSS VSS | 0.42 | 0.15 |
-| fwd_p | pfet | QB Q VDD VDD | 0.65 | 0.35 |
-| fb_n | nfet | Q QB VSS VSS | 0.42 | 1.60 |
+| fwd_p | pfet | QB Q VDD VDD | 0.70 | 0.35 |
+| fb_n | nfet | Q QB VSS VSS | 0.42 | 1.48 |
 | fb_p | pfet | Q QB VDD VDD | 0.42 | 0.35 |
 | wa_n | nfet | WBLA WWLA Q VSS | 0.42 | 0.15 |
-| wa_p | pfet | WBLA WWLAB Q VDD | 1.40 | 0.35 |
+| wa_p | pfet | WBLA WWLAB Q VDD | 1.50 | 0.35 |
 | wb_n | nfet | WBLB WWLB Q VSS | 0.42 | 0.15 |
-| wb_p | pfet | WBLB WWLBB Q VDD | 1.40 | 0.35 |
-| r0_t | nfet | RBL0 RWL0 N0 VSS | 0.48 | 0.15 |
-| r0_b | nfet | N0 QB VSS VSS | 0.48 | 0.15 |
-| r1_t | nfet | RBL1 RWL1 N1 VSS | 0.48 | 0.15 |
-| r1_b | nfet | N1 QB VSS VSS | 0.48 | 0.15 |
+| wb_p | pfet | WBLB WWLBB Q VDD | 1.50 | 0.35 |
+| r0_t | nfet | RBL0 RWL0 N0 VSS | 0.94 | 0.15 |
+| r0_b | nfet | N0 QB VSS VSS | 0.94 | 0.15 |
+| r1_t | nfet | RBL1 RWL1 N1 VSS | 0.94 | 0.15 |
+| r1_b | nfet | N1 QB VSS VSS | 0.94 | 0.15 |
 
 The cell holds 12 transistors.
 
