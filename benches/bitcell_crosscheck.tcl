@@ -263,15 +263,7 @@ proc ::blesize::crosscheck::main {argv} {
     variable root
     set options [dict create -corner tt_85 -config signoff/rf16x8.toml -step 0.002 -offset 0.02 \
         -window 0.06 -ramp_ns 2400 -lag 0.015]
-    if {[llength $argv] % 2} {
-        error "options come in pairs: [dict keys $options]"
-    }
-    foreach {key value} $argv {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key'; options are [dict keys $options]"
-        }
-        dict set options $key $value
-    }
+    set options [::blesize::options $options $argv]
     set corner [dict get $options -corner]
     set conditions [corner_of $corner]
     cd $root

@@ -5,15 +5,7 @@ package require blesize
 proc ::blesize::coupling::main {argv} {
     set options [dict create -corner tt_85 -netlist build/extracted/rf_array.spice -spec spec/rf16x8.spec \
         -work build/coupling -aim 3.0]
-    if {[llength $argv] % 2} {
-        error "options come in pairs: [dict keys $options]"
-    }
-    foreach {key value} $argv {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key'; options are [dict keys $options]"
-        }
-        dict set options $key $value
-    }
+    set options [::blesize::options $options $argv]
     cd [file dirname [file dirname [file normalize [info script]]]]
     set spec [::blesize::spec::read [dict get $options -spec]]
     set name [dict get $options -corner]

@@ -5,15 +5,7 @@ package require blesize
 proc ::blesize::column::main {argv} {
     set options [dict create -spec spec/rf16x8.spec -build build -array build/extracted/rf_array.spice \
         -heads build/extracted/rf_read_heads.spice -work build/column -corners all]
-    if {[llength $argv] % 2} {
-        error "options come in pairs: [dict keys $options]"
-    }
-    foreach {key value} $argv {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key'; options are [dict keys $options]"
-        }
-        dict set options $key $value
-    }
+    set options [::blesize::options $options $argv]
     cd [file dirname [file dirname [file normalize [info script]]]]
     set spec [::blesize::spec::read [dict get $options -spec]]
     set vdd [dict get $spec vdd]

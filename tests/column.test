@@ -222,4 +222,10 @@ test column-5.6 {a garbled delay fails} -body {
     ::blesize::column::delays [study_log "" "" out_0_0_1] 2 3
 } -returnCodes error -result {the measure out_0_0_1 is '3.1e-1O', not a number}
 
+test column-6.1 {study options replace their defaults, and an unknown or unpaired option fails} -body {
+    list [::blesize::options {-corner tt_85 -aim 3.0} {-aim 2.5}] \
+        [catch {::blesize::options {-corner tt_85} {-corners ss_85}} message] $message \
+        [catch {::blesize::options {-corner tt_85} {-corner}} message] $message
+} -result {{-corner tt_85 -aim 2.5} 1 {unknown option '-corners'; options are -corner} 1 {options come in pairs: -corner}}
+
 cleanupTests

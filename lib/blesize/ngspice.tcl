@@ -125,3 +125,18 @@ proc ::blesize::write_file {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# A study script's options, given in pairs over the defaults; an unknown or unpaired option fails.
+proc ::blesize::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: [dict keys $defaults]"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "unknown option '$key'; options are [dict keys $defaults]"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
