@@ -37,13 +37,13 @@ set sense {pre_p {w 2.00 l 0.35} keep_p {w 0.42 l 1.0} sense_p {w 1.50 l 0.35} s
 set settings [::blesize::rf_read_sense::settings $spec [::blesize::rf_read_sense::keeper_defaults]]
 
 # SOLVER
-test column-1.1 {one nfet discharging a capacitor takes C dV over the mean current, as by hand} -body {
+test column-1.1 {one nfet discharging a capacitor takes C dV over the mean current of its two end points} -body {
     set devices {{m nfet X G VSS VSS 1.0 0.15}}
     set caps {X 20e-15}
     set time [::blesize::transient::crossing $entry $devices $caps {G 1.2 VSS 0.0} {X 1.2} X 1.0 fall 1e-9]
     set mean [expr {([::blesize::devices::current $entry nfet 1.0 0.15 1.2 1.2 0 0] + [::blesize::devices::current $entry nfet 1.0 0.15 1.2 1.0 0 0]) / 2}]
-    set hand [expr {20e-15 * 0.2 / $mean}]
-    expr {abs($time / $hand - 1) < 0.02 ? "agrees" : "solver [expr {$time * 1e12}] ps, hand [expr {$hand * 1e12}] ps"}
+    set expected [expr {20e-15 * 0.2 / $mean}]
+    expr {abs($time / $expected - 1) < 0.02 ? "agrees" : "solver [expr {$time * 1e12}] ps, C dV / I [expr {$expected * 1e12}] ps"}
 } -result agrees
 
 test column-1.2 {a node with no initial voltage fails} -body {

@@ -98,7 +98,7 @@ test droop-3.1 {both windows of 21.1 ns} -body {
 
 # The enable falls from 1.2 V at 22 ns to 0.9 V at 23 ns, through 1.14 V at 22 + 0.06/0.3 ns, so the first window
 # is 20.25 ns long; the second is 21.1 ns.
-test droop-3.2 {the shorter first window is reported, as calculated by hand} -body {
+test droop-3.2 {the shorter first window is reported, ending where the samples cross 1.14 V} -body {
     near [dict get [measure first {short_first.txt}] hold_ns] [expr {22 + 0.06 / 0.3 - 1.95}]
 } -result 1
 

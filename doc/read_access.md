@@ -178,9 +178,10 @@ from the strip's floorplan into the model, as the bitcell already takes its tile
 
 ## Hand check
 
-We checked blesize's prediction of a read of 0 at ss_85 by hand, with the node capacitances of its model and the
-currents of its device table. Each stage is taken as C dV / I to half of VDD with the mean current of its
-pull-down or pull-up, plus half of its input's own 0 to 50% time, since a stage driven by a ramp starts late.
+The table below is a hand calculation of a read of 0 at ss_85, set beside blesize's prediction. It uses the node
+capacitances of blesize's model and the currents of its device table. Each stage is taken as C dV / I to half of
+VDD with the mean current of its pull-down or pull-up, plus half of its input's own 0 to 50% time, since a stage
+driven by a ramp starts late.
 
 | Stage | Hand calculation | Hand (ps) | blesize (ps) |
 |---|---|---|---|
