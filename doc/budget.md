@@ -227,3 +227,9 @@ ff_85, and the faults 132 s. Both fault patches leave the bitcell's sizing sourc
 cached sizes: the passgate patch cuts the passgates in the build step, and the keeper patch changes only the
 keeper's own sizing, which takes the column's 31 s again. The unit tests took 1.8 minutes. A clean clone sizes
 the bitcell from scratch, so the bitcell's sizing is now the largest single item of CI, on one core.
+
+`.ci/run` on a clean clone of e303c93 with an empty HOME then took 22.9 minutes of wall time and 46 CPU-minutes
+on 8 cores, over the plan's 20 minutes of wall time. The unit tests took 2.0 minutes, the device table 33 s, the
+bitcell's sizing from scratch 849 s on one core, the column's 32 s, and `signoff run` about 6 minutes, with 180 s
+for the spec rows and 152 s for the faults. The bitcell's sizing is the item to shorten first, since it runs on one
+core while the other seven wait.
