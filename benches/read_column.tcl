@@ -27,6 +27,8 @@ proc ::blesize::column::main {argv} {
         dict set options $key $path
     }
     ::blesize::coupling::check_ports [::blesize::read_file [dict get $options -array]] $words $bits
+    ::blesize::check_subckt_ports [::blesize::read_file [dict get $options -heads]] rf_read_heads \
+        [lmap port [::blesize::rf_read_heads::ports $bits] {lindex $port 0}] "rf_read_heads' $bits columns"
 
     # PREDICTIONS
     # The sizes and predictions come from the build's sizing cache, so they are those of the extracted cells.

@@ -228,4 +228,12 @@ test column-6.1 {study options replace their defaults, and an unknown or unpaire
         [catch {::blesize::options {-corner tt_85} {-corner}} message] $message
 } -result {{-corner tt_85 -aim 2.5} 1 {unknown option '-corners'; options are -corner} 1 {options come in pairs: -corner}}
 
+test column-6.2 {a strip netlist whose ports are out of the order the study wires fails, and one in order passes} -body {
+    set ports [lmap port [::blesize::rf_read_heads::ports 8] {lindex $port 0}]
+    set swapped [list {*}[lrange $ports 1 1] [lindex $ports 0] {*}[lrange $ports 2 end]]
+    list [::blesize::check_subckt_ports ".subckt rf_read_heads [join $ports]\n.ends" rf_read_heads $ports strip] \
+        [catch {::blesize::check_subckt_ports ".subckt rf_read_heads [join $swapped]\n.ends" rf_read_heads $ports strip} message] $message \
+        [catch {::blesize::check_subckt_ports "* nothing" rf_read_heads $ports strip} message] $message
+} -result {{} 1 {the netlist's rf_read_heads ports are not in the order of strip} 1 {the netlist holds no .subckt rf_read_heads}}
+
 cleanupTests

@@ -147,25 +147,8 @@ proc ::blesize::coupling::check_discharged {text discharging vdd} {
 # The deck wires the array by position, so the extracted netlist must list rf_array's ports in the
 # order that the deck assumes.
 proc ::blesize::coupling::check_ports {text words bits} {
-    set header ""
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+rf_array\s} $line]} {
-            set header $line
-            set inside 1
-        } elseif {$inside && [string match +* $line]} {
-            append header " [string range $line 1 end]"
-        } else {
-            set inside 0
-        }
-    }
-    if {$header eq ""} {
-        error "the netlist holds no .subckt rf_array"
-    }
-    set expected [lmap port [::blesize::rf_array::ports $words $bits] {lindex $port 0}]
-    if {[lrange [regexp -all -inline {\S+} $header] 2 end] ne $expected} {
-        error "the netlist's rf_array ports are not in the order of rf_array's $words words of $bits bits"
-    }
+    ::blesize::check_subckt_ports $text rf_array [lmap port [::blesize::rf_array::ports $words $bits] {lindex $port 0}] \
+        "rf_array's $words words of $bits bits"
 }
 
 # The largest fall over all cases, as {case bitline fall}.

@@ -140,3 +140,25 @@ proc ::blesize::options {defaults arguments} {
     }
     return $options
 }
+
+# A netlist's subcircuit must list its ports in the order that a deck wiring it by position assumes.
+proc ::blesize::check_subckt_ports {text cell expected what} {
+    set header ""
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set header $line
+            set inside 1
+        } elseif {$inside && [string match +* $line]} {
+            append header " [string range $line 1 end]"
+        } else {
+            set inside 0
+        }
+    }
+    if {$header eq ""} {
+        error "the netlist holds no .subckt $cell"
+    }
+    if {[lrange [regexp -all -inline {\S+} $header] 2 end] ne $expected} {
+        error "the netlist's $cell ports are not in the order of $what"
+    }
+}
