@@ -4,13 +4,15 @@ CONFIG := signoff/rf16x8.toml
 TCLSH := tclsh
 VIEWS := rf_bitcell.sch rf_bitcell.sym rf_bitcell.spice rf_bitcell_layout.tcl sizes.md
 ARRAY_VIEWS := rf_array.sch rf_array.sym rf_array.spice rf_array_layout.tcl
-HEAD_CELLS := rf_read_sense rf_read_latch
-STRIP_VIEWS := rf_read_heads.sch rf_read_heads.sym rf_read_heads.spice rf_read_heads_layout.tcl
+LEAF_CELLS := rf_read_sense rf_read_latch rf_read_wordline rf_read_predecode rf_read_control
+STRIPS := rf_read_heads rf_read_rows
 
-.PHONY: all test unit signoff views mc crosscheck coupling column budget clean
+.PHONY: all test unit signoff views mc crosscheck coupling column slice budget clean
 
 all:
 	$(TCLSH) bin/blesize build --spec $(SPEC) --build $(BUILD)
+	mkdir -p $(BUILD)/benches
+	$(TCLSH) benches/read_slice.tcl -spec $(SPEC) -out $(BUILD)/benches/read_slice.spice
 
 test: unit all signoff
 
@@ -25,13 +27,17 @@ views: all
 	cp $(addprefix $(BUILD)/cells/rf_bitcell/,$(VIEWS)) cells/rf_bitcell/
 	mkdir -p cells/rf_array
 	cp $(addprefix $(BUILD)/cells/rf_array/,$(ARRAY_VIEWS)) cells/rf_array/
-	for cell in $(HEAD_CELLS); do \
+	for cell in $(LEAF_CELLS); do \
 		mkdir -p cells/$$cell && \
 		cp $(BUILD)/cells/$$cell/$$cell.sch $(BUILD)/cells/$$cell/$$cell.sym $(BUILD)/cells/$$cell/$$cell.spice \
 			$(BUILD)/cells/$$cell/$${cell}_layout.tcl $(BUILD)/cells/$$cell/sizes.md cells/$$cell/ || exit 1; \
 	done
-	mkdir -p cells/rf_read_heads
-	cp $(addprefix $(BUILD)/cells/rf_read_heads/,$(STRIP_VIEWS)) cells/rf_read_heads/
+	for cell in $(STRIPS); do \
+		mkdir -p cells/$$cell && \
+		cp $(BUILD)/cells/$$cell/$$cell.sch $(BUILD)/cells/$$cell/$$cell.sym $(BUILD)/cells/$$cell/$$cell.spice \
+			$(BUILD)/cells/$$cell/$${cell}_layout.tcl cells/$$cell/ || exit 1; \
+	done
+	cp $(BUILD)/benches/read_slice.spice benches/
 
 mc: all
 	signoff sim $(CONFIG) bitcell --corner tt_m40 --samples 500
@@ -50,6 +56,11 @@ coupling: all
 column: all
 	signoff extract $(CONFIG) rf_array rf_read_heads
 	$(TCLSH) benches/read_column.tcl
+
+# The read slice on the extracted read path at every corner, beside blesize's prediction, outside CI.
+slice: all
+	signoff sim $(CONFIG) read_slice
+	$(TCLSH) benches/read_slice_table.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -36,8 +36,10 @@ First review
      - An address and its timing edge arrive together at a footed domino gate, and a stale rail fires.
      - blocking
      - WATS and RCLK are delayed through a copy of the receiver and first decoder stage (WATS_D, RCLK_D).
-     - write bench and pattern, changing addresses at the timing edge in both directions
-     - open, in rf_write_control and rf_read_control
+     - write bench and pattern, changing addresses at the timing edge in both directions; the read slice's phase A
+     - read side done: rf_read_control makes RCLK_D through a copy of the predecoder's path, and the read slice
+       (``make slice``, every corner) changes each read address as RCLK rises, every bit in both directions, with
+       no error. Write side open, in rf_write_control.
    * - 3
      - The pattern bench is too long for the CI budget.
      - blocking
@@ -63,7 +65,9 @@ First review
      - serious
      - Predecoded read path and the budget table of 2.8 ns at ss_85.
      - read slice on extracted cells, then the pattern
-     - open; the bitcell's read stack is sized to the bitline step of the budget
+     - read slice done: 2.911 ns at ss_85 on the extracted read path (``make slice``), the slowest corner, after
+       five recorded changes of the decode's sizing from 3.690 ns. The steps are 0.11 ns over the budget's
+       2.80 ns in all. Row 2 of the specification stays pending on the pattern.
    * - 7
      - Port A's wordline is narrower than port B's.
      - serious
@@ -81,14 +85,17 @@ First review
      - The latch close races the bitline precharge.
      - serious
      - Precharge waits for a replica of the latch close.
-     - pattern at the fs corners
-     - open, in rf_read_sense and rf_read_control
+     - pattern at the fs corners; the read slice at every corner
+     - built: the precharge enable of rf_read_control is a NAND of RCLK's complement and a copy of the latch's
+       clock inverter on the latch clock. The read slice latched every word at every corner, the fs corners
+       among them. The pattern is to come.
    * - 10
      - Keeper contention was taken at the mildest corner.
      - serious
      - Every worst case is picked from the device table, never from a corner's name.
-     - the size reports of rf_bitcell and rf_read_sense, which pick each worst corner from the table; the keeper's
-       contention bound is taken at fs_85, the table's largest pfet to nfet current ratio
+     - the size reports of rf_bitcell, rf_read_sense and rf_read_wordline, which pick each worst corner from the
+       table; both keepers' contention bounds are taken at fs_85, the table's largest pfet to nfet current ratio,
+       and the wordline keeper's hold at ff_85, the leakiest corner
      - done
    * - 11
      - The passgate fault escapes, and a weak feedback lets a stored 0 rise at fs_85.
@@ -150,7 +157,8 @@ Second review and review of the revision
        write path and of the read wordlines. It is sized against the leakage of the off pull-down devices at the
        leakiest corner of the device table and bounded by its contention.
      - write cases bench and read slice, each after an idle of 100 us
-     - open, pending as ``unbuilt:case_idle_keepers``
+     - read wordlines done: each rf_read_wordline has its keeper, and the read slice reads correctly after 100 us
+       with every timing input low. Write path open, pending as ``unbuilt:case_idle_keepers``.
    * - 18
      - READY's fall is not defined. If it falls with the last chopper stage, a WATS of 10 ns starts the timing
        pulse again after the reset and writes twice. If it falls only with RESET, a second WATS during the
@@ -194,9 +202,10 @@ Second review and review of the revision
      - R0_DATA and R1_DATA each drive at most 50 fF, and every input has a transition of 0.2 ns. The output
        buffers are sized for this load, the benches apply it, and Liberty covers loads from 2 to 50 fF.
      - read slice, pattern bench and Liberty
-     - The output inverter of rf_read_latch is sized by logical effort for 50 fF, and the droop bench and the
-       column read study load each output pin with 50 fF. Open for the input transition and Liberty, pending as
-       ``unbuilt:case_output_load``.
+     - The output inverter of rf_read_latch is sized by logical effort for 50 fF, and the droop bench, the
+       column read study and the read slice load each output pin with 50 fF. The read slice drives every input
+       with 0.2 ns. Liberty is open with its views, pending as ``unbuilt:liberty_tt``, ``unbuilt:liberty_ss``
+       and ``unbuilt:liberty_ff``.
    * - 23
      - Abutted columns of the tile break the implant spacing. An array of the landed rf_bitcell gave nsdm and
        psdm gaps below the 0.38 um rule at every column boundary in the kit's KLayout deck. Magic's full DRC
@@ -249,7 +258,8 @@ Second review and review of the revision
        settled and falls as soon as RCLK falls.
      - read slice, and the pattern bench, which changes addresses with RCLK in both directions and counts every
        pulse on an unaddressed word
-     - open, in rf_read_wordline and rf_read_control, pending as ``unbuilt:case_word_clock``
+     - read slice done: the word clock of rf_read_control is RCLK AND RCLK_D, and the read slice's phase B changes
+       each read address as RCLK falls, at every corner with no stray wordline pulse. The pattern is to come.
    * - 28
      - The boundary of the start latch gives a runt set, and the planned sweep misses it. The boundary is set by
        the falling edge of WATS_D, while the sweep stepped only the rising edge of WATS in steps of 40 ps.

@@ -17,6 +17,9 @@ namespace eval ::blesize::build {
             cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl}
         rf_read_sense {devices.tcl transient.tcl cells/rf_bitcell.tcl cells/rf_bitcell_layout.tcl
             cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl cells/rf_read_sense.tcl}
+        read_path {devices.tcl transient.tcl effort.tcl gates.tcl read_path.tcl cells/rf_bitcell.tcl
+            cells/rf_bitcell_layout.tcl cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl cells/rf_read_sense.tcl
+            cells/rf_read_wordline.tcl cells/rf_read_predecode.tcl cells/rf_read_control.tcl}
     }
 }
 
@@ -66,6 +69,19 @@ proc ::blesize::build::size_column {spec table bitcell folder} {
         set sense_report [::blesize::rf_read_sense::report $spec $table $bitcell $sense $latch $notes $settings $predicted]
         set latch_report [::blesize::rf_read_latch::report $spec $latch $notes $settings]
         list $sense $latch $sense_report $latch_report $predicted
+    }]
+}
+
+proc ::blesize::build::size_read_path {spec table bitcell sense latch folder} {
+    set key [recipe_key $spec read_path [list $bitcell $sense $latch [::blesize::read_path::defaults]]]
+    return [cached $folder $key {
+        set result [::blesize::read_path::size $spec $table $bitcell $sense $latch]
+        dict set result reports [dict create \
+            rf_read_wordline [::blesize::read_path::wordline_report $spec $result] \
+            rf_read_predecode [::blesize::read_path::predecode_report $spec $result] \
+            rf_read_control [::blesize::read_path::control_report $spec $result]]
+        dict set result predicted [::blesize::read_path::predictions $spec $table $bitcell $sense $latch $result]
+        set result
     }]
 }
 
@@ -228,9 +244,60 @@ proc ::blesize::build::run {spec_path build} {
     set heads [expr {2 * $bits * ([llength [::blesize::rf_read_sense::devices $sense]] + [llength [::blesize::rf_read_latch::devices $latch]])}]
     puts "rf_read_heads: $bits columns of both read ports, $heads transistors ([seconds $cell_start])"
 
+    # READ DECODE
+    set start [clock milliseconds]
+    set decode [size_read_path $spec $table $sizes $sense $latch [file join $build sizing read_path]]
+    puts "rf_read_wordline, rf_read_predecode and rf_read_control: sized together ([seconds $start])"
+    set tile [::blesize::rf_read_rows::tile $sizes]
+    set gates [dict get $decode gates]
+    set decode_count 0
+    foreach cell {rf_read_wordline rf_read_predecode rf_read_control} key {wordline predecode control} {
+        set cell_start [clock milliseconds]
+        set cell_sizes [dict get $decode $key]
+        set folder [file join $build cells $cell]
+        file mkdir $folder
+        update [file join $folder sizes.md] [dict get $decode reports $cell]
+        if {$cell eq "rf_read_control"} {
+            set devices [::blesize::rf_read_control::devices $gates $cell_sizes]
+            set schematic [::blesize::rf_read_control::schematic $gates $cell_sizes $note]
+            set script [::blesize::rf_read_control::layout $gates $cell_sizes .]
+        } else {
+            set devices [::blesize::${cell}::devices $cell_sizes]
+            set schematic [::blesize::${cell}::schematic $cell_sizes $note]
+            if {$cell eq "rf_read_wordline"} {
+                set script [::blesize::rf_read_wordline::layout $cell_sizes $tile .]
+            } else {
+                set script [::blesize::rf_read_predecode::layout $cell_sizes .]
+            }
+        }
+        views $folder $cell [ports_of $cell] $schematic $note {} $devices
+        update [file join $folder ${cell}_layout.tcl] $script
+        run_magic $folder $cell
+        set instances [dict get {rf_read_wordline 32 rf_read_predecode 4 rf_read_control 1} $cell]
+        incr decode_count [expr {$instances * [llength $devices]}]
+        puts "$cell: [llength $devices] transistors, $instances in rf16x8 ([seconds $cell_start])"
+    }
+
+    # READ ROW STRIP
+    set cell_start [clock milliseconds]
+    set rows [file join $build cells rf_read_rows]
+    file mkdir $rows
+    views $rows rf_read_rows [::blesize::rf_read_rows::ports $words] [::blesize::rf_read_rows::schematic $words $note] $note \
+        [list [file join $build cells rf_read_wordline]]
+    update [file join $rows rf_read_rows_layout.tcl] [::blesize::rf_read_rows::layout [dict get $decode wordline] $sizes $words .]
+    run_magic $rows rf_read_rows rf_read_wordline
+    puts "rf_read_rows: $words words of both read ports ([seconds $cell_start])"
+    set budget_corner [dict get $decode settings budget_corner]
+    set steps [dict get $decode predicted $budget_corner]
+    puts [format "read path: predicted at %s RCLK_D %.0f ps, word clock %.0f ps, wordline %.0f ps, bitline and sense\
+        %.0f ps, latch %.0f ps after the wordline" $budget_corner {*}[lmap key {rclkd word_clock wordline bitline latch} {
+        expr {[dict get $steps $key] * 1e12}}]]
+    lassign [::blesize::read_path::slowest [dict get $decode predicted]] corner access
+    puts [format "read path: predicted access %.0f ps at %s, the slowest corner" [expr {$access * 1e12}] $corner]
+
     # SUMMARY
-    set total [expr {$words * $bits * $count + $heads}]
-    puts "rf16x8: $total transistors in the array and column heads so far; the rest of the periphery is not built yet"
+    set total [expr {$words * $bits * $count + $heads + $decode_count}]
+    puts "rf16x8: $total transistors in the array, the column heads and the read decode so far; the write path is not built yet"
 }
 
 proc ::blesize::build::seconds {start} {
@@ -265,11 +332,11 @@ proc ::blesize::measure_droop {folder} {
 }
 
 proc ::blesize::main {arguments} {
-    set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell|droop ?RUN_FOLDER?"
+    set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell|droop|slice ?RUN_FOLDER?"
     set command [lindex $arguments 0]
     if {$command eq "measure"} {
         set bench [lindex $arguments 1]
-        if {$bench ni {bitcell droop} || [llength $arguments] > 3} {
+        if {$bench ni {bitcell droop slice} || [llength $arguments] > 3} {
             puts stderr $usage
             return 2
         }

@@ -37,6 +37,10 @@ proc ::blesize::measure::read_curve {path columns {least 3}} {
             continue
         }
         if {$header eq {}} {
+            # A note before the columns names the script that wrote a test case.
+            if {[string index [lindex $fields 0] 0] eq "#"} {
+                continue
+            }
             if {$fields ne $columns} {
                 error "$path line $number: columns '$fields', expected '$columns'"
             }

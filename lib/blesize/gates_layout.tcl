@@ -1,0 +1,851 @@
+namespace eval ::blesize::gates::drawing {}
+
+# Coordinates are integer nanometres on the 5 nm grid, as in ::blesize::magic.
+
+# SIZES
+proc ::blesize::gates::drawing::limits {gates} {
+    set ranges {nfet {w {0.42 8.0} l {0.15 0.5}} pfet {w {0.42 16.0} l {0.35 0.7}}}
+    set limits [dict create]
+    dict for {device connection} [::blesize::gates::connections $gates] {
+        set type [lindex $connection 0]
+        dict set limits $device [dict merge [dict create type $type] [dict get $ranges $type]]
+    }
+    return $limits
+}
+
+proc ::blesize::gates::drawing::check_sizes {cell gates sizes} {
+    return [::blesize::periphery::check_sizes $cell [limits $gates] $sizes]
+}
+
+# FINGERS
+# The widest finger of each row. A clock driver of 6 and 12 um takes three fingers in both rows.
+proc ::blesize::gates::drawing::finger_limit {type} {
+    return [dict get {nfet_01v8_lvt 2000 pfet_01v8_lvt 4000} $type]
+}
+
+proc ::blesize::gates::drawing::needed {sizes device} {
+    set limit [finger_limit [dict get $sizes $device type]]
+    return [expr {([dict get $sizes $device w] + $limit - 1) / $limit}]
+}
+
+# A device split over the columns of its input, or over fewer where a finger would fall under the kit's least
+# width, as a dict of finger -> {w l}.
+proc ::blesize::gates::drawing::split {sizes device columns} {
+    set count [expr {min($columns, [dict get $sizes $device w] / 420)}]
+    return [::blesize::periphery::finger_gates $sizes $device $count]
+}
+
+# UNITS
+# A unit is one gate drawn as columns side by side. Each column is a poly line on one input through an nfet
+# finger, a pfet finger or both; nets lists, for the nfet and the pfet row, the net contacted at each boundary
+# of the columns ("" for none), and pads each input with the place of its gate contact: a boundary with no
+# signal contact, or left or right of the columns.
+proc ::blesize::gates::drawing::blank {inputs} {
+    return [lmap input $inputs {dict create input $input n "" p ""}]
+}
+
+proc ::blesize::gates::drawing::fill {columns row first fingers} {
+    set index $first
+    foreach finger [dict keys $fingers] {
+        lset columns $index [dict replace [lindex $columns $index] $row $finger]
+        incr index
+    }
+    return $columns
+}
+
+# The nets of a row whose fingers fill the columns from first, alternating from the net given for first.
+proc ::blesize::gates::drawing::alternate {count first fingers even odd} {
+    set nets {}
+    for {set k 0} {$k <= $count} {incr k} {
+        if {$k < $first || $k > $first + [dict size $fingers]} {
+            lappend nets ""
+        } else {
+            lappend nets [expr {($k - $first) % 2 ? $odd : $even}]
+        }
+    }
+    return $nets
+}
+
+proc ::blesize::gates::drawing::inverter {name in out sizes} {
+    set count [expr {max([needed $sizes ${name}_n], [needed $sizes ${name}_p])}]
+    set n [split $sizes ${name}_n $count]
+    set p [split $sizes ${name}_p $count]
+    set columns [fill [fill [blank [lrepeat $count $in]] n 0 $n] p 0 $p]
+    set nets [dict create n [alternate $count 0 $n VSS $out] p [alternate $count 0 $p VDD $out]]
+    return [dict create kind inv name $name columns $columns nets $nets fingers [dict merge $n $p] \
+        pads [list [list $in 0]]]
+}
+
+# Input a's nfets end and input b's start at the boundary between the inputs, so that the middle node is
+# contacted only where a device has more than one finger. The pfets alternate from VDD at that boundary, so
+# that a pfet's output never meets the middle node's contact.
+proc ::blesize::gates::drawing::nand {name a b out sizes} {
+    set middle [string toupper $name]_S
+    set count_a [expr {max([needed $sizes ${name}_na], [needed $sizes ${name}_pa])}]
+    set count_b [expr {max([needed $sizes ${name}_nb], [needed $sizes ${name}_pb])}]
+    set na [split $sizes ${name}_na $count_a]
+    set pa [split $sizes ${name}_pa $count_a]
+    set nb [split $sizes ${name}_nb $count_b]
+    set pb [split $sizes ${name}_pb $count_b]
+    set count [expr {$count_a + $count_b}]
+    set first [expr {$count_a - [dict size $na]}]
+    set columns [blank [concat [lrepeat $count_a $a] [lrepeat $count_b $b]]]
+    set columns [fill [fill $columns n $first $na] n $count_a $nb]
+    set columns [fill [fill $columns p 0 $pa] p $count_a $pb]
+
+    # NETS
+    set lower [alternate $count $first $na [expr {[dict size $na] % 2 ? $out : $middle}] \
+        [expr {[dict size $na] % 2 ? $middle : $out}]]
+    set upper [alternate $count $count_a $nb $middle VSS]
+    set n [lmap one $lower other $upper {expr {$one ne "" ? $one : $other}}]
+    if {[llength [lsearch -all -exact $n $middle]] == 1} {
+        lset n $count_a ""
+    }
+    set left [alternate $count 0 $pa [expr {$count_a % 2 ? $out : "VDD"}] [expr {$count_a % 2 ? "VDD" : $out}]]
+    set right [alternate $count $count_a $pb VDD $out]
+    set p [lmap one $left other $right {expr {$one ne "" ? $one : $other}}]
+    return [dict create kind nand2 name $name columns $columns nets [dict create n $n p $p] \
+        fingers [dict merge $na $nb $pa $pb] pads [list [list $a left] [list $b right]]]
+}
+
+# A gate load: devices of each type with the gate on the input and the rest on the type's rail.
+proc ::blesize::gates::drawing::load {name in types sizes} {
+    set count 1
+    foreach type $types {
+        set count [expr {max($count, [needed $sizes ${name}_[string index $type 0]])}]
+    }
+    set columns [blank [lrepeat $count $in]]
+    set nets [dict create n [lrepeat [expr {$count + 1}] ""] p [lrepeat [expr {$count + 1}] ""]]
+    set fingers [dict create]
+    foreach type $types {
+        set row [string index $type 0]
+        set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+        set these [split $sizes ${name}_$row $count]
+        set columns [fill $columns $row 0 $these]
+        dict set nets $row [alternate $count 0 $these $rail $rail]
+        set fingers [dict merge $fingers $these]
+    }
+    return [dict create kind cap name $name columns $columns nets $nets fingers $fingers pads [list [list $in 0]]]
+}
+
+proc ::blesize::gates::drawing::unit {cell gate sizes} {
+    set name [dict get $gate name]
+    set in [dict get $gate in]
+    switch [dict get $gate kind] {
+        inv {
+            return [inverter $name $in [dict get $gate out] $sizes]
+        }
+        nand2 {
+            return [nand $name {*}$in [dict get $gate out] $sizes]
+        }
+        cap {
+            return [load $name $in [dict get $gate types] $sizes]
+        }
+        wire {
+            if {![dict exists $gate length_um]} {
+                error "$cell: wire $name has no length_um"
+            }
+            set length [::blesize::periphery::nanometres $cell $name length_um [dict get $gate length_um]]
+            return [dict create kind wire name $name net $in length $length]
+        }
+    }
+}
+
+# ARRANGEMENT
+proc ::blesize::gates::drawing::longest {fingers column} {
+    set length 0
+    foreach row {n p} {
+        if {[dict get $column $row] ne ""} {
+            set length [expr {max($length, [dict get $fingers [dict get $column $row] l])}]
+        }
+    }
+    return $length
+}
+
+# The places of a unit's columns from its first at 0: x, the left edge of each column, and c, the licon of the
+# contacts at each boundary, 55 nm off the gate on either side, so that the contacts of both rows line up.
+# A row that starts again after a break keeps a diffusion space off its last piece. Each pad's licon keeps
+# a riser pitch off the contacts beside it.
+proc ::blesize::gates::drawing::arrange {unit} {
+    set columns [dict get $unit columns]
+    set fingers [dict get $unit fingers]
+    set count [llength $columns]
+    set x [list 0]
+    set c [list -225]
+    set ends [dict create n "" p ""]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set column [lindex $columns $k]
+        set next [lindex $columns [expr {$k + 1}]]
+        set left [lindex $x $k]
+        set place [expr {$left + [longest $fingers $column] + 280}]
+        foreach row {n p} {
+            set here [dict get $column $row]
+            set there [dict get $next $row]
+            if {$here ne "" && $there ne "" && [dict get $fingers $here w] != [dict get $fingers $there w]} {
+                set place [expr {max($place, $left + [dict get $fingers $here l] + [::blesize::magic::rule jog_gate])}]
+            }
+            if {$here ne "" && $there eq ""} {
+                dict set ends $row [expr {$k + 1}]
+            }
+            if {$here eq "" && $there ne "" && [dict get $ends $row] ne ""} {
+                set place [expr {max($place, [lindex $c [dict get $ends $row]] + 560 + 225)}]
+            }
+        }
+        lappend x $place
+        lappend c [expr {$place - 225}]
+    }
+    lappend c [expr {[lindex $x end] + [longest $fingers [lindex $columns end]] + 55}]
+
+    set pitch [riser_pitch]
+    set pads {}
+    foreach pad [dict get $unit pads] {
+        lassign $pad input place
+        set licon [switch $place {
+            left {expr {[lindex $c 0] - $pitch}}
+            right {expr {[lindex $c end] + $pitch}}
+            default {lindex $c $place}
+        }]
+        foreach row {n p} {
+            if {$place ni {left right} && [lindex [dict get $unit nets $row] $place] ni {"" VDD VSS}} {
+                error "gate [dict get $unit name]: the gate contact of $input falls on a signal contact"
+            }
+        }
+        lappend pads [list $input $licon]
+    }
+    return [dict merge $unit [dict create x $x c $c licons $pads]]
+}
+
+# The runs of columns with a finger in a row, as {first last} pairs.
+proc ::blesize::gates::drawing::pieces {unit row} {
+    set pieces {}
+    set first ""
+    set index 0
+    foreach column [dict get $unit columns] {
+        if {[dict get $column $row] ne "" && $first eq ""} {
+            set first $index
+        } elseif {[dict get $column $row] eq "" && $first ne ""} {
+            lappend pieces [list $first [expr {$index - 1}]]
+            set first ""
+        }
+        incr index
+    }
+    if {$first ne ""} {
+        lappend pieces [list $first [expr {$index - 1}]]
+    }
+    return $pieces
+}
+
+# The row elements of a piece, with every length written out so that its contacts fall on the unit's places.
+proc ::blesize::gates::drawing::elements {unit row piece} {
+    lassign $piece first last
+    dict with unit {}
+    set nets [dict get $nets $row]
+    set elements [list [list end b$first [expr {[lindex $x $first] - [lindex $c $first] + 60}]]]
+    for {set k $first} {$k <= $last} {incr k} {
+        set finger [dict get [lindex $columns $k] $row]
+        lappend elements [list gate $finger]
+        set right [expr {[lindex $x $k] + [dict get $fingers $finger l]}]
+        set boundary [expr {$k + 1}]
+        if {$k < $last} {
+            set length [expr {[lindex $x $boundary] - $right}]
+            lappend elements [expr {[lindex $nets $boundary] eq "" ? [list gap $length] : [list contact b$boundary $length]}]
+        } else {
+            lappend elements [list end b$boundary [expr {[lindex $c $boundary] + 230 - $right}]]
+        }
+    }
+    return $elements
+}
+
+# The left and right edge of each layer of an arranged unit, as a dict of layer -> {left right}.
+proc ::blesize::gates::drawing::extents {unit} {
+    if {[dict get $unit kind] eq "wire"} {
+        return [dict create m2 [list 0 [dict get $unit span]]]
+    }
+    dict with unit {}
+    set half [expr {[riser_pitch] / 2 - 70}]
+    set diff {}
+    set li {}
+    set m2 {}
+    foreach row {n p} {
+        foreach piece [pieces $unit $row] {
+            lassign $piece first last
+            lappend diff [expr {[lindex $c $first] - 60}] [expr {[lindex $c [expr {$last + 1}]] + 230}]
+        }
+        set k 0
+        foreach net [dict get $nets $row] {
+            if {$net ne ""} {
+                lappend li [lindex $c $k] [expr {[lindex $c $k] + 170}]
+            }
+            if {$net ni {"" VDD VSS}} {
+                lappend m2 [expr {[lindex $c $k] + 85 - $half}] [expr {[lindex $c $k] + 85 + $half}]
+            }
+            incr k
+        }
+    }
+    set poly [list [lindex $x 0] [expr {[lindex $x end] + [longest $fingers [lindex $columns end]]}]]
+    foreach pad $licons {
+        set licon [lindex $pad 1]
+        lappend poly [expr {$licon - 50}] [expr {$licon + 220}]
+        lappend li [expr {$licon - 80}] [expr {$licon + 250}]
+        lappend m2 [expr {$licon + 85 - $half}] [expr {$licon + 85 + $half}]
+    }
+    set extents [dict create]
+    foreach layer {diff poly li m2} {
+        set values [set $layer]
+        if {[llength $values]} {
+            dict set extents $layer [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+        }
+    }
+    return $extents
+}
+
+# Least spaces between units and least margins to the cell's sides, by layer. The diffusion margin keeps the
+# n-well's enclosure of the pfets inside the cell.
+proc ::blesize::gates::drawing::spaces {} {
+    return {diff {270 180} poly {210 105} li {170 85} m2 {140 70}}
+}
+
+# ROUTING GRID
+# Risers climb in metal2 at least this far apart, wide enough for a via2 and a metal2 space between.
+proc ::blesize::gates::drawing::riser_pitch {} {
+    return 420
+}
+
+proc ::blesize::gates::drawing::track_width {} {
+    return 330
+}
+
+proc ::blesize::gates::drawing::track_pitch {} {
+    return 630
+}
+
+# The shortest track that keeps metal3's least area. Tracks between two pins are longer.
+proc ::blesize::gates::drawing::shortest_track {} {
+    return 730
+}
+
+# WIRE
+# The replica of a predecoded line is a metal2 line of the line's length folded into legs 680 nm apart, with a
+# supply line between each two legs and beside the outer ones, so that each leg has a grounded neighbour 200 nm
+# away on both sides as the line has its neighbours in the row strip. A shield between two legs joined at the
+# floor drops from the VDD rail, one between legs joined at the ceiling rises from the VSS rail.
+proc ::blesize::gates::drawing::leg_pitch {} {
+    return 680
+}
+
+# The levels between which the legs run, clear of the shields' vias to the rails.
+proc ::blesize::gates::drawing::wire_floor {} {
+    return 700
+}
+
+proc ::blesize::gates::drawing::wire_ceiling {height} {
+    return [expr {$height - 720}]
+}
+
+# The line's centre points from a via2 at x y: to the floor, then up and down between floor and ceiling. The
+# second leg stands 40 nm further off, so that the shield beside the via2's metal2 keeps its space.
+proc ::blesize::gates::drawing::serpentine {x y floor ceiling length} {
+    set points [list [list $x $y]]
+    set left $length
+    set level $y
+    set target $floor
+    set step [expr {[leg_pitch] + 40}]
+    while {$left > 0} {
+        set run [expr {min($left, abs($level - $target))}]
+        set level [expr {$level + ($target > $level ? $run : -$run)}]
+        lappend points [list $x $level]
+        set left [expr {$left - $run}]
+        if {$left <= 0} {
+            break
+        }
+        set run [expr {min($left, $step)}]
+        set step [leg_pitch]
+        incr x $run
+        lappend points [list $x $level]
+        set left [expr {$left - $run}]
+        set target [expr {$target == $floor ? $ceiling : $floor}]
+    }
+    return $points
+}
+
+# The shields of a serpentine, as {x rail}: one 360 nm left of the first leg, one between each two legs and
+# one right of the last, each rising from VSS unless its legs are joined at the floor.
+proc ::blesize::gates::drawing::shields {points floor} {
+    set legs {}
+    set joints {}
+    foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+        if {[lindex $from 0] == [lindex $to 0]} {
+            lappend legs [lindex $from 0]
+        } else {
+            lappend joints [list [lindex $from 0] [lindex $from 1]]
+        }
+    }
+    set shields [list [list [expr {[lindex $legs 0] - 360}] VSS]]
+    set offset 360
+    foreach joint $joints {
+        lassign $joint x level
+        lappend shields [list [expr {$x + $offset}] [expr {$level == $floor ? "VDD" : "VSS"}]]
+        set offset [expr {[leg_pitch] / 2}]
+    }
+    lappend shields [list [expr {[lindex $legs end] + [leg_pitch] / 2}] VSS]
+    return $shields
+}
+
+# The width of the wire's slot when the via2 lies on the floor, the longest that the line can take.
+proc ::blesize::gates::drawing::wire_span {height length} {
+    set floor [wire_floor]
+    set right 0
+    foreach point [serpentine 500 $floor $floor [wire_ceiling $height] $length] {
+        set right [expr {max($right, [lindex $point 0])}]
+    }
+    return [expr {$right + [leg_pitch] / 2 + 130}]
+}
+
+# PLAN
+# The rows' levels: the nfets over the VSS rail and the substrate tap band, the gate contacts in the channel
+# above them, the pfets under the n-well tap band and the VDD rail.
+proc ::blesize::gates::drawing::levels {units} {
+    set widest [dict create n 0 p 0]
+    foreach unit $units {
+        if {[dict get $unit kind] eq "wire"} {
+            continue
+        }
+        foreach column [dict get $unit columns] {
+            foreach row {n p} {
+                set finger [dict get $column $row]
+                if {$finger ne ""} {
+                    dict set widest $row [expr {max([dict get $widest $row], [dict get $unit fingers $finger w])}]
+                }
+            }
+        }
+    }
+    set n_y [::blesize::periphery::edge_reach bottom]
+    set n_top [expr {$n_y + [dict get $widest n]}]
+    set gate_y [expr {$n_top + [::blesize::periphery::contact_clearance nfet_01v8_lvt]}]
+    set p_y [expr {$gate_y + 170 + [::blesize::periphery::contact_clearance pfet_01v8_lvt]}]
+    set p_top [expr {$p_y + [dict get $widest p]}]
+    set height [expr {($p_top + [::blesize::periphery::edge_reach top] + 9) / 10 * 10}]
+    return [dict create n $n_y n_top $n_top gate $gate_y p $p_y p_top $p_top height $height \
+        floor [lowest_track] ceiling [expr {$height - [lowest_track]}]]
+}
+
+proc ::blesize::gates::drawing::lowest_track {} {
+    return [expr {[track_width] / 2 + 150}]
+}
+
+# The units from left to right in the order of the gate list, each as close to the last as its layers allow.
+# Returns the cell's width, the units with their offsets and rows, the drawn rows, the pins and the gates
+# tied to a supply.
+proc ::blesize::gates::drawing::place {units levels} {
+    set arranged {}
+    foreach unit $units {
+        if {[dict get $unit kind] eq "wire"} {
+            lappend arranged [dict set unit span [wire_span [dict get $levels height] [dict get $unit length]]]
+        } else {
+            lappend arranged [arrange $unit]
+        }
+    }
+
+    # OFFSETS
+    set spaces [spaces]
+    set reach [dict create]
+    dict for {layer space} $spaces {
+        lassign $space gap margin
+        dict set reach $layer [expr {$margin - $gap}]
+    }
+    set offsets {}
+    foreach unit $arranged {
+        set extents [extents $unit]
+        set offset [expr {-1 << 30}]
+        dict for {layer edges} $extents {
+            set offset [expr {max($offset, [dict get $reach $layer] + [lindex [dict get $spaces $layer] 0] - [lindex $edges 0])}]
+        }
+        dict for {layer edges} $extents {
+            dict set reach $layer [expr {max([dict get $reach $layer], $offset + [lindex $edges 1])}]
+        }
+        lappend offsets $offset
+    }
+    set width 0
+    dict for {layer right} $reach {
+        set width [expr {max($width, $right + [lindex [dict get $spaces $layer] 1])}]
+    }
+    set width [expr {($width + 9) / 10 * 10}]
+
+    # ROWS AND PINS
+    set rows {}
+    set pins {}
+    set ties {}
+    set placed {}
+    foreach unit $arranged offset $offsets {
+        if {[dict get $unit kind] eq "wire"} {
+            lappend pins [dict create net [dict get $unit net] x [expr {$offset + 500}] y "" kind wire]
+            lappend placed [dict merge $unit [dict create offset $offset]]
+            continue
+        }
+        set unit_rows [dict create]
+        foreach {row type y} [list n nfet_01v8_lvt [dict get $levels n] p pfet_01v8_lvt [dict get $levels p]] {
+            foreach piece [pieces $unit $row] {
+                set start [expr {$offset + [lindex [dict get $unit c] [lindex $piece 0]] - 60}]
+                set drawn [::blesize::periphery::row [dict get $unit fingers] $type $start $y [elements $unit $row $piece]]
+                dict lappend unit_rows $row $drawn
+                lappend rows $drawn
+            }
+            set k 0
+            foreach net [dict get $unit nets $row] {
+                if {$net ni {"" VDD VSS}} {
+                    lassign [contact_of [dict get $unit_rows $row] b$k] x1 y1 - y2
+                    lappend pins [dict create net $net x [expr {$x1 + 85}] y [expr {$y1 + ($y2 - $y1) / 10 * 5}] kind contact]
+                }
+                incr k
+            }
+        }
+        foreach pad [dict get $unit licons] {
+            lassign $pad input licon
+            set x [expr {$offset + $licon + 85}]
+            if {$input in {VDD VSS}} {
+                lappend ties [dict create net $input x $x]
+            } else {
+                lappend pins [dict create net $input x $x y [expr {[dict get $levels gate] + 85}] kind gate]
+            }
+        }
+        lappend placed [dict merge $unit [dict create offset $offset rows $unit_rows]]
+    }
+    return [dict create width $width units $placed rows $rows pins $pins ties $ties]
+}
+
+# Each net with pins at two places, and each port, takes a metal3 track from its first pin to its last, a
+# port's on to the nearer side. Tracks are packed into lanes from the left; returns net -> {lane x1 x2}.
+proc ::blesize::gates::drawing::lanes {pins ports width} {
+    set half [expr {[track_width] / 2}]
+    set spans {}
+    dict for {net xs} [places $pins] {
+        if {[llength $xs] < 2 && $net ni $ports} {
+            continue
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+        if {$net in $ports} {
+            if {$x1 < $width - $x2} {
+                set x1 0
+                set x2 [expr {max($x2, [shortest_track])}]
+            } else {
+                set x2 $width
+                set x1 [expr {min($x1, $width - [shortest_track])}]
+            }
+        }
+        lappend spans [list $net $x1 $x2]
+    }
+    set ends {}
+    set lanes [dict create]
+    foreach span [lsort -integer -index 1 $spans] {
+        lassign $span net x1 x2
+        set lane 0
+        while {$lane < [llength $ends] && [lindex $ends $lane] + 300 > $x1} {
+            incr lane
+        }
+        if {$lane == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $lane $x2
+        }
+        dict set lanes $net [list $lane $x1 $x2]
+    }
+    return $lanes
+}
+
+# The cell is as tall as its rows or its tracks need, whichever is more, with the tracks spread evenly over
+# it. The wire's slot depends on the height and the tracks on the slot, so a cell that its tracks make taller
+# is placed again with the wire on the new height.
+proc ::blesize::gates::drawing::plan {cell ports gates sizes} {
+    set units [lmap gate [::blesize::gates::check $gates] {unit $cell $gate $sizes}]
+    foreach port $ports {
+        if {$port ni {VDD VSS} && ![net_exists $units $port]} {
+            error "$cell: port $port is on no gate"
+        }
+    }
+    set levels [levels $units]
+    set height [dict get $levels height]
+    while 1 {
+        dict set levels height $height
+        dict set levels ceiling [expr {$height - [lowest_track]}]
+        set placed [place $units $levels]
+        set lanes [lanes [dict get $placed pins] $ports [dict get $placed width]]
+        set count [tcl::mathfunc::max 0 {*}[lmap {net lane} $lanes {expr {[lindex $lane 0] + 1}}]]
+        set needed [expr {($count * [track_pitch] + 9) / 10 * 10}]
+        if {$needed <= $height} {
+            break
+        }
+        set height $needed
+    }
+
+    # TRACKS
+    set lowest [lowest_track]
+    set step [expr {$count > 1 ? max([track_pitch], ($height - 2 * $lowest) / ($count - 1) / 5 * 5) : 0}]
+    set tracks [dict create]
+    dict for {net lane} $lanes {
+        lassign $lane index x1 x2
+        dict set tracks $net [list [expr {$lowest + $index * $step}] $x1 $x2]
+    }
+    return [dict merge $placed [dict create cell $cell ports $ports height $height tracks $tracks levels $levels]]
+}
+
+proc ::blesize::gates::drawing::net_exists {units net} {
+    foreach unit $units {
+        if {[dict get $unit kind] eq "wire"} {
+            if {[dict get $unit net] eq $net} {
+                return 1
+            }
+            continue
+        }
+        if {$net in [dict get $unit nets n] || $net in [dict get $unit nets p]} {
+            return 1
+        }
+        foreach column [dict get $unit columns] {
+            if {[dict get $column input] eq $net} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+proc ::blesize::gates::drawing::contact_of {rows name} {
+    foreach row $rows {
+        if {[dict exists $row contacts $name]} {
+            return [dict get $row contacts $name]
+        }
+    }
+    error "no contact $name"
+}
+
+# The x of every pin of each net, as a dict of net -> xs. Two nets never share an x.
+proc ::blesize::gates::drawing::places {pins} {
+    set places [dict create]
+    set owners [dict create]
+    foreach pin $pins {
+        set net [dict get $pin net]
+        set x [dict get $pin x]
+        dict for {other_x owner} $owners {
+            if {$owner ne $net && abs($other_x - $x) < [riser_pitch]} {
+                error "pins of $owner and $net are [expr {abs($other_x - $x)}] nm apart"
+            }
+        }
+        dict set owners $x $net
+        if {![dict exists $places $net] || $x ni [dict get $places $net]} {
+            dict lappend places $net $x
+        }
+    }
+    return $places
+}
+
+# STEPS
+proc ::blesize::gates::drawing::place_devices {plan} {
+    set text ""
+    foreach row [dict get $plan rows] {
+        append text [::blesize::periphery::draw_row $row]
+    }
+    return $text
+}
+
+# Each input's columns run in poly from their fingers to a bridge in the channel, which also holds the input's
+# gate contact.
+proc ::blesize::gates::drawing::connect_gates {plan} {
+    dict with plan {}
+    set gate_y [dict get $levels gate]
+    set text ""
+    foreach unit $units {
+        if {[dict get $unit kind] eq "wire"} {
+            continue
+        }
+        set offset [dict get $unit offset]
+        set bridges [dict create]
+        foreach column [dict get $unit columns] left [dict get $unit x] {
+            set x1 [expr {$offset + $left}]
+            foreach {row type} {n nfet_01v8_lvt p pfet_01v8_lvt} {
+                set finger [dict get $column $row]
+                if {$finger eq ""} {
+                    continue
+                }
+                lassign [gate_box [dict get $unit rows $row] $finger] - bottom right top
+                if {$row eq "n"} {
+                    append text [::blesize::magic::paint poly $x1 $top $right [expr {$gate_y - 80}]]
+                } else {
+                    append text [::blesize::magic::paint poly $x1 [expr {$gate_y + 250}] $right $bottom]
+                }
+            }
+            dict lappend bridges [dict get $column input] $x1 [expr {$x1 + [longest [dict get $unit fingers] $column]}]
+        }
+        foreach pad [dict get $unit licons] {
+            lassign $pad input licon
+            set licon [expr {$offset + $licon}]
+            dict lappend bridges $input [expr {$licon - 50}] [expr {$licon + 220}]
+            append text [::blesize::magic::paint pc $licon $gate_y [expr {$licon + 170}] [expr {$gate_y + 170}]]
+            append text [::blesize::magic::paint li [expr {$licon - 80}] $gate_y [expr {$licon + 250}] [expr {$gate_y + 170}]]
+        }
+        dict for {input edges} $bridges {
+            append text [::blesize::magic::paint poly [tcl::mathfunc::min {*}$edges] [expr {$gate_y - 80}] \
+                [tcl::mathfunc::max {*}$edges] [expr {$gate_y + 250}]]
+        }
+    }
+    return $text
+}
+
+proc ::blesize::gates::drawing::gate_box {rows finger} {
+    foreach row $rows {
+        if {[dict exists $row gates $finger]} {
+            return [dict get $row gates $finger]
+        }
+    }
+    error "no gate $finger"
+}
+
+# Pins rise to their tracks in metal2; gates tied to a supply reach its rail in metal1.
+proc ::blesize::gates::drawing::route_signals {plan} {
+    dict with plan {}
+    set half [expr {[riser_pitch] / 2 - 70}]
+    set text ""
+
+    # PINS
+    set columns [dict create]
+    foreach pin $pins {
+        if {[dict get $pin kind] eq "wire"} {
+            continue
+        }
+        set x [dict get $pin x]
+        set y [dict get $pin y]
+        append text [::blesize::magic::via_stack $x $y]
+        dict lappend columns [list [dict get $pin net] $x] [expr {$y - 160}] [expr {$y + 160}]
+    }
+
+    # RISERS
+    dict for {place edges} $columns {
+        lassign $place net x
+        if {[dict exists $tracks $net]} {
+            set y [lindex [dict get $tracks $net] 0]
+            lappend edges [expr {$y - 185}] [expr {$y + 185}]
+            append text [::blesize::magic::paint via2 [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]]
+        }
+        append text [::blesize::magic::paint m2 [expr {$x - $half}] [tcl::mathfunc::min {*}$edges] \
+            [expr {$x + $half}] [tcl::mathfunc::max {*}$edges]]
+    }
+
+    # TRACKS
+    set grow [expr {[track_width] / 2}]
+    dict for {net track} $tracks {
+        lassign $track y x1 x2
+        append text [::blesize::magic::paint m3 $x1 [expr {$y - $grow}] $x2 [expr {$y + $grow}]]
+    }
+
+    # TIES
+    set gate_y [dict get $levels gate]
+    foreach tie $ties {
+        set x [dict get $tie x]
+        append text [::blesize::periphery::mcon $x [expr {$gate_y + 85}]]
+        if {[dict get $tie net] eq "VDD"} {
+            append text [::blesize::magic::paint m1 [expr {$x - 130}] [expr {$gate_y - 75}] [expr {$x + 130}] $height]
+        } else {
+            append text [::blesize::magic::paint m1 [expr {$x - 130}] 0 [expr {$x + 130}] [expr {$gate_y + 245}]]
+        }
+    }
+
+    # WIRES
+    foreach unit $units {
+        if {[dict get $unit kind] ne "wire"} {
+            continue
+        }
+        set x [expr {[dict get $unit offset] + 500}]
+        set y [lindex [dict get $tracks [dict get $unit net]] 0]
+        set floor [wire_floor]
+        set ceiling [wire_ceiling $height]
+        append text [::blesize::magic::paint via2 [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]]
+        append text [::blesize::magic::paint m2 [expr {$x - 140}] [expr {$y - 185}] [expr {$x + 140}] [expr {$y + 185}]]
+        set points [serpentine $x $y $floor $ceiling [dict get $unit length]]
+        foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+            lassign $from ax ay
+            lassign $to bx by
+            append text [::blesize::magic::paint m2 [expr {min($ax, $bx) - 70}] [expr {min($ay, $by) - 70}] \
+                [expr {max($ax, $bx) + 70}] [expr {max($ay, $by) + 70}]]
+        }
+
+        # SHIELDS
+        foreach shield [shields $points $floor] {
+            lassign $shield sx rail
+            if {$rail eq "VSS"} {
+                append text [::blesize::periphery::via1 $sx 300]
+                append text [::blesize::magic::paint m2 [expr {$sx - 70}] 300 [expr {$sx + 70}] [expr {$ceiling - 280}]]
+            } else {
+                set via [expr {$height - 345}]
+                append text [::blesize::magic::paint m1 [expr {$sx - 160}] [expr {$height - 560}] [expr {$sx + 160}] $height]
+                append text [::blesize::periphery::via1 $sx $via]
+                append text [::blesize::magic::paint m2 [expr {$sx - 70}] [expr {$floor + 280}] [expr {$sx + 70}] $via]
+            }
+        }
+    }
+    return $text
+}
+
+# Rails and tap bands on the bottom and top edges, with li1 from every supply contact to its band.
+proc ::blesize::gates::drawing::route_supplies {plan} {
+    dict with plan {}
+    set text [::blesize::periphery::supply_edge bottom $width $height]
+    append text [::blesize::periphery::supply_edge top $width $height]
+    foreach unit $units {
+        if {[dict get $unit kind] eq "wire"} {
+            continue
+        }
+        foreach {row rail} {n VSS p VDD} {
+            set k 0
+            foreach net [dict get $unit nets $row] {
+                if {$net eq $rail} {
+                    lassign [contact_of [dict get $unit rows $row] b$k] x1 y1 x2 y2
+                    if {$row eq "n"} {
+                        append text [::blesize::magic::paint li $x1 0 $x2 $y1]
+                    } else {
+                        append text [::blesize::magic::paint li $x1 $y2 $x2 [expr {$height - 300}]]
+                    }
+                }
+                incr k
+            }
+        }
+    }
+    return $text
+}
+
+proc ::blesize::gates::drawing::mark_wells {plan} {
+    dict with plan {}
+    set lower [dict create type nfet_01v8_lvt y1 [dict get $levels n] y2 [dict get $levels n_top]]
+    set upper [dict create type pfet_01v8_lvt y1 [dict get $levels p] y2 [dict get $levels p_top]]
+    set text [::blesize::magic::paint nwell 0 [expr {[dict get $levels p] - 180}] $width $height]
+    append text [::blesize::periphery::implants $width [list $lower $upper]]
+    append text [::blesize::periphery::lvtn $width $lower $upper]
+    return $text
+}
+
+# Signal ports are labelled on their tracks at the side that the track reaches, supplies on their rails.
+proc ::blesize::gates::drawing::pins {plan} {
+    set height [dict get $plan height]
+    set labels [dict create VDD [list m1 40 [expr {$height - 100}] 180 [expr {$height - 20}]] VSS {m1 40 20 180 100}]
+    foreach port [dict get $plan ports] {
+        if {$port in {VDD VSS}} {
+            continue
+        }
+        lassign [dict get $plan tracks $port] y x1 x2
+        set x [expr {$x1 == 0 ? 40 : $x2 - 280}]
+        dict set labels $port [list m3 $x [expr {$y - 100}] [expr {$x + 240}] [expr {$y + 100}]]
+    }
+    return $labels
+}
+
+proc ::blesize::gates::drawing::label_ports {plan} {
+    return [::blesize::periphery::label_ports [dict get $plan ports] [pins $plan]]
+}
+
+# SCRIPT
+proc ::blesize::gates::layout {cell title ports gates sizes folder} {
+    set plan [drawing::plan $cell $ports $gates [drawing::check_sizes $cell $gates $sizes]]
+    set steps {}
+    foreach step {place_devices connect_gates route_signals route_supplies mark_wells label_ports} {
+        lappend steps [string map {_ " "} $step] [drawing::$step $plan]
+    }
+    return [::blesize::periphery::script $cell $title [dict get $plan width] [dict get $plan height] $steps $folder]
+}

@@ -9,9 +9,11 @@ layout.
 The tool is proven on rf16x8, a register file of 16 words of 8 bits with write ports A and B and two single-ended
 dynamic read ports. Its specification is `signoff/rf16x8.limits.toml`, a copy of the locked file, and
 `signoff/rf16x8.toml` adds rows of our own, such as bitcell_write_time, which holds the bitcell's write time to
-0.35 ns at every corner. So far the bitcell rf_bitcell, the array rf_array of 16 by 8 bitcells, the read
-column heads rf_read_sense and rf_read_latch, and the strip rf_read_heads that places them above the array are
-built and signed off. Every other cell, bench, fault and view of the macro stands in `signoff/pending`.
+0.35 ns at every corner. So far the read half is built and signed off: the bitcell rf_bitcell, the array
+rf_array of 16 by 8 bitcells, the read column heads rf_read_sense and rf_read_latch with their strip
+rf_read_heads above the array, and the read decode, rf_read_predecode, rf_read_wordline with its strip
+rf_read_rows beside the array, and rf_read_control. Every other cell, bench, fault and view of the macro stands in
+`signoff/pending`.
 
 ## Set-up
 
@@ -34,6 +36,7 @@ Other targets:
 | `make crosscheck` | the second-method checks of the hold SNM and write margin on the extracted bitcell at tt_85 |
 | `make coupling` | the read bitline coupling study on the extracted rf_array at tt_85 |
 | `make column` | the column read study on the extracted rf_array and rf_read_heads at every corner, beside blesize's prediction |
+| `make slice` | the read slice, from RCLK and the read addresses to the output pins on the extracted read path, with `signoff sim` at every corner, beside blesize's prediction |
 | `make budget` | the ngspice timing of a generated stand-in netlist of about 3,000 devices |
 | `make clean` | removes build/ |
 
@@ -59,7 +62,7 @@ datasheets.
 
 | Path | Contents |
 |---|---|
-| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell`, `measure droop` |
+| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell`, `measure droop`, `measure slice` |
 | `lib/blesize/` | the Tcl package: spec reader, device table, ngspice runs, xschem and Magic writers, bench measurements |
 | `lib/blesize/cells/` | one sizing and layout recipe for each cell |
 | `spec/rf16x8.spec` | the spec of rf16x8 |
