@@ -2936,12 +2936,18 @@ paint li
 # MARK WELLS
 box values 0.000um 3.080um 53.790um 7.040um
 paint nwell
+set hints {}
 box values 0.000um 0.630um 53.790um 2.790um
-property MASKHINTS_NSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_NSDM {*}$hints
+set hints {}
 box values 0.000um 3.135um 53.790um 6.425um
-property MASKHINTS_PSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_PSDM {*}$hints
+set hints {}
 box values 0.000um 0.575um 53.790um 6.480um
-property MASKHINTS_LVTN {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_LVTN {*}$hints
 
 # LABEL PORTS
 box values 0.040um 0.215um 0.280um 0.415um

@@ -434,24 +434,30 @@ box values 0.000um 3.450um 4.490um 9.240um
 paint nwell
 box values 0.000um 17.360um 4.490um 21.800um
 paint nwell
+set hints {}
 box values 0.000um 0.630um 4.490um 1.940um
-property MASKHINTS_NSDM {*}[box values]
-box values 0.000um 3.505um 4.490um 5.685um
-property MASKHINTS_PSDM {*}[box values]
-box values 0.000um 6.265um 4.490um 9.185um
-property MASKHINTS_PSDM {*}[box values]
+lappend hints {*}[box values]
 box values 0.000um 10.730um 4.490um 12.450um
-property MASKHINTS_NSDM {*}[box values]
+lappend hints {*}[box values]
 box values 0.000um 13.030um 4.490um 17.070um
-property MASKHINTS_NSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_NSDM {*}$hints
+set hints {}
+box values 0.000um 3.505um 4.490um 5.685um
+lappend hints {*}[box values]
+box values 0.000um 6.265um 4.490um 9.185um
+lappend hints {*}[box values]
 box values 0.000um 17.415um 4.490um 21.100um
-property MASKHINTS_PSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_PSDM {*}$hints
+set hints {}
 box values 0.000um 0.575um 4.490um 5.740um
-property MASKHINTS_LVTN {*}[box values]
+lappend hints {*}[box values]
 box values 0.000um 6.210um 4.490um 12.505um
-property MASKHINTS_LVTN {*}[box values]
+lappend hints {*}[box values]
 box values 0.000um 12.975um 4.490um 21.155um
-property MASKHINTS_LVTN {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_LVTN {*}$hints
 
 # LABEL PORTS
 box values 0.040um 2.820um 0.180um 2.960um

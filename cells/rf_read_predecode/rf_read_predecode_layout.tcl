@@ -1802,12 +1802,18 @@ paint li
 # MARK WELLS
 box values 0.000um 2.850um 27.010um 6.810um
 paint nwell
+set hints {}
 box values 0.000um 0.630um 27.010um 2.560um
-property MASKHINTS_NSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_NSDM {*}$hints
+set hints {}
 box values 0.000um 2.905um 27.010um 6.195um
-property MASKHINTS_PSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_PSDM {*}$hints
+set hints {}
 box values 0.000um 0.575um 27.010um 6.250um
-property MASKHINTS_LVTN {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_LVTN {*}$hints
 
 # LABEL PORTS
 box values 0.040um 0.215um 0.280um 0.415um

@@ -156,12 +156,18 @@ paint li
 # MARK WELLS
 box values 0.000um 2.390um 4.490um 5.880um
 paint nwell
+set hints {}
 box values 0.000um 0.630um 4.490um 1.300um
-property MASKHINTS_NSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_NSDM {*}$hints
+set hints {}
 box values 0.000um 2.445um 4.490um 5.265um
-property MASKHINTS_PSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_PSDM {*}$hints
+set hints {}
 box values 0.000um 0.575um 4.490um 5.320um
-property MASKHINTS_LVTN {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_LVTN {*}$hints
 
 # LABEL PORTS
 box values 0.040um 1.780um 0.180um 1.920um

@@ -250,10 +250,14 @@ paint li
 # MARK WELLS
 box values 0.000um 3.595um 4.970um 6.740um
 paint nwell
+set hints {}
 box values 0.000um 0.485um 4.970um 2.965um
-property MASKHINTS_NSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_NSDM {*}$hints
+set hints {}
 box values 0.000um 3.650um 4.970um 5.680um
-property MASKHINTS_PSDM {*}[box values]
+lappend hints {*}[box values]
+property MASKHINTS_PSDM {*}$hints
 set hints {}
 box values 0.140um 0.430um 4.970um 3.020um
 lappend hints {*}[box values]

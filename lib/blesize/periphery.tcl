@@ -362,26 +362,49 @@ proc ::blesize::periphery::edge_reach {side} {
 # WELLS AND IMPLANTS
 # Magic derives implants and LVTN cell by cell, so abutted cells would leave gaps under the spacing
 # rules at every boundary. Each is therefore also given as a band from edge to edge of the cell.
-# The corners go to the property as separate words, because Magic 8.3 saves a hint given as one
-# word empty.
+# Magic keeps one MASKHINTS property for each layer, so all the boxes of a layer go into one property; a
+# second property of the layer would replace the first. The corners go to the property as separate words,
+# because Magic 8.3 saves a hint given as one word empty.
+proc ::blesize::periphery::mask_hints {layer boxes} {
+    set text "set hints {}\n"
+    foreach box $boxes {
+        append text [::blesize::magic::box {*}$box] "lappend hints {*}\[box values\]\n"
+    }
+    append text "property MASKHINTS_$layer {*}\$hints\n"
+    return $text
+}
+
 proc ::blesize::periphery::mask_hint {layer x1 y1 x2 y2} {
-    return "[::blesize::magic::box $x1 $y1 $x2 $y2]property MASKHINTS_$layer {*}\[box values\]\n"
+    return [mask_hints $layer [list [list $x1 $y1 $x2 $y2]]]
 }
 
 # The implant of each row, nfet or pfet, as a band from edge to edge round it.
 proc ::blesize::periphery::implants {width rows} {
     set grow [::blesize::magic::rule implant_enclosure]
-    set text ""
+    set boxes [dict create NSDM {} PSDM {}]
     foreach row $rows {
         set layer [expr {[dict get $row type] eq "nfet_01v8_lvt" ? "NSDM" : "PSDM"}]
-        append text [mask_hint $layer 0 [expr {[dict get $row y1] - $grow}] $width [expr {[dict get $row y2] + $grow}]]
+        dict lappend boxes $layer [list 0 [expr {[dict get $row y1] - $grow}] $width [expr {[dict get $row y2] + $grow}]]
+    }
+    set text ""
+    dict for {layer list} $boxes {
+        if {[llength $list]} {
+            append text [mask_hints $layer $list]
+        }
     }
     return $text
 }
 
-# One LVTN band round the gates of the rows from lower to upper.
-proc ::blesize::periphery::lvtn {width lower upper} {
-    return [mask_hint LVTN 0 [expr {[dict get $lower y1] - 180}] $width [expr {[dict get $upper y2] + 180}]]
+# An LVTN band round the gates of each pair of rows, from the lower to the upper, all in one property.
+proc ::blesize::periphery::lvtn {width args} {
+    if {[llength $args] == 0 || [llength $args] % 2} {
+        error "lvtn takes pairs of a lower and an upper row"
+    }
+    set boxes {}
+    foreach {lower upper} $args {
+        lappend boxes [list 0 [expr {[dict get $lower y1] - 180}] $width [expr {[dict get $upper y2] + 180}]]
+    }
+    return [mask_hints LVTN $boxes]
 }
 
 # PORTS

@@ -379,9 +379,7 @@ proc ::blesize::rf_read_latch::drawing::mark_wells {plan} {
     set text [::blesize::magic::paint nwell 0 [expr {[dict get $p1 y1] - 180}] $width [expr {[dict get $p2 y2] + 180}]]
     append text [::blesize::magic::paint nwell 0 [expr {[dict get $p3 y1] - 180}] $width $height]
     append text [::blesize::periphery::implants $width [list $n1 $p1 $p2 $n2 $n3 $p3]]
-    foreach {lower upper} [list $n1 $p1 $p2 $n2 $n3 $p3] {
-        append text [::blesize::periphery::lvtn $width $lower $upper]
-    }
+    append text [::blesize::periphery::lvtn $width $n1 $p1 $p2 $n2 $n3 $p3]
     return $text
 }
 

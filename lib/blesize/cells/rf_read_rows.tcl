@@ -144,7 +144,7 @@ proc ::blesize::rf_read_rows::join_bands {plan tile words} {
             lappend boxes [place_box $tile $word [list $width $y1 [expr {$width + [::blesize::rf_read_wordline::drawing::lvtn_inset]}] $y2]]
         }
     }
-    return [::blesize::rf_read_wordline::drawing::hints LVTN $boxes]
+    return [::blesize::periphery::mask_hints LVTN $boxes]
 }
 
 # PINS

@@ -283,17 +283,6 @@ proc ::blesize::rf_read_wordline::drawing::route_supplies {plan} {
     return $text
 }
 
-# Mask hints of one layer from several boxes. Magic keeps one MASKHINTS property for each layer, so all the
-# boxes go into it together.
-proc ::blesize::rf_read_wordline::drawing::hints {layer boxes} {
-    set text "set hints {}\n"
-    foreach box $boxes {
-        append text [::blesize::magic::box {*}$box] "lappend hints {*}\[box values\]\n"
-    }
-    append text "property MASKHINTS_$layer {*}\$hints\n"
-    return $text
-}
-
 # The LVTN bands round the nfet column and the pfet row, as {y1 y2}. rf_array's LVTN ends at least 240 nm
 # inside its right edge, so the bands start 140 nm inside the cell's left edge, a LVTN space off it; the
 # strip joins them across the boundary between the ports.
@@ -316,7 +305,7 @@ proc ::blesize::rf_read_wordline::drawing::mark_wells {plan} {
     set text [::blesize::magic::paint nwell 0 [expr {$pbottom - 180}] $width $height]
     append text [::blesize::periphery::mask_hint NSDM 0 [expr {$bottom - $grow}] $width [expr {$ntop + $grow}]]
     append text [::blesize::periphery::mask_hint PSDM 0 [expr {$pbottom - $grow}] $width [expr {$ptop + $grow}]]
-    append text [hints LVTN [lmap band [lvtn_bands $plan] {list [lvtn_inset] [lindex $band 0] $width [lindex $band 1]}]]
+    append text [::blesize::periphery::mask_hints LVTN [lmap band [lvtn_bands $plan] {list [lvtn_inset] [lindex $band 0] $width [lindex $band 1]}]]
     return $text
 }
 
