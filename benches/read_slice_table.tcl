@@ -29,13 +29,14 @@ proc ::blesize::slice::table_main {argv} {
 
     puts "read slice on the extracted cells, from [dict get $options -runs]"
     puts ""
-    puts "| Corner | Access (ns) | Predicted (ns) | Error | Least access (ns) | Reads | Errors |"
-    puts "|---|---|---|---|---|---|---|"
+    puts "| Corner | Access (ns) | Predicted (ns) | Error | Least access (ns) | Reads | Errors | Largest stray (mV) |"
+    puts "|---|---|---|---|---|---|---|---|"
     dict for {name result} $results {
         set access [dict get $result access_ns]
         set guess [expr {[dict get $predicted $name access] * 1e9}]
-        puts [format "| %s | %.3f | %.3f | %+.0f%% | %.3f | %d | %d |" $name $access $guess \
-            [expr {100 * ($guess / $access - 1)}] [dict get $result access_min_ns] [dict get $result reads] [dict get $result errors]]
+        puts [format "| %s | %.3f | %.3f | %+.0f%% | %.3f | %d | %d | %.0f |" $name $access $guess \
+            [expr {100 * ($guess / $access - 1)}] [dict get $result access_min_ns] [dict get $result reads] \
+            [dict get $result errors] [dict get $result stray_peak_mv]]
     }
     puts ""
     puts "| Corner | RCLK_D (ns) | Predicted | Word clock, domino and driver (ns) | Predicted | Bitline and sense (ns) | Predicted | Latch and buffer (ns) | Predicted |"

@@ -175,10 +175,14 @@ test slice-3.2 {a pulse of 0.301 V on an unaddressed word is a stray pulse} -bod
     list [dict get $result errors] [dict get $result error_list]
 } -result {1 {{cycle 1 at 8.000 ns, port 0: stray pulse of 0.301 V on rwl0_3}}}
 
-test slice-3.3 {a pulse of 0.299 V on an unaddressed word is no error} -body {
+test slice-3.3 {a pulse of 0.299 V on an unaddressed word is no error, and is the largest excursion} -body {
     set result [measure stray_under.txt]
-    list [dict get $result errors] [dict get $result error_list]
-} -result {0 {}}
+    list [dict get $result errors] [dict get $result error_list] [format %.1f [dict get $result stray_peak_mv]]
+} -result {0 {} 299.0}
+
+test slice-3.7 {the largest excursion of an unaddressed wordline is 0 where none moves} -body {
+    dict get [measure good.txt] stray_peak_mv
+} -result 0.0
 
 test slice-3.4 {an addressed wordline that stays low is a missing pulse} -body {
     set result [measure missing_pulse.txt]
@@ -360,7 +364,7 @@ proc bench_folder {name {stuck {}}} {
 test slice-5.1 {blesize measure slice prints the figures for the bench's schedule, 22 reads} -body {
     exec [info nameofexecutable] [file join $root bin blesize] measure slice [bench_folder entry]
 } -result [join {
-    "access_ns = 2.5000" "access_min_ns = 2.5000" "reads = 22" "errors = 0" "step_rclkd_ns = 0.2000"
+    "access_ns = 2.5000" "access_min_ns = 2.5000" "reads = 22" "errors = 0" "stray_peak_mv = 0.0" "step_rclkd_ns = 0.2000"
     "step_word_ns = 0.4000" "step_bitline_ns = 0.3000" "step_latch_ns = 1.6000"
 } \n]
 

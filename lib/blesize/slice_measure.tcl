@@ -178,6 +178,7 @@ proc ::blesize::slice::measure {path schedule words bits} {
     check_clock $path $schedule $times [dict get $curve rclk] $half
 
     set problems {}
+    set stray_peak 0.0
     set accesses {}
     set slowest_zero {}
     set reads 0
@@ -207,6 +208,7 @@ proc ::blesize::slice::measure {path schedule words bits} {
                     continue
                 }
                 set peak [tcl::mathfunc::max {*}$span_values]
+                set stray_peak [expr {max($stray_peak, $peak)}]
                 if {$peak >= $stray_share * $rail} {
                     lappend problems "$where, port $port: stray pulse of [format %.3f $peak] V on $name"
                 }
@@ -281,7 +283,7 @@ proc ::blesize::slice::measure {path schedule words bits} {
     return [dict create \
         access_ns [lindex $largest 0] access_read [read_place $largest] \
         access_min_ns [lindex $smallest 0] access_min_read [read_place $smallest] \
-        reads $reads errors [llength $problems] error_list $problems \
+        reads $reads errors [llength $problems] error_list $problems stray_peak_mv [expr {1000 * $stray_peak}] \
         step_rclkd_ns $rclkd step_word_ns $word_step step_bitline_ns $bitline step_latch_ns $latch \
         step_read [read_place [lrange $slowest_zero 0 3]]]
 }
@@ -302,6 +304,7 @@ proc ::blesize::measure_slice {folder {words 16} {bits 8}} {
     puts [format "access_min_ns = %.4f" [dict get $result access_min_ns]]
     puts "reads = [dict get $result reads]"
     puts "errors = [dict get $result errors]"
+    puts [format "stray_peak_mv = %.1f" [dict get $result stray_peak_mv]]
     foreach key {step_rclkd_ns step_word_ns step_bitline_ns step_latch_ns} {
         puts [format "$key = %.4f" [dict get $result $key]]
     }

@@ -233,3 +233,11 @@ on 8 cores, over the plan's 20 minutes of wall time. The unit tests took 2.0 min
 bitcell's sizing from scratch 849 s on one core, the column's 32 s, and `signoff run` about 6 minutes, with 180 s
 for the spec rows and 152 s for the faults. The bitcell's sizing is the item to shorten first, since it runs on one
 core while the other seven wait.
+
+With the read decode, `make` also sizes rf_read_predecode, rf_read_wordline and rf_read_control (about 20 s,
+most of it blesize's prediction of the read path at ten corners) and builds the three cells and the strip
+rf_read_rows, and signoff checks nine cells. `.ci/run` on a clean clone of 82e6c10 with an empty
+HOME took 13.4 minutes of wall time and 26 CPU-minutes on 8 cores: the unit tests, the bitcell's sizing from
+scratch in 474 s, drc, lvs and pex of the nine cells in 9, 5 and 5 s, the spec rows in 90 s and the faults in
+94 s. The read slice is outside CI: `signoff sim signoff/rf16x8.toml read_slice` at the ten corners took 4.5
+minutes of wall time and 22 CPU-minutes on 8 cores, about 2.2 CPU-minutes a corner for its 2,225 transistors.

@@ -320,7 +320,8 @@ check holds the committed copy to it.
 
 `blesize measure slice` reads the waveforms. For each read it checks the latched value of every bit against the
 stored word, that the addressed wordline rose, and that no other wordline of the port rose past 25% of VDD
-anywhere in the cycle; each miss counts in `errors`. `access_ns` is the largest time from RCLK's rise, which is
+anywhere in the cycle; each miss counts in `errors`, and `stray_peak_mv` is the largest excursion of an
+unaddressed wordline. `access_ns` is the largest time from RCLK's rise, which is
 the address edge in phase A, to the 50% point of an output's last transition in the cycle, and `access_min_ns`
 the smallest. The measurement also splits the slowest read of a 0 into its steps: RCLK to RCLK_D, RCLK_D to the
 wordline, the wordline to the sense output, and the sense output to the pin.
@@ -331,21 +332,23 @@ wordline, the wordline to the sense output, and the sense output to the pin.
 `tclsh benches/read_slice_table.tcl`, which measures each run again and sets blesize's prediction from the sizing
 of `make` beside it. The tables below come from those two commands, run after `make views`.
 
-| Corner | Access (ns) | Predicted (ns) | Prediction error | Least access (ns) | Reads | Errors |
-|---|---|---|---|---|---|---|
-| tt_m40 | 2.132 | 1.631 | -23% | 1.581 | 22 | 0 |
-| tt_85 | 2.354 | 1.740 | -26% | 1.736 | 22 | 0 |
-| ss_m40 | 2.730 | 2.163 | -21% | 2.047 | 22 | 0 |
-| ss_85 | 2.911 | 2.234 | -23% | 2.111 | 22 | 0 |
-| ff_m40 | 1.719 | 1.262 | -27% | 1.282 | 22 | 0 |
-| ff_85 | 1.921 | 1.396 | -27% | 1.426 | 22 | 0 |
-| sf_m40 | 2.218 | 1.685 | -24% | 1.740 | 22 | 0 |
-| sf_85 | 2.305 | 1.686 | -27% | 1.761 | 22 | 0 |
-| fs_m40 | 2.286 | 1.763 | -23% | 1.616 | 22 | 0 |
-| fs_85 | 2.520 | 1.969 | -22% | 1.812 | 22 | 0 |
+| Corner | Access (ns) | Predicted (ns) | Prediction error | Least access (ns) | Reads | Errors | Largest stray (mV) |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 2.132 | 1.631 | -23% | 1.581 | 22 | 0 | 66 |
+| tt_85 | 2.354 | 1.740 | -26% | 1.736 | 22 | 0 | 63 |
+| ss_m40 | 2.730 | 2.163 | -21% | 2.047 | 22 | 0 | 56 |
+| ss_85 | 2.911 | 2.234 | -23% | 2.111 | 22 | 0 | 66 |
+| ff_m40 | 1.719 | 1.262 | -27% | 1.282 | 22 | 0 | 51 |
+| ff_85 | 1.921 | 1.396 | -27% | 1.426 | 22 | 0 | 62 |
+| sf_m40 | 2.218 | 1.685 | -24% | 1.740 | 22 | 0 | 46 |
+| sf_85 | 2.305 | 1.686 | -27% | 1.761 | 22 | 0 | 54 |
+| fs_m40 | 2.286 | 1.763 | -23% | 1.616 | 22 | 0 | 82 |
+| fs_85 | 2.520 | 1.969 | -22% | 1.812 | 22 | 0 | 73 |
 
 Every read latched its word, with no stray wordline pulse, at every corner, including the read after the idle
-and the reads of phase B with the address changing as RCLK falls and the write bitlines toggling. The slowest
+and the reads of phase B with the address changing as RCLK falls and the write bitlines toggling. The largest
+excursion of any unaddressed wordline in any cycle (`stray_peak_mv`) is 46 to 82 mV, against the 300 mV that
+counts as a stray pulse. The slowest
 corner is ss_85 at 2.911 ns, 89 ps inside the 3.0 ns of specification row 2. That row is judged on the macro's
 pattern later; the slice shows that the read path as designed can meet it.
 
