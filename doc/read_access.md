@@ -62,7 +62,7 @@ RCLK_D is RCLK through a copy of a predecoder's slowest path: the receiver, the 
 on its input next to the rail, and the line driver. The copy's driver carries four word gates and a replica of
 the predecoded line, a metal2 line as long as the array, folded, with a supply line 200 nm off each side as the
 line has its neighbours in the strip. RCLK_D also carries the inputs of the clock paths, so it rises after a
-predecoded line would. In the extraction of signoff's run (`signoff run signoff/rf16x8.toml --only pex`) RCLK_D
+predecoded line would. In the extraction of `signoff run signoff/rf16x8.toml --only drc,lvs,pex,rebuilt` RCLK_D
 has 34.7 fF of wire, the replica and the tracks to the clock paths, against 28.7 fF on a predecoded line of the
 strip. Each port then has its own three clocks:
 
@@ -106,7 +106,8 @@ blesize sizes the decode by logical effort at ss_85 from its device table:
 | rf_read_wordline | precharge, keeper | 0.42 / 0.35, 0.42 / 1.0 |
 | rf_read_predecode | receiver, second inverter | pfet 3.04, nfet 1.68; pfet 2.13, nfet 1.18 |
 | rf_read_predecode | NAND, line driver | pfets 2.05, nfets 2.26; pfet 4.83, nfet 2.66 |
-| rf_read_control | word clock NAND and inverter | pfets 2.47, nfets 2.72; see the size report |
+| rf_read_control | word clock NAND and inverter | pfets 2.47, nfets 2.72; pfet 8.86, nfet 4.89 |
+| rf_read_control | latch clock inverters | pfet 1.52, nfet 0.84; pfet 4.51, nfet 2.49 |
 | rf_read_control | precharge enable NAND | pfets 2.47, nfets 2.72 |
 
 RCLK drives 32 fF of gates in the control, four inputs of 8 fF.
