@@ -170,6 +170,22 @@ test control-1.2 {the copy of the predecoder in the control has the predecoder's
 } -result {1 1 1}
 
 # PREDICTION
+test predict-1.2 {the decode times run with three word clock inverters, four latch clock inverters and two margin inverters} -body {
+    set overrides {margin_stages 2}
+    set result [::blesize::read_path::size $spec $table $bitcell $sense $latch $overrides]
+    dict set result gates [::blesize::rf_read_control::gates {margin 2 word 3 latch 4 precharge 2} 100]
+    dict set result notes control stages {margin 2 word 3 latch 4 precharge 2}
+    set control [dict get $result control]
+    foreach name {word0drv2 word0drv3 latch0drv3 latch0drv4 word1drv2 word1drv3 latch1drv3 latch1drv4 pre0drv1 pre0drv2 pre1drv1 pre1drv2} {
+        foreach suffix {n p} {
+            dict set control ${name}_$suffix [expr {$suffix eq "n" ? {w 1.0 l 0.15} : {w 2.0 l 0.35}}]
+        }
+    }
+    dict set result control $control
+    set times [::blesize::read_path::decode_times $entry $bitcell $sense $latch $result]
+    expr {[dict get $times rclkd] < [dict get $times word_clock] && [dict get $times word_clock] < [dict get $times wordline]}
+} -result 1
+
 test predict-1.1 {the slowest corner is the one of the largest access, in either order} -body {
     list [::blesize::read_path::slowest {a {access 2e-9} b {access 3e-9}}] [::blesize::read_path::slowest {b {access 3e-9} a {access 2e-9}}]
 } -result {{b 3e-9} {b 3e-9}}

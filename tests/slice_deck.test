@@ -74,7 +74,7 @@ test slice-deck-1.4 {phase B follows the idle and changes its addresses as RCLK 
 
 # SOURCES
 test slice-deck-2.1 {a source's edges take 0.2 ns from 10 to 90%, 0.25 ns from rail to rail, about the change} -body {
-    ::blesize::slice::pwl 0 {1.0 5.0} 0.2
+    ::blesize::column::pwl 0 {{vdd}} 0 {1.0 5.0} 0.2
 } -result {PWL(0 0 0.8750n 0 1.1250n {vdd} 4.8750n {vdd} 5.1250n 0)}
 
 test slice-deck-2.2 {an address bit changes only where the next word differs in it} -body {

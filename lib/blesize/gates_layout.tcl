@@ -30,7 +30,7 @@ proc ::blesize::gates::drawing::needed {sizes device} {
 
 # A device split over the columns of its input, or over fewer where a finger would fall under the kit's least
 # width, as a dict of finger -> {w l}.
-proc ::blesize::gates::drawing::split {sizes device columns} {
+proc ::blesize::gates::drawing::fingered {sizes device columns} {
     set count [expr {min($columns, [dict get $sizes $device w] / 420)}]
     return [::blesize::periphery::finger_gates $sizes $device $count]
 }
@@ -68,8 +68,8 @@ proc ::blesize::gates::drawing::alternate {count first fingers even odd} {
 
 proc ::blesize::gates::drawing::inverter {name in out sizes} {
     set count [expr {max([needed $sizes ${name}_n], [needed $sizes ${name}_p])}]
-    set n [split $sizes ${name}_n $count]
-    set p [split $sizes ${name}_p $count]
+    set n [fingered $sizes ${name}_n $count]
+    set p [fingered $sizes ${name}_p $count]
     set columns [fill [fill [blank [lrepeat $count $in]] n 0 $n] p 0 $p]
     set nets [dict create n [alternate $count 0 $n VSS $out] p [alternate $count 0 $p VDD $out]]
     return [dict create kind inv name $name columns $columns nets $nets fingers [dict merge $n $p] \
@@ -83,10 +83,10 @@ proc ::blesize::gates::drawing::nand {name a b out sizes} {
     set middle [string toupper $name]_S
     set count_a [expr {max([needed $sizes ${name}_na], [needed $sizes ${name}_pa])}]
     set count_b [expr {max([needed $sizes ${name}_nb], [needed $sizes ${name}_pb])}]
-    set na [split $sizes ${name}_na $count_a]
-    set pa [split $sizes ${name}_pa $count_a]
-    set nb [split $sizes ${name}_nb $count_b]
-    set pb [split $sizes ${name}_pb $count_b]
+    set na [fingered $sizes ${name}_na $count_a]
+    set pa [fingered $sizes ${name}_pa $count_a]
+    set nb [fingered $sizes ${name}_nb $count_b]
+    set pb [fingered $sizes ${name}_pb $count_b]
     set count [expr {$count_a + $count_b}]
     set first [expr {$count_a - [dict size $na]}]
     set columns [blank [concat [lrepeat $count_a $a] [lrepeat $count_b $b]]]
@@ -120,7 +120,7 @@ proc ::blesize::gates::drawing::load {name in types sizes} {
     foreach type $types {
         set row [string index $type 0]
         set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
-        set these [split $sizes ${name}_$row $count]
+        set these [fingered $sizes ${name}_$row $count]
         set columns [fill $columns $row 0 $these]
         dict set nets $row [alternate $count 0 $these $rail $rail]
         set fingers [dict merge $fingers $these]

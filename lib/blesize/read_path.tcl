@@ -502,14 +502,21 @@ proc ::blesize::read_path::decode_times {entry bitcell sense latch result} {
     set start [expr {2 * $edge}]
     set sources [dict create VDD $vdd VSS 0.0 RCLK [::blesize::transient::ramp $start $edge 0.0 $vdd]]
     set initial [dict create C1 $vdd C2 0.0 C3 $vdd C4 0.0 COPY_S 0.0 RD 0.0 WORD0_0 $vdd WORD0_S 0.0 \
-        WCLK0 0.0 LATCH0_1 $vdd RCLKD0 0.0 N $vdd S1 $vdd S2 $vdd RWL 0.0]
+        WCLK0 0.0 RCLKD0 0.0 N $vdd S1 $vdd S2 $vdd RWL 0.0]
     if {$copy eq "RD"} {
         dict unset initial C4
     }
-    set level 0.0
-    for {set stage 1} {$stage < [dict get $result notes control stages margin]} {incr stage} {
-        set level [expr {$vdd - $level}]
-        dict set initial MARGIN_$stage $level
+
+    # CHAINS AT REST
+    # Each inner net of an inverter chain stands at the opposite level of the net before it, RCLK being low.
+    set stages [dict get $result notes control stages]
+    foreach {stem first count} [list MARGIN 0.0 [dict get $stages margin] WORD0 $vdd [dict get $stages word] \
+            LATCH0 0.0 [dict get $stages latch]] {
+        set level $first
+        for {set stage 1} {$stage < $count} {incr stage} {
+            set level [expr {$vdd - $level}]
+            dict set initial ${stem}_$stage $level
+        }
     }
     set half [expr {$vdd / 2}]
     set watches [list [list RCLK $half rise] [list RD $half rise] [list WCLK0 $half rise] [list RWL $half rise] \

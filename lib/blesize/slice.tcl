@@ -57,20 +57,6 @@ proc ::blesize::slice::stop {} {
 }
 
 # DECK
-# The points of a two-level waveform that starts at start_high and changes at the given 50% times, each edge
-# taking edge ns from 10 to 90%, so 1.25 edge from rail to rail. Times in ns.
-proc ::blesize::slice::pwl {start_high changes edge} {
-    set full [expr {$edge / 0.8}]
-    set level [expr {$start_high ? "{vdd}" : "0"}]
-    set points [list 0 $level]
-    foreach time $changes {
-        lappend points [format %.4fn [expr {$time - $full / 2}]] $level
-        set level [expr {$level eq "0" ? "{vdd}" : "0"}]
-        lappend points [format %.4fn [expr {$time + $full / 2}]] $level
-    }
-    return "PWL([join $points])"
-}
-
 # A port's address bits over the schedule: the first word stands from the start, and each later word's bits
 # change at its cycle's change time.
 proc ::blesize::slice::address_changes {cycles port bit} {
@@ -85,14 +71,6 @@ proc ::blesize::slice::address_changes {cycles port bit} {
         }
     }
     return [list $first $changes]
-}
-
-proc ::blesize::slice::bus {name count} {
-    set nets {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend nets ${name}_$index
-    }
-    return $nets
 }
 
 # A netlist line folded into continuation lines of at most 110 characters.
@@ -155,11 +133,11 @@ proc ::blesize::slice::deck {words bits} {
     foreach cycle $cycles {
         lappend rises [dict get $cycle rise] [dict get $cycle fall]
     }
-    lappend lines {*}[fold [list Vrclk rclk 0 {*}[split [pwl 0 $rises $edge]]]]
+    lappend lines {*}[fold [list Vrclk rclk 0 {*}[split [::blesize::column::pwl 0 {{vdd}} 0 $rises $edge]]]]
     foreach port {0 1} {
         for {set bit 0} {$bit < 4} {incr bit} {
             lassign [address_changes $cycles $port $bit] first changes
-            lappend lines {*}[fold [list Vr${port}_addr_$bit r${port}_addr_$bit 0 {*}[split [pwl $first $changes $edge]]]]
+            lappend lines {*}[fold [list Vr${port}_addr_$bit r${port}_addr_$bit 0 {*}[split [::blesize::column::pwl 0 {{vdd}} $first $changes $edge]]]]
         }
     }
 

@@ -70,10 +70,6 @@ proc ::blesize::slice::first_rising {times values level} {
     return ""
 }
 
-proc ::blesize::slice::nanoseconds {seconds} {
-    return [format %.3f [expr {$seconds * 1e9}]]
-}
-
 # SCHEDULE
 # Each cycle's window in seconds as start, sample and end, from its RCLK rise to the next. The deck runs one
 # period past the last rise, so the last window, which runs to the file's end, must be as long as the
@@ -114,11 +110,11 @@ proc ::blesize::slice::windows {path schedule words times} {
         set reach [dict get [lindex $schedule end] fall]
     }
     if {[lindex $times 0] >= [lindex $rises 0] * 1e-9} {
-        error "$path: the file starts at [nanoseconds [lindex $times 0]] ns, not before the first RCLK rise at\
+        error "$path: the file starts at [::blesize::measure::nanoseconds [lindex $times 0]] ns, not before the first RCLK rise at\
                [format %.3f [lindex $rises 0]] ns"
     }
     if {[lindex $times end] < ($reach - $time_within) * 1e-9} {
-        error "$path: the file ends at [nanoseconds [lindex $times end]] ns, before the schedule's last window\
+        error "$path: the file ends at [::blesize::measure::nanoseconds [lindex $times end]] ns, before the schedule's last window\
                ends at [format %.3f $reach] ns"
     }
 
@@ -152,7 +148,7 @@ proc ::blesize::slice::check_clock {path schedule times levels half} {
     foreach time $rises cycle $schedule {
         set rise [dict get $cycle rise]
         if {abs($time * 1e9 - $rise) > $time_within} {
-            error "$path: rclk rises at [nanoseconds $time] ns in cycle $index, the schedule says [format %.3f $rise] ns"
+            error "$path: rclk rises at [::blesize::measure::nanoseconds $time] ns in cycle $index, the schedule says [format %.3f $rise] ns"
         }
         incr index
     }
