@@ -7,7 +7,7 @@ ARRAY_VIEWS := rf_array.sch rf_array.sym rf_array.spice rf_array_layout.tcl
 LEAF_CELLS := rf_read_sense rf_read_latch rf_read_wordline rf_read_predecode rf_read_control
 STRIPS := rf_read_heads rf_read_rows
 
-.PHONY: all test unit signoff views mc crosscheck coupling column slice budget clean
+.PHONY: all test unit signoff views mc crosscheck coupling column slice budget sizing clean
 
 all:
 	$(TCLSH) bin/blesize build --spec $(SPEC) --build $(BUILD)
@@ -61,6 +61,10 @@ column: all
 slice: all
 	signoff sim $(CONFIG) read_slice
 	$(TCLSH) benches/read_slice_table.tcl
+
+# The bitcell's sizing from scratch, timed, outside CI.
+sizing:
+	$(TCLSH) benches/sizing_time.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -138,7 +138,7 @@ test bitcell-4.1 {the wordline pulse has its 50% width, also as a triangle below
 
 test bitcell-4.2 {a gate below its threshold loads the body, an open channel splits half and half, a saturated one goes to the source} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
-    set device [list nfet 1.0 1.0 0.0 [dict get $entry nfet cv] 0.0 [dict get $entry nfet vt]]
+    set device [lreplace [::blesize::rf_bitcell::gate_device $entry nfet 1.0 1.0 0.0] end end 0.0]
     lassign [::blesize::rf_bitcell::gate_caps $device 0.0 0.0 0.0] s0 d0 b0
     lassign [::blesize::rf_bitcell::gate_caps $device 1.2 0.0 0.0] s1 d1 b1
     lassign [::blesize::rf_bitcell::gate_caps $device 1.0 1.2 0.0] s2 d2 b2
@@ -156,5 +156,143 @@ test bitcell-4.4 {a write that no pulse completes has no write time} -body {
     set weak [changed [changed $sizes wa_p w 0.42] fb_n l 0.15]
     ::blesize::rf_bitcell::write_time $entry [changed $weak wa_p l 2.0] A 1 [::blesize::rf_bitcell::defaults]
 } -result Inf
+
+# SEARCHES
+# The plain searches that the margin, the write time and the feedback search stand for, as they were written
+# before the grid searches replaced them.
+proc plain_margin {entry sizes port data shifts} {
+    set vdd [dict get $entry vdd]
+    set drive [expr {$data == 1 ? $vdd : 0.0}]
+    set idle [expr {$data == 1 ? 0.0 : $vdd}]
+    set stretch {}
+    foreach {vq vqb} [::blesize::rf_bitcell::span $entry $sizes $data $shifts] {
+        lappend stretch $vq [::blesize::rf_bitcell::feedback_current $entry $sizes $vq $vqb $shifts]
+    }
+    if {[::blesize::rf_bitcell::least_net $entry $sizes $port $data $drive $shifts $stretch] <= 0} {
+        return -0.001
+    }
+    set low $drive
+    set high $idle
+    for {set i 0} {$i < 12} {incr i} {
+        set vbl [expr {($low + $high) / 2}]
+        if {[::blesize::rf_bitcell::least_net $entry $sizes $port $data $vbl $shifts $stretch] > 0} {
+            set low $vbl
+        } else {
+            set high $vbl
+        }
+    }
+    return [expr {abs($drive - ($low + $high) / 2)}]
+}
+
+proc plain_write_time {entry sizes data settings shifts} {
+    set vdd [dict get $entry vdd]
+    set ramp [expr {[dict get $settings edge_ns] * 1e-9 / 0.8}]
+    set setup [::blesize::rf_bitcell::write_setup $entry $sizes A $data $settings $shifts]
+    set q [expr {$data == 1 ? 0.0 : $vdd}]
+    set held [::blesize::rf_bitcell::write_path $setup $data 1.0 $ramp 0.0 $q [expr {$vdd - $q}] 1]
+    set end [lindex $held end 0]
+    set low 0.0
+    set high $end
+    if {![::blesize::rf_bitcell::pulse_writes $setup $data $ramp $held $ramp]} {
+        set low $ramp
+    } else {
+        set high $ramp
+    }
+    while {$high - $low > 1e-12} {
+        set middle [expr {($low + $high) / 2}]
+        if {[::blesize::rf_bitcell::pulse_writes $setup $data $ramp $held $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+test bitcell-5.1 {the margin is the one a plain 12-step bisection finds, for both ports, both writes and moved thresholds} -body {
+    set table [::blesize::devices::table [two_corners] $scratch]
+    set found {}
+    foreach corner {tt_85 ss_m40} {
+        set entry [dict get $table $corner]
+        foreach port {A B} {
+            foreach data {1 0} {
+                foreach shifts {{} {fb_n 0.02 wa_p -0.03}} {
+                    lappend found [expr {[::blesize::rf_bitcell::margin $entry $sizes $port $data $shifts] == [plain_margin $entry $sizes $port $data $shifts]}]
+                }
+            }
+        }
+    }
+    set weak [changed [changed [changed $sizes wa_p w 0.42] fb_n l 0.15] wa_p l 2.0]
+    list [llength $found] [lsort -unique $found] [::blesize::rf_bitcell::margin [dict get $table tt_85] $weak A 1] \
+        [plain_margin [dict get $table tt_85] $weak A 1 {}]
+} -result {16 1 -0.001 -0.001}
+
+test bitcell-5.2 {the write time is the plain bisection's with no hint, a close hint and a hint far off either way} -body {
+    set table [::blesize::devices::table [two_corners] $scratch]
+    set settings [::blesize::rf_bitcell::defaults]
+    set entry [dict get $table ss_m40]
+    set plain [plain_write_time $entry $sizes 1 $settings {}]
+    lassign [::blesize::rf_bitcell::timed_write $entry $sizes A 1 $settings {} {}] first split
+    set found [list [expr {$first == $plain}]]
+    foreach hint [list $split [expr {$split - 0.3}] [expr {$split + 0.3}]] {
+        lappend found [expr {[lindex [::blesize::rf_bitcell::timed_write $entry $sizes A 1 $settings {} $hint] 0] == $plain}]
+    }
+    set found
+} -result {1 1 1 1}
+
+test bitcell-5.3 {a write that no held wordline completes gives no split for a hint} -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+    set weak [changed [changed [changed $sizes wa_p w 0.42] fb_n l 0.15] wa_p l 2.0]
+    ::blesize::rf_bitcell::timed_write $entry $weak A 1 [::blesize::rf_bitcell::defaults] {} 0.1
+} -result {Inf {}}
+
+test bitcell-5.4 {the margin test decides as the least guarded margin over the near corners, in either order of the corners} -body {
+    set table [::blesize::devices::table [two_corners] $scratch]
+    set least {}
+    dict for {corner entry} $table {
+        set value [lindex [::blesize::rf_bitcell::margin_spread [two_corners] $entry $sizes A 1 4.0] 1]
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+    }
+    set found {}
+    foreach limit [list [expr {$least - 1e-6}] [expr {$least + 1e-6}]] {
+        lappend found [::blesize::rf_bitcell::meets [two_corners] $table $sizes 1 4.0 $limit] \
+            [::blesize::rf_bitcell::meets [two_corners] [reversed $table] $sizes 1 4.0 $limit]
+    }
+    set found
+} -result {1 1 0 0}
+
+test bitcell-5.5 {the local search finds the least value from the answer, one step either side and far off, in few tests} -body {
+    set found {}
+    foreach start {0.87 0.86 0.88 0.42 1.50} {
+        set ::tests 0
+        lappend found [::blesize::rf_bitcell::least_from $start 0.42 1.5 0.01 {apply {w {incr ::tests; expr {$w >= 0.87}}}}] $::tests
+    }
+    set found
+} -result {0.87 2 0.87 2 0.87 4 0.87 12 0.87 14}
+
+test bitcell-5.6 {a value holding at the least bound is returned, and a garbled start fails} -body {
+    list [::blesize::rf_bitcell::least_from 0.50 0.42 1.5 0.01 {apply {w {expr {$w >= 0.1}}}}] \
+        [catch {::blesize::rf_bitcell::least_from wide 0.42 1.5 0.01 {apply {w {expr {$w >= 0.87}}}}} message] $message
+} -result {0.42 1 {rf_bitcell: the search cannot start from 'wide'}}
+
+test bitcell-5.7 {two workers give the slowest guarded write times of this process} -body {
+    set spec [two_corners]
+    set table [::blesize::devices::table $spec $scratch]
+    set settings [::blesize::rf_bitcell::defaults]
+    set here [list [::blesize::rf_bitcell::slowest_guarded $spec $table $sizes 1 $settings] \
+        [::blesize::rf_bitcell::slowest_guarded $spec $table $sizes 0 $settings]]
+    set ::blesize::rf_bitcell::times_seen [dict create]
+    array unset ::blesize::rf_bitcell::critical
+    ::blesize::pool::prepare $spec $scratch 2
+    try {
+        set there [list [::blesize::rf_bitcell::slowest_guarded $spec $table $sizes 1 $settings] \
+            [::blesize::rf_bitcell::slowest_guarded $spec $table $sizes 0 $settings]]
+    } finally {
+        ::blesize::pool::stop 1
+    }
+    list [expr {$here eq $there}] [llength [lindex $there 0]]
+} -result {1 4}
 
 cleanupTests

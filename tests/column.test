@@ -62,6 +62,19 @@ test column-1.5 {a watch sense other than rise or fall fails} -body {
     ::blesize::transient::crossing $entry {{m nfet X G VSS VSS 1.0 0.15}} {X 1e-15} {G 1.2 VSS 0.0} {X 1.2} X 0.6 down 1e-9
 } -returnCodes error -result {crossing sense 'down' is not rise or fall}
 
+test column-1.5.1 {the indexed solver gives the former dict-based solver's times, to 1e-12} -body {
+    set trial_bitcell [::blesize::rf_bitcell::minimum_sizes]
+    set trial_settings [::blesize::rf_read_sense::settings $spec]
+    set trial_sense {pre_p {w 1.0 l 0.35} keep_p {w 0.42 l 0.35} sense_p {w 2.0 l 0.35} sense_n {w 0.42 l 0.15}}
+    lassign [::blesize::rf_read_latch::size $entry 3e-15 $trial_settings] trial_latch
+
+    # Printed by the solver at ecb3e78 on the same table entry.
+    set trial_former {8.0795004043325452e-10 1.0065102419043678e-9 1.2264413312083453e-9 1.6083233712175367e-9}
+    set trial_times [list [::blesize::rf_read_sense::restore_time $entry $trial_bitcell $trial_sense $trial_settings] \
+        {*}[dict values [::blesize::rf_read_sense::read_delays $entry $trial_bitcell $trial_sense $trial_latch $trial_settings 0 {SENSE X Q}]]]
+    lmap time $trial_times value $trial_former {expr {abs($time - $value) <= 1e-12 * $value}}
+} -result {1 1 1 1}
+
 test column-1.6 {a ramp's 10 and 90% points are one edge apart around its 50% point} -body {
     set ramp [::blesize::transient::ramp 1e-9 0.15e-9 0.0 1.0]
     list [format %.4f [expr {[::blesize::transient::level $ramp 0.925e-9]}]] [format %.4f [::blesize::transient::level $ramp 1.075e-9]] \
@@ -87,6 +100,30 @@ test column-2.2 {the keeper's hold bound is the widest over the corners, in eith
     set each [lmap corner {ss_85 fs_85} {lindex [::blesize::rf_read_sense::keeper_least [dict create $corner [dict get $table $corner]] $bitcell $sense $settings 1.0] 0}]
     list [expr {[lindex $one 0] == [lindex $two 0]}] [expr {[lindex $one 0] == [tcl::mathfunc::max {*}$each]}]
 } -result {1 1}
+
+test column-2.2.1 {the precharge test fails at the corner that misses, in either order of the corners, and holds where none does} -body {
+    set trial_bitcell [::blesize::rf_bitcell::minimum_sizes]
+    set trial_settings [::blesize::rf_read_sense::settings $spec]
+    set trial_sense {pre_p {w 1.0 l 0.35} keep_p {w 0.42 l 0.35} sense_p {w 2.0 l 0.35} sense_n {w 0.42 l 0.15}}
+    set trial_slow [::blesize::rf_read_sense::restore_time [dict get $table ss_85] $trial_bitcell $trial_sense $trial_settings]
+    set trial_fast [::blesize::rf_read_sense::restore_time [dict get $table fs_85] $trial_bitcell $trial_sense $trial_settings]
+    set trial_limit [expr {($trial_slow + $trial_fast) / 2}]
+    set trial_found {}
+    foreach trial_order [list $table [reversed $table]] {
+        unset -nocomplain ::blesize::rf_read_sense::missed
+        lappend trial_found [::blesize::rf_read_sense::restores $trial_order $trial_bitcell $trial_settings $trial_limit $trial_sense 1.0] \
+            $::blesize::rf_read_sense::missed \
+            [::blesize::rf_read_sense::restores $trial_order $trial_bitcell $trial_settings [expr {$trial_slow * 1.001}] $trial_sense 1.0]
+    }
+    list [expr {$trial_slow > $trial_fast}] {*}$trial_found
+} -result {1 0 ss_85 1 0 ss_85 1}
+
+test column-2.2.2 {a garbled precharge width fails} -body {
+    set trial_bitcell [::blesize::rf_bitcell::minimum_sizes]
+    set trial_settings [::blesize::rf_read_sense::settings $spec]
+    set trial_sense {pre_p {w 1.0 l 0.35} keep_p {w 0.42 l 0.35} sense_p {w 2.0 l 0.35} sense_n {w 0.42 l 0.15}}
+    ::blesize::rf_read_sense::restores $table $trial_bitcell $trial_settings 1e-9 $trial_sense wide
+} -returnCodes error -match glob -result {*expected floating-point number*}
 
 test column-2.3 {a stronger keeper lengthens the bitline and sense step} -body {
     lassign [::blesize::rf_read_latch::size $entry 3e-15 $settings] latch

@@ -93,6 +93,21 @@ test devices-2.1 {a pfet that conducts draws current out of its drain, and swapp
     list [expr {$forward < 0}] [expr {abs($forward + $reverse) < 1e-12}]
 } -result {1 1}
 
+test devices-2.1.1 {currents equal those of the former lookup, which clamped with Tcl's min and max, to 1e-12} -body {
+    set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
+
+    # Printed by devices::current at ecb3e78 on the same table entry.
+    set former {5.207945290619329e-05 -4.2620278385804515e-07 -4.1291647854575652e-05 5.2611309810162037e-05 -1.36322084482269e-05}
+    set found {}
+    foreach terminals {{nfet 0.42 0.15 1.2 0.6 0.1 0.0 0.0} {nfet 1.3 0.5 0.7 0.2 0.9 0.0 0.02} {pfet 0.7 0.35 0.0 0.3 1.2 1.2 0.0}
+            {pfet 1.5 0.35 0.4 1.3 -0.1 1.2 -0.03} {nfet 0.42 1.48 1.4 -0.2 0.5 0.0 0.0}} value $former {
+        set current [::blesize::devices::current $entry {*}$terminals]
+        set resolved [::blesize::devices::drain [::blesize::devices::resolve $entry {*}[lrange $terminals 0 2]] {*}[lrange $terminals 3 end]]
+        lappend found [expr {abs($current - $value) <= 1e-12 * abs($value) && $resolved == $current}]
+    }
+    set found
+} -result {1 1 1 1 1}
+
 test devices-2.2 {a length outside the characterised range fails} -body {
     set entry [dict get [::blesize::devices::table [two_corners] $scratch] tt_85]
     ::blesize::devices::current $entry nfet 0.42 9.0 1.2 1.2 0 0

@@ -13,11 +13,11 @@ proc ::blesize::build::magic_command {script} {
 # cell again; otherwise its sizes are read back.
 namespace eval ::blesize::build {
     variable recipes {
-        rf_bitcell {devices.tcl transient.tcl cells/rf_bitcell.tcl cells/rf_bitcell_layout.tcl
+        rf_bitcell {devices.tcl transient.tcl search.tcl pool.tcl cells/rf_bitcell.tcl cells/rf_bitcell_layout.tcl
             cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl}
-        rf_read_sense {devices.tcl transient.tcl cells/rf_bitcell.tcl cells/rf_bitcell_layout.tcl
+        rf_read_sense {devices.tcl transient.tcl search.tcl pool.tcl cells/rf_bitcell.tcl cells/rf_bitcell_layout.tcl
             cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl cells/rf_read_sense.tcl}
-        read_path {devices.tcl transient.tcl effort.tcl gates.tcl read_path.tcl cells/rf_bitcell.tcl
+        read_path {devices.tcl transient.tcl search.tcl pool.tcl effort.tcl gates.tcl read_path.tcl cells/rf_bitcell.tcl
             cells/rf_bitcell_layout.tcl cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl cells/rf_read_sense.tcl
             cells/rf_read_wordline.tcl cells/rf_read_predecode.tcl cells/rf_read_control.tcl}
     }
@@ -168,6 +168,7 @@ proc ::blesize::build::run {spec_path build} {
     set table [::blesize::devices::table $spec $build]
     update [file join $build devices table.md] [::blesize::devices::summary $table]\n
     puts "device table: [dict size $table] corners in [file join $build devices] ([seconds $start])"
+    ::blesize::pool::prepare $spec $build [::blesize::pool::cores]
 
     # BITCELL
     set start [clock milliseconds]
@@ -334,6 +335,10 @@ proc ::blesize::measure_droop {folder} {
 proc ::blesize::main {arguments} {
     set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell|droop|slice ?RUN_FOLDER?"
     set command [lindex $arguments 0]
+    if {$command eq "worker" && [llength $arguments] == 1} {
+        ::blesize::pool::serve
+        return 0
+    }
     if {$command eq "measure"} {
         set bench [lindex $arguments 1]
         if {$bench ni {bitcell droop slice} || [llength $arguments] > 3} {
@@ -359,7 +364,11 @@ proc ::blesize::main {arguments} {
     if {[catch {
         switch -- $command {
             build {
-                ::blesize::build::run $spec_path $build
+                try {
+                    ::blesize::build::run $spec_path $build
+                } finally {
+                    ::blesize::pool::stop 1
+                }
             }
             table {
                 set spec [::blesize::spec::read $spec_path]

@@ -318,22 +318,62 @@ proc ::blesize::devices::lookup {entry layers vgs vds vsb} {
 # Current into the drain of a device of width w and length l with terminal voltages vg vd vs vb. Source and
 # drain swap where vd lies below vs. A positive shift raises the magnitude of the threshold.
 proc ::blesize::devices::current {entry type w l vg vd vs vb {shift 0.0}} {
-    if {$type eq "pfet"} {
-        set sign -1.0
-        lassign [list [expr {-$vg}] [expr {-$vd}] [expr {-$vs}] [expr {-$vb}]] vg vd vs vb
-    } else {
-        set sign 1.0
+    return [drain [resolve $entry $type $w $l] $vg $vd $vs $vb $shift]
+}
+
+# One device size at one corner as drain takes it: {polarity width step points top b layer0 layer1 layer2}.
+proc ::blesize::devices::resolve {entry type w l} {
+    variable resolved
+    set key "[dict get $entry corner] [dict get $entry vdd] $type $w $l"
+    if {![info exists resolved($key)]} {
+        set polarity [expr {$type eq "pfet" ? -1.0 : 1.0}]
+        set resolved($key) [list $polarity [expr {double($w)}] {*}[curve $entry $type $w $l]]
+    }
+    return $resolved($key)
+}
+
+proc ::blesize::devices::drain {device vg vd vs vb {shift 0.0}} {
+    lassign $device sign w step points top b1 layer0 layer1 layer2
+    if {$sign < 0} {
+        set vg [expr {-$vg}]
+        set vd [expr {-$vd}]
+        set vs [expr {-$vs}]
+        set vb [expr {-$vb}]
     }
     if {$vd < $vs} {
-        lassign [list $vs $vd] vd vs
+        set swap $vd
+        set vd $vs
+        set vs $swap
         set sign [expr {-$sign}]
     }
-    lassign [curve $entry $type $w $l] step points top b1 layer0 layer1 layer2
-    set vgs [expr {min(max($vg - $vs - $shift, 0.0), $top)}]
-    set vds [expr {min(max($vd - $vs, 0.0), $top)}]
-    set vsb [expr {min(max($vs - $vb, 0.0), 2 * $b1)}]
-    set gi [expr {min(int($vgs / $step), $points - 2)}]
-    set di [expr {min(int($vds / $step), $points - 2)}]
+
+    # Clamps are written out, because Tcl's min and max are procs and cost more than the whole lookup.
+    set vgs [expr {$vg - $vs - $shift}]
+    if {$vgs < 0.0} {
+        set vgs 0.0
+    } elseif {$vgs > $top} {
+        set vgs $top
+    }
+    set vds [expr {$vd - $vs}]
+    if {$vds < 0.0} {
+        set vds 0.0
+    } elseif {$vds > $top} {
+        set vds $top
+    }
+    set vsb [expr {$vs - $vb}]
+    if {$vsb < 0.0} {
+        set vsb 0.0
+    } elseif {$vsb > 2 * $b1} {
+        set vsb [expr {2 * $b1}]
+    }
+    set gi [expr {int($vgs / $step)}]
+    if {$gi > $points - 2} {
+        set gi [expr {$points - 2}]
+    }
+    set di [expr {int($vds / $step)}]
+    if {$di > $points - 2} {
+        set di [expr {$points - 2}]
+    }
     set fg [expr {$vgs / $step - $gi}]
     set fd [expr {$vds / $step - $di}]
     set k [expr {$gi * $points + $di}]

@@ -102,53 +102,75 @@ proc ::blesize::transient::crossings {entry devices caps sources initial watches
         lappend before [dict get $voltages $node]
     }
 
+    # INDEXED CIRCUIT
+    # The loop below runs on lists indexed by node, with every device resolved once, because it takes most of
+    # the sizing's transients.
+    set nodes [dict keys $voltages]
+    set values [dict values $voltages]
+    set index [dict create]
+    foreach node $nodes {
+        dict set index $node [dict size $index]
+    }
+    set terminals {}
+    foreach device $devices {
+        lassign $device name type d g s b w l
+        lappend terminals [list [::blesize::devices::resolve $entry $type $w $l] \
+            [dict get $index $d] [dict get $index $g] [dict get $index $s] [dict get $index $b]]
+    }
+    set free_index [lmap node $free {dict get $index $node}]
+    set free_caps [lmap node $free {dict get $caps $node}]
+    set driven [lmap {node source} $sources {list [dict get $index $node] $source}]
+    set watched [lmap watch $watches {
+        lassign $watch node level sense
+        list [dict get $index $node] $level [expr {$sense eq "rise"}]
+    }]
+    set zero [lrepeat [llength $nodes] 0.0]
+
     set t 0.0
     while {$t < $stop} {
-        set currents [dict create]
-        foreach node $free {
-            dict set currents $node 0.0
-        }
-        foreach device $devices {
-            lassign $device name type d g s b w l
-            set into [::blesize::devices::current $entry $type $w $l [dict get $voltages $g] \
-                [dict get $voltages $d] [dict get $voltages $s] [dict get $voltages $b]]
-            if {[dict exists $currents $d]} {
-                dict set currents $d [expr {[dict get $currents $d] - $into}]
-            }
-            if {[dict exists $currents $s]} {
-                dict set currents $s [expr {[dict get $currents $s] + $into}]
-            }
+        set currents $zero
+        foreach terminal $terminals {
+            lassign $terminal device d g s b
+            set into [::blesize::devices::drain $device [lindex $values $g] [lindex $values $d] [lindex $values $s] \
+                [lindex $values $b]]
+            lset currents $d [expr {[lindex $currents $d] - $into}]
+            lset currents $s [expr {[lindex $currents $s] + $into}]
         }
         set dt $longest
-        dict for {node current} $currents {
-            set rate [expr {abs($current) / [dict get $caps $node]}]
+        foreach k $free_index cap $free_caps {
+            set rate [expr {abs([lindex $currents $k]) / $cap}]
             if {$rate * $dt > $step_v} {
                 set dt [expr {$step_v / $rate}]
             }
         }
-        set dt [expr {max($dt, 1e-16)}]
-        dict for {node current} $currents {
-            dict set voltages $node [expr {[dict get $voltages $node] + $current * $dt / [dict get $caps $node]}]
+        if {$dt < 1e-16} {
+            set dt 1e-16
+        }
+        foreach k $free_index cap $free_caps {
+            lset values $k [expr {[lindex $values $k] + [lindex $currents $k] * $dt / $cap}]
         }
         set t [expr {$t + $dt}]
-        dict for {node source} $sources {
-            dict set voltages $node [level $source $t]
+        foreach pair $driven {
+            lassign $pair k source
+            lset values $k [level $source $t]
         }
 
         # CROSSINGS
         set open 0
-        for {set index 0} {$index < [llength $watches]} {incr index} {
-            lassign [lindex $watches $index] node level sense
-            set now [dict get $voltages $node]
-            set then [lindex $before $index]
-            if {[lindex $times $index] eq "" && (($sense eq "rise" && $then < $level && $now >= $level)
-                    || ($sense eq "fall" && $then > $level && $now <= $level))} {
-                lset times $index [expr {$t - $dt * ($now - $level) / ($now - $then)}]
+        set watch 0
+        foreach target $watched {
+            lassign $target k level rising
+            set now [lindex $values $k]
+            set then [lindex $before $watch]
+            if {[lindex $times $watch] eq "" && ($rising && $then < $level && $now >= $level
+                    || !$rising && $then > $level && $now <= $level)} {
+                lset times $watch [expr {$t - $dt * ($now - $level) / ($now - $then)}]
             }
-            if {[lindex $times $index] eq ""} {
+            if {[lindex $times $watch] eq ""} {
                 incr open
             }
-            lset before $index $now
+            lset before $watch $now
+            incr watch
         }
         if {!$open} {
             return $times

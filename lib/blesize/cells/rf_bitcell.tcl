@@ -96,6 +96,30 @@ proc ::blesize::rf_bitcell::through {entry sizes name voltages {shifts {}}} {
         [dict get $voltages $g] [dict get $voltages $d] [dict get $voltages $s] [dict get $voltages $b] $shift]
 }
 
+# The cell's devices resolved at one corner, as devices::drain takes them.
+proc ::blesize::rf_bitcell::resolved {entry sizes} {
+    variable connections
+    variable cells
+    set key "[dict get $entry corner] [dict get $entry vdd] $sizes"
+    if {![info exists cells($key)]} {
+        set found [dict create]
+        dict for {name connection} $connections {
+            dict set found $name [::blesize::devices::resolve $entry [lindex $connection 0] \
+                [dict get $sizes $name w] [dict get $sizes $name l]]
+        }
+        set cells($key) $found
+    }
+    return $cells($key)
+}
+
+# Threshold shift of one device, zero where none is given.
+proc ::blesize::rf_bitcell::shift {shifts name} {
+    if {[dict exists $shifts $name]} {
+        return [dict get $shifts $name]
+    }
+    return 0.0
+}
+
 proc ::blesize::rf_bitcell::rails {entry} {
     return [dict create VDD [dict get $entry vdd] VSS 0.0]
 }
@@ -114,13 +138,17 @@ proc ::blesize::rf_bitcell::threshold {entry sizes {shifts {}}} {
 
 proc ::blesize::rf_bitcell::switching_point {entry sizes shifts} {
     set vdd [dict get $entry vdd]
+    set devices [resolved $entry $sizes]
+    set fwd_n [dict get $devices fwd_n]
+    set fwd_p [dict get $devices fwd_p]
+    set sn [shift $shifts fwd_n]
+    set sp [shift $shifts fwd_p]
     set low 0.0
     set high $vdd
     for {set i 0} {$i < 24} {incr i} {
         set v [expr {($low + $high) / 2}]
-        set voltages [dict merge [rails $entry] [dict create Q $v QB $v]]
-        set pull_down [through $entry $sizes fwd_n $voltages $shifts]
-        set pull_up [expr {-[through $entry $sizes fwd_p $voltages $shifts]}]
+        set pull_down [::blesize::devices::drain $fwd_n $v $v 0.0 0.0 $sn]
+        set pull_up [expr {-[::blesize::devices::drain $fwd_p $v $v $vdd $vdd $sp]}]
         if {$pull_down > $pull_up} {
             set high $v
         } else {
@@ -132,18 +160,25 @@ proc ::blesize::rf_bitcell::switching_point {entry sizes shifts} {
 
 # Current that the feedback inverter pushes into Q while QB still holds the old state.
 proc ::blesize::rf_bitcell::feedback_current {entry sizes vq vqb {shifts {}}} {
-    set voltages [dict merge [rails $entry] [dict create Q $vq QB $vqb]]
-    return [expr {-[through $entry $sizes fb_n $voltages $shifts] - [through $entry $sizes fb_p $voltages $shifts]}]
+    set devices [resolved $entry $sizes]
+    set vdd [dict get $entry vdd]
+    return [expr {-[::blesize::devices::drain [dict get $devices fb_n] $vqb $vq 0.0 0.0 [shift $shifts fb_n]] \
+        - [::blesize::devices::drain [dict get $devices fb_p] $vqb $vq $vdd $vdd [shift $shifts fb_p]]}]
 }
 
 # Output of the forward inverter with Q at vq.
 proc ::blesize::rf_bitcell::forward {entry sizes vq shifts} {
+    set vdd [dict get $entry vdd]
+    set devices [resolved $entry $sizes]
+    set fwd_n [dict get $devices fwd_n]
+    set fwd_p [dict get $devices fwd_p]
+    set sn [shift $shifts fwd_n]
+    set sp [shift $shifts fwd_p]
     set low 0.0
-    set high [dict get $entry vdd]
+    set high $vdd
     for {set i 0} {$i < 24} {incr i} {
         set vqb [expr {($low + $high) / 2}]
-        set voltages [dict merge [rails $entry] [dict create Q $vq QB $vqb]]
-        if {[through $entry $sizes fwd_n $voltages $shifts] > -[through $entry $sizes fwd_p $voltages $shifts]} {
+        if {[::blesize::devices::drain $fwd_n $vq $vqb 0.0 0.0 $sn] > -[::blesize::devices::drain $fwd_p $vq $vqb $vdd $vdd $sp]} {
             set high $vqb
         } else {
             set low $vqb
@@ -174,26 +209,31 @@ proc ::blesize::rf_bitcell::span {entry sizes data shifts {points 30}} {
     return $found
 }
 
-# Whether the port at bitline voltage vbl leaves no point of the old state's stretch where the cell could rest.
-# The feedback currents along the stretch come with it. The least net current is taken from a parabola through
-# the grid point where it is least and its two neighbours, so that the margin moves smoothly with the sizes and
-# thresholds.
-proc ::blesize::rf_bitcell::writes {entry sizes port data vbl shifts stretch} {
+# Least net current into the old state over its stretch, with the port's bitline at vbl: positive where the port
+# leaves no point of the stretch where the cell could rest. The feedback currents along the stretch come with it.
+# The least net current is taken from a parabola through the grid point where it is least and its two
+# neighbours, so that the margin moves smoothly with the sizes and thresholds.
+proc ::blesize::rf_bitcell::least_net {entry sizes port data vbl shifts stretch} {
     set vdd [dict get $entry vdd]
     set sense [expr {$data == 1 ? 1.0 : -1.0}]
     set prefix [expr {$port eq "A" ? "wa" : "wb"}]
-    lassign [dict get $sizes ${prefix}_n] - wn - ln
-    lassign [dict get $sizes ${prefix}_p] - wp - lp
-    set sn [expr {[dict exists $shifts ${prefix}_n] ? [dict get $shifts ${prefix}_n] : 0.0}]
-    set sp [expr {[dict exists $shifts ${prefix}_p] ? [dict get $shifts ${prefix}_p] : 0.0}]
+    set devices [resolved $entry $sizes]
+    set pass_n [dict get $devices ${prefix}_n]
+    set pass_p [dict get $devices ${prefix}_p]
+    set sn [shift $shifts ${prefix}_n]
+    set sp [shift $shifts ${prefix}_p]
     set nets {}
+    set k -1
     foreach {vq held} $stretch {
-        set pushed [expr {[::blesize::devices::current $entry nfet $wn $ln $vdd $vbl $vq 0.0 $sn] \
-            + [::blesize::devices::current $entry pfet $wp $lp 0.0 $vbl $vq $vdd $sp]}]
-        lappend nets [expr {$sense * ($pushed + $held)}]
+        set pushed [expr {[::blesize::devices::drain $pass_n $vdd $vbl $vq 0.0 $sn] \
+            + [::blesize::devices::drain $pass_p 0.0 $vbl $vq $vdd $sp]}]
+        set net [expr {$sense * ($pushed + $held)}]
+        if {$k < 0 || $net < $lowest} {
+            set lowest $net
+            set k [llength $nets]
+        }
+        lappend nets $net
     }
-    set lowest [tcl::mathfunc::min {*}$nets]
-    set k [lsearch -exact -real $nets $lowest]
     if {$k > 0 && $k < [llength $nets] - 1} {
         lassign [lrange $nets [expr {$k - 1}] [expr {$k + 1}]] before here after
         set curvature [expr {$before - 2 * $here + $after}]
@@ -201,12 +241,14 @@ proc ::blesize::rf_bitcell::writes {entry sizes port data vbl shifts stretch} {
             set lowest [expr {$here - ($after - $before) ** 2 / (8 * $curvature)}]
         }
     }
-    return [expr {$lowest > 0}]
+    return $lowest
 }
 
 # Predicted write margin in volts: the bitline voltage at which the old state of the cell disappears, found as
 # a DC solution of the port, the feedback inverter and the forward inverter's transfer curve. A cell that no
-# bitline voltage up to the rail writes gives a margin just below zero.
+# bitline voltage up to the rail writes gives a margin just below zero. The bitline voltage is the middle of the
+# cell of a 12-step bisection from the driven level towards the idle one where the write stops; the cell is found
+# by interpolating the least net current between the grid points that bracket it.
 proc ::blesize::rf_bitcell::margin {entry sizes port data {shifts {}}} {
     set vdd [dict get $entry vdd]
     set drive [expr {$data == 1 ? $vdd : 0.0}]
@@ -215,20 +257,26 @@ proc ::blesize::rf_bitcell::margin {entry sizes port data {shifts {}}} {
     foreach {vq vqb} [span $entry $sizes $data $shifts] {
         lappend stretch $vq [feedback_current $entry $sizes $vq $vqb $shifts]
     }
-    if {![writes $entry $sizes $port $data $drive $shifts $stretch]} {
+    set writing [least_net $entry $sizes $port $data $drive $shifts $stretch]
+    if {$writing <= 0} {
         return -0.001
     }
-    set low $drive
-    set high $idle
-    for {set i 0} {$i < 12} {incr i} {
-        set vbl [expr {($low + $high) / 2}]
-        if {[writes $entry $sizes $port $data $vbl $shifts $stretch]} {
-            set low $vbl
-        } else {
-            set high $vbl
-        }
+    set levels 12
+    set last [expr {1 << $levels}]
+    set failing [least_net $entry $sizes $port $data $idle $shifts $stretch]
+    if {$failing > 0} {
+        set index [expr {$last - 1}]
+    } else {
+        set index [::blesize::search::last_holding 0 $writing $last $failing \
+            [list ::blesize::rf_bitcell::net_on_grid $entry $sizes $port $data $shifts $stretch $drive $idle $levels]]
     }
+    lassign [::blesize::search::grid_cell $drive $idle $levels $index] low high
     return [expr {abs($drive - ($low + $high) / 2)}]
+}
+
+proc ::blesize::rf_bitcell::net_on_grid {entry sizes port data shifts stretch drive idle levels index} {
+    set vbl [lindex [::blesize::search::grid_cell $drive $idle $levels $index] 0]
+    return [least_net $entry $sizes $port $data $vbl $shifts $stretch]
 }
 
 # One sigma of the write margin, from its sensitivity to each threshold and the kit's mismatch, and the margin
@@ -236,33 +284,61 @@ proc ::blesize::rf_bitcell::margin {entry sizes port data {shifts {}}} {
 # guard sigmas. The margin is taken there rather than extrapolated, because it bends where the nfet passgate
 # alone can nearly write a 1. Returns {sigma guarded}.
 proc ::blesize::rf_bitcell::margin_spread {spec entry sizes port data guard} {
-    variable connections
+    variable spreads_seen
+    set key [list [dict get $entry corner] $sizes $port $data $guard]
+    if {![info exists spreads_seen] || ![dict exists $spreads_seen $key]} {
+        dict set spreads_seen $key [spread_at $entry $spec $sizes $port $data $guard]
+    }
+    return [dict get $spreads_seen $key]
+}
+
+proc ::blesize::rf_bitcell::spread_at {entry spec sizes port data guard} {
     if {$guard == 0} {
         return [list 0.0 [margin_of $entry $sizes $port $data]]
     }
+    lassign [margin_guard $spec $entry $sizes $port $data $guard] spread shifts
+    if {$spread == 0} {
+        return [list $spread [margin_of $entry $sizes $port $data]]
+    }
+    return [list $spread [margin_of $entry $sizes $port $data $shifts]]
+}
+
+# Threshold moves of the write margin's sensitivities: each device of the port and both inverters up and down by
+# 20 mV.
+proc ::blesize::rf_bitcell::margin_moves {port} {
     set prefix [expr {$port eq "A" ? "wa" : "wb"}]
+    set moves {}
+    foreach name [list ${prefix}_n ${prefix}_p fb_n fb_p fwd_n fwd_p] {
+        lappend moves [dict create $name 0.02] [dict create $name -0.02]
+    }
+    return $moves
+}
+
+# One sigma of the write margin and the threshold shifts of its guard point: {sigma shifts}.
+proc ::blesize::rf_bitcell::margin_guard {spec entry sizes port data guard} {
+    variable connections
     set delta 0.02
     set parts [dict create]
     set sum 0.0
-    foreach name [list ${prefix}_n ${prefix}_p fb_n fb_p fwd_n fwd_p] {
+    foreach {up_shift down_shift} [margin_moves $port] {
+        set name [lindex $up_shift 0]
         set type [lindex [dict get $connections $name] 0]
-        set up [margin_of $entry $sizes $port $data [dict create $name $delta]]
-        set down [margin_of $entry $sizes $port $data [dict create $name [expr {-$delta}]]]
+        set up [margin_of $entry $sizes $port $data $up_shift]
+        set down [margin_of $entry $sizes $port $data $down_shift]
         set sigma [::blesize::devices::sigma_vt $spec $type [dict get $sizes $name w] [dict get $sizes $name l]]
         set part [expr {($up - $down) / (2 * $delta) * $sigma}]
         dict set parts $name [list $part $sigma]
         set sum [expr {$sum + $part ** 2}]
     }
     set spread [expr {sqrt($sum)}]
-    if {$spread == 0} {
-        return [list $spread [margin_of $entry $sizes $port $data]]
-    }
     set shifts [dict create]
-    dict for {name pair} $parts {
-        lassign $pair part sigma
-        dict set shifts $name [expr {-$guard * $sigma * $part / $spread}]
+    if {$spread != 0} {
+        dict for {name pair} $parts {
+            lassign $pair part sigma
+            dict set shifts $name [expr {-$guard * $sigma * $part / $spread}]
+        }
     }
-    return [list $spread [margin_of $entry $sizes $port $data $shifts]]
+    return [list $spread $shifts]
 }
 
 # Worst guarded margin over ports, data values and corners: {value corner port data nominal sigma}.
@@ -290,15 +366,19 @@ proc ::blesize::rf_bitcell::hold_lift {entry sizes} {
 # Output of the feedback inverter with QB at vqb, both write bitlines at wbl and both ports off.
 proc ::blesize::rf_bitcell::feedback_output {entry sizes vqb wbl {shifts {}}} {
     set vdd [dict get $entry vdd]
+    set devices [resolved $entry $sizes]
+    set ports {}
+    foreach name {wa_n wa_p wb_n wb_p} gate [list 0.0 $vdd 0.0 $vdd] body [list 0.0 $vdd 0.0 $vdd] {
+        lappend ports [list [dict get $devices $name] $gate $body [shift $shifts $name]]
+    }
     set low 0.0
     set high $vdd
     for {set i 0} {$i < 24} {incr i} {
         set vq [expr {($low + $high) / 2}]
-        set voltages [dict merge [rails $entry] [dict create Q $vq QB $vqb WBLA $wbl WBLB $wbl \
-            WWLA 0.0 WWLB 0.0 WWLAB $vdd WWLBB $vdd]]
         set into [feedback_current $entry $sizes $vq $vqb $shifts]
-        foreach name {wa_n wa_p wb_n wb_p} {
-            set into [expr {$into + [through $entry $sizes $name $voltages $shifts]}]
+        foreach port $ports {
+            lassign $port device gate body shift
+            set into [expr {$into + [::blesize::devices::drain $device $gate $wbl $vq $body $shift]}]
         }
         if {$into > 0} {
             set low $vq
@@ -328,34 +408,107 @@ proc ::blesize::rf_bitcell::predicted_snm {entry sizes wbl {shifts {}} {points 4
 # Worst predicted hold SNM of the two bitline levels and its guard point, as for the write margin.
 # Returns {snm sigma guarded wbl}.
 proc ::blesize::rf_bitcell::snm_spread {spec entry sizes guard} {
-    variable connections
+    set corner [dict get $entry corner]
+    set table [dict create $corner $entry]
+    set levels [list 0.0 [dict get $entry vdd]]
+    set requests {}
+    foreach wbl $levels {
+        foreach shifts [list {} {*}[snm_moves]] {
+            lappend requests [list $corner $wbl $shifts]
+        }
+    }
+    fetch_snms $table $sizes $requests
+    set points [dict create]
+    foreach wbl $levels {
+        dict set points $wbl [snm_guard $spec $entry $sizes $guard $wbl]
+    }
+    fetch_snms $table $sizes [lmap wbl $levels {list $corner $wbl [lindex [dict get $points $wbl] 2]}]
     set worst {}
-    foreach wbl [list 0.0 [dict get $entry vdd]] {
-        set nominal [predicted_snm $entry $sizes $wbl]
-        set delta 0.02
-        set parts [dict create]
-        set sum 0.0
-        foreach name {fwd_n fwd_p fb_n fb_p} {
-            set type [lindex [dict get $connections $name] 0]
-            set up [predicted_snm $entry $sizes $wbl [dict create $name $delta]]
-            set down [predicted_snm $entry $sizes $wbl [dict create $name [expr {-$delta}]]]
-            set sigma [::blesize::devices::sigma_vt $spec $type [dict get $sizes $name w] [dict get $sizes $name l]]
-            set part [expr {($up - $down) / (2 * $delta) * $sigma}]
-            dict set parts $name [list $part $sigma]
-            set sum [expr {$sum + $part ** 2}]
-        }
-        set spread [expr {sqrt($sum)}]
-        set shifts [dict create]
-        dict for {name pair} $parts {
-            lassign $pair part sigma
-            dict set shifts $name [expr {$spread > 0 ? -$guard * $sigma * $part / $spread : 0.0}]
-        }
-        set guarded [predicted_snm $entry $sizes $wbl $shifts]
+    foreach wbl $levels {
+        lassign [dict get $points $wbl] nominal spread shifts
+        set guarded [snm_of $entry $sizes $wbl $shifts]
         if {$worst eq "" || $guarded < [lindex $worst 2]} {
             set worst [list $nominal $spread $guarded $wbl]
         }
     }
     return $worst
+}
+
+# Threshold moves of the hold SNM's sensitivities: each inverter device up and down by 20 mV.
+proc ::blesize::rf_bitcell::snm_moves {} {
+    set moves {}
+    foreach name {fwd_n fwd_p fb_n fb_p} {
+        lappend moves [dict create $name 0.02] [dict create $name -0.02]
+    }
+    return $moves
+}
+
+# The nominal hold SNM at one bitline level, its sigma and the shifts of its guard point: {snm sigma shifts}.
+proc ::blesize::rf_bitcell::snm_guard {spec entry sizes guard wbl} {
+    variable connections
+    set nominal [snm_of $entry $sizes $wbl {}]
+    set delta 0.02
+    set parts [dict create]
+    set sum 0.0
+    foreach {up_shift down_shift} [snm_moves] {
+        set name [lindex $up_shift 0]
+        set type [lindex [dict get $connections $name] 0]
+        set up [snm_of $entry $sizes $wbl $up_shift]
+        set down [snm_of $entry $sizes $wbl $down_shift]
+        set sigma [::blesize::devices::sigma_vt $spec $type [dict get $sizes $name w] [dict get $sizes $name l]]
+        set part [expr {($up - $down) / (2 * $delta) * $sigma}]
+        dict set parts $name [list $part $sigma]
+        set sum [expr {$sum + $part ** 2}]
+    }
+    set spread [expr {sqrt($sum)}]
+    set shifts [dict create]
+    dict for {name pair} $parts {
+        lassign $pair part sigma
+        dict set shifts $name [expr {$spread > 0 ? -$guard * $sigma * $part / $spread : 0.0}]
+    }
+    return [list $nominal $spread $shifts]
+}
+
+# Predicted hold SNM, kept for the run.
+proc ::blesize::rf_bitcell::snm_of {entry sizes wbl shifts} {
+    variable snms_seen
+    set key [list [dict get $entry corner] $sizes $wbl $shifts]
+    if {![info exists snms_seen] || ![dict exists $snms_seen $key]} {
+        dict set snms_seen $key [predicted_snm $entry $sizes $wbl $shifts]
+    }
+    return [dict get $snms_seen $key]
+}
+
+# Predicted hold SNMs of many points at one size, each {corner wbl shifts}, for snm_of to keep.
+proc ::blesize::rf_bitcell::fetch_snms {table sizes requests} {
+    set entries {}
+    foreach request $requests {
+        lassign $request corner wbl shifts
+        lappend entries [list $corner $sizes $wbl $shifts] [list $corner ::blesize::rf_bitcell::predicted_snm $sizes $wbl $shifts]
+    }
+    keep snms_seen $table $entries
+}
+
+# Results of jobs, given as {key job ...}, that the named cache does not hold yet, taken together on the pool's
+# workers where it has any and kept under their keys. Returns {keys results} of the jobs that ran.
+proc ::blesize::rf_bitcell::keep {cache table entries} {
+    variable $cache
+    if {![info exists $cache]} {
+        set $cache [dict create]
+    }
+    set keys {}
+    set jobs {}
+    foreach {key job} $entries {
+        if {![dict exists [set $cache] $key] && $key ni $keys} {
+            lappend keys $key
+            lappend jobs $job
+        }
+    }
+    set results [::blesize::pool::map $table $jobs]
+    foreach key $keys result $results {
+        dict set $cache $key $result
+    }
+    return [list $keys $results]
 }
 
 # JUNCTIONS
@@ -368,12 +521,24 @@ proc ::blesize::rf_bitcell::drain_cap {entry sizes name} {
 
 # WRITE TRANSIENT
 
+# Top and start of the fall of a wordline pulse of 50% width w whose edges take ramp.
+proc ::blesize::rf_bitcell::pulse_corners {width ramp} {
+    set top [expr {($width + $ramp) / 2.0}]
+    if {$ramp < $top} {
+        set top $ramp
+    }
+    set fall $width
+    if {$top > $fall} {
+        set fall $top
+    }
+    return [list $top $fall]
+}
+
 # Wordline voltage and slope at time t of a pulse of 50% width w whose edges take ramp from 0 to VDD, rising
 # from t = 0. A pulse narrower than one ramp is a triangle of the same 50% width.
 proc ::blesize::rf_bitcell::wordline {t width ramp vdd} {
     set rate [expr {$vdd / $ramp}]
-    set top [expr {min($ramp, ($width + $ramp) / 2.0)}]
-    set fall [expr {max($width, $top)}]
+    lassign [pulse_corners $width $ramp] top fall
     set peak [expr {$rate * $top}]
     if {$t < 0} {
         return {0.0 0.0}
@@ -391,39 +556,71 @@ proc ::blesize::rf_bitcell::wordline {t width ramp vdd} {
     return [list $v [expr {-$rate}]]
 }
 
+# A device as gate_caps and write_rates take it: {type w l shift curve cov vt resolved steps off on third
+# overlap}, with the C-V curve's last index, its ends, two thirds of its top and the overlap of one edge.
+proc ::blesize::rf_bitcell::gate_device {entry type w l shift} {
+    set curve [dict get $entry $type cv]
+    set cov [dict get $entry $type cov]
+    return [list $type $w $l $shift $curve $cov [expr {[dict get $entry $type vt] + $shift}] \
+        [::blesize::devices::resolve $entry $type $w $l] [expr {[llength $curve] - 1.001}] [lindex $curve 0] \
+        [lindex $curve end] [expr {2.0 / 3.0 * [lindex $curve end]}] [expr {$cov * $w}]]
+}
+
 # Capacitance of a gate to its source, drain and body. The long gate's curve of the device table gives the gate
 # capacitance per um2 at the gate's voltage over its source. The share that has formed an inversion layer is
 # split between source and drain as the Meyer model does (half each at no drain voltage, two thirds to the
 # source in saturation), and the rest, the depletion below the threshold, goes to the body.
 proc ::blesize::rf_bitcell::gate_caps {device vg vd vs} {
-    lassign $device type w l shift curve cov vt
+    lassign $device type w l shift curve cov vt - steps off on third overlap
     if {$type eq "pfet"} {
-        lassign [list [expr {-$vg}] [expr {-$vd}] [expr {-$vs}]] vg vd vs
+        set vg [expr {-$vg}]
+        set vd [expr {-$vd}]
+        set vs [expr {-$vs}]
     }
     set swap [expr {$vd < $vs}]
     if {$swap} {
-        lassign [list $vs $vd] vd vs
+        set low $vd
+        set vd $vs
+        set vs $low
     }
-    set along [expr {min(max(($vg - $vs - $shift) / 0.1, 0.0), [llength $curve] - 1.001)}]
+    set along [expr {($vg - $vs - $shift) / 0.1}]
+    if {$along < 0.0} {
+        set along 0.0
+    } elseif {$along > $steps} {
+        set along $steps
+    }
     set k [expr {int($along)}]
     set share [expr {$along - $k}]
     set c [expr {(1 - $share) * [lindex $curve $k] + $share * [lindex $curve $k+1]}]
-    set off [lindex $curve 0]
-    set on [lindex $curve end]
-    set formed [expr {min(max(($c - $off) / ($on - $off), 0.0), 1.0)}]
-    set body [expr {max($c - $formed * $on, 0.0) * $w * $l}]
-    set full [expr {2.0 / 3.0 * $on * $formed * $w * $l}]
-    set overdrive [expr {max($vg - $vs - $vt, 0.05)}]
+    set formed [expr {($c - $off) / ($on - $off)}]
+    if {$formed < 0.0} {
+        set formed 0.0
+    } elseif {$formed > 1.0} {
+        set formed 1.0
+    }
+    set depletion [expr {$c - $formed * $on}]
+    if {$depletion < 0.0} {
+        set depletion 0.0
+    }
+    set body [expr {$depletion * $w * $l}]
+    set full [expr {$third * $formed * $w * $l}]
+    set overdrive [expr {$vg - $vs - $vt}]
+    if {$overdrive < 0.05} {
+        set overdrive 0.05
+    }
     set vds [expr {$vd - $vs}]
     if {$vds >= $overdrive} {
-        set pair [list $full 0.0]
+        set source $full
+        set drain 0.0
     } else {
         set denominator [expr {2 * $overdrive - $vds}]
-        set pair [list [expr {$full * (1 - (($overdrive - $vds) / $denominator) ** 2)}] \
-            [expr {$full * (1 - ($overdrive / $denominator) ** 2)}]]
+        set source [expr {$full * (1 - (($overdrive - $vds) / $denominator) ** 2)}]
+        set drain [expr {$full * (1 - ($overdrive / $denominator) ** 2)}]
     }
-    lassign [expr {$swap ? [lreverse $pair] : $pair}] source drain
-    return [list [expr {$source + $cov * $w}] [expr {$drain + $cov * $w}] $body]
+    if {$swap} {
+        return [list [expr {$drain + $overlap}] [expr {$source + $overlap}] $body]
+    }
+    return [list [expr {$source + $overlap}] [expr {$drain + $overlap}] $body]
 }
 
 # Everything a write transient needs that does not change along it: the devices with their thresholds and
@@ -440,8 +637,7 @@ proc ::blesize::rf_bitcell::write_setup {entry sizes port data settings shifts} 
         set w [dict get $sizes $name w]
         set l [dict get $sizes $name l]
         set shift [expr {[dict exists $shifts $name] ? [dict get $shifts $name] : 0.0}]
-        dict set devices $name [list $type $w $l $shift [dict get $entry $type cv] [dict get $entry $type cov] \
-            [expr {[dict get $entry $type vt] + $shift}]]
+        dict set devices $name [gate_device $entry $type $w $l $shift]
     }
     set wire [expr {[dict get $settings storage_wire_ff] * 1e-15}]
     set fixed [dict create Q $wire QB $wire]
@@ -472,38 +668,36 @@ proc ::blesize::rf_bitcell::write_rates {setup q qb wl slope} {
     set wlb [expr {$vdd - $wl}]
 
     # CURRENTS
-    lassign $pass_n - w l shift
-    set into [::blesize::devices::current $entry nfet $w $l $wl $line $q 0.0 $shift]
-    lassign $pass_p - w l shift
-    set into [expr {$into + [::blesize::devices::current $entry pfet $w $l $wlb $line $q $vdd $shift]}]
-    lassign $fb_n - w l shift
-    set into [expr {$into - [::blesize::devices::current $entry nfet $w $l $qb $q 0.0 0.0 $shift]}]
-    lassign $fb_p - w l shift
-    set into [expr {$into - [::blesize::devices::current $entry pfet $w $l $qb $q $vdd $vdd $shift]}]
-    lassign $fwd_n - w l shift
-    set intob [expr {-[::blesize::devices::current $entry nfet $w $l $q $qb 0.0 0.0 $shift]}]
-    lassign $fwd_p - w l shift
-    set intob [expr {$intob - [::blesize::devices::current $entry pfet $w $l $q $qb $vdd $vdd $shift]}]
+    set into [::blesize::devices::drain [lindex $pass_n 7] $wl $line $q 0.0 [lindex $pass_n 3]]
+    set into [expr {$into + [::blesize::devices::drain [lindex $pass_p 7] $wlb $line $q $vdd [lindex $pass_p 3]]}]
+    set into [expr {$into - [::blesize::devices::drain [lindex $fb_n 7] $qb $q 0.0 0.0 [lindex $fb_n 3]]}]
+    set into [expr {$into - [::blesize::devices::drain [lindex $fb_p 7] $qb $q $vdd $vdd [lindex $fb_p 3]]}]
+    set intob [expr {-[::blesize::devices::drain [lindex $fwd_n 7] $q $qb 0.0 0.0 [lindex $fwd_n 3]]}]
+    set intob [expr {$intob - [::blesize::devices::drain [lindex $fwd_p 7] $q $qb $vdd $vdd [lindex $fwd_p 3]]}]
 
     # CAPACITANCE
-    foreach device [list $fwd_n $fwd_p] rail [list 0.0 $vdd] {
-        lassign [gate_caps $device $q $qb $rail] source drain body
-        set cq [expr {$cq + $source + $body}]
-        set cm [expr {$cm + $drain}]
-    }
-    foreach device [list $fb_n $fb_p] rail [list 0.0 $vdd] {
-        lassign [gate_caps $device $qb $q $rail] source drain body
-        set cqb [expr {$cqb + $source + $body}]
-        set cm [expr {$cm + $drain}]
-    }
-    foreach device [list $read0 $read1] {
-        set cqb [expr {$cqb + [tcl::mathop::+ {*}[gate_caps $device $qb 0.0 0.0]]}]
-    }
-    foreach device [list $pass_n $pass_p] gate [list $wl $wlb] sense {1.0 -1.0} {
-        set c [lindex [gate_caps $device $gate $line $q] 0]
-        set cq [expr {$cq + $c}]
-        set into [expr {$into + $sense * $c * $slope}]
-    }
+    lassign [gate_caps $fwd_n $q $qb 0.0] source drain body
+    set cq [expr {$cq + $source + $body}]
+    set cm [expr {$cm + $drain}]
+    lassign [gate_caps $fwd_p $q $qb $vdd] source drain body
+    set cq [expr {$cq + $source + $body}]
+    set cm [expr {$cm + $drain}]
+    lassign [gate_caps $fb_n $qb $q 0.0] source drain body
+    set cqb [expr {$cqb + $source + $body}]
+    set cm [expr {$cm + $drain}]
+    lassign [gate_caps $fb_p $qb $q $vdd] source drain body
+    set cqb [expr {$cqb + $source + $body}]
+    set cm [expr {$cm + $drain}]
+    lassign [gate_caps $read0 $qb 0.0 0.0] source drain body
+    set cqb [expr {$cqb + ($source + $drain + $body)}]
+    lassign [gate_caps $read1 $qb 0.0 0.0] source drain body
+    set cqb [expr {$cqb + ($source + $drain + $body)}]
+    set c [lindex [gate_caps $pass_n $wl $line $q] 0]
+    set cq [expr {$cq + $c}]
+    set into [expr {$into + 1.0 * $c * $slope}]
+    set c [lindex [gate_caps $pass_p $wlb $line $q] 0]
+    set cq [expr {$cq + $c}]
+    set into [expr {$into + -1.0 * $c * $slope}]
     set cq [expr {$cq + $cm}]
     set cqb [expr {$cqb + $cm}]
     set determinant [expr {$cq * $cqb - $cm * $cm}]
@@ -516,8 +710,7 @@ proc ::blesize::rf_bitcell::write_rates {setup q qb wl slope} {
 proc ::blesize::rf_bitcell::write_path {setup data width ramp t q qb held} {
     set vdd [lindex $setup 1]
     set sense [expr {$data == 1 ? 1.0 : -1.0}]
-    set top [expr {min($ramp, ($width + $ramp) / 2.0)}]
-    set fall [expr {max($width, $top)}]
+    lassign [pulse_corners $width $ramp] top fall
     set off [expr {$fall + $top}]
     set events [list $top $fall $off]
     set stop [expr {$t + 4e-9}]
@@ -525,7 +718,17 @@ proc ::blesize::rf_bitcell::write_path {setup data width ramp t q qb held} {
     while {$t < $stop} {
         lassign [wordline [expr {$t + 1e-15}] $width $ramp $vdd] wl slope
         lassign [write_rates $setup $q $qb $wl $slope] f g
-        set dt [expr {min(20e-12, 0.08 / max(abs($f), abs($g), 1e6))}]
+        set fastest [expr {abs($f)}]
+        if {abs($g) > $fastest} {
+            set fastest [expr {abs($g)}]
+        }
+        if {1e6 > $fastest} {
+            set fastest 1e6
+        }
+        set dt [expr {0.08 / $fastest}]
+        if {$dt >= 20e-12} {
+            set dt 20e-12
+        }
         foreach event $events {
             if {$event > $t + 1e-15 && $t + $dt > $event} {
                 set dt [expr {$event - $t}]
@@ -534,8 +737,8 @@ proc ::blesize::rf_bitcell::write_path {setup data width ramp t q qb held} {
         set next [expr {$t + $dt}]
         lassign [wordline [expr {$next - 1e-15}] $width $ramp $vdd] wl
         lassign [write_rates $setup [expr {$q + $dt * $f}] [expr {$qb + $dt * $g}] $wl $slope] f1 g1
-        set q [expr {min(max($q + $dt * ($f + $f1) / 2, -0.3), $vdd + 0.3)}]
-        set qb [expr {min(max($qb + $dt * ($g + $g1) / 2, -0.3), $vdd + 0.3)}]
+        set q [clamp [expr {$q + $dt * ($f + $f1) / 2}] -0.3 [expr {$vdd + 0.3}]]
+        set qb [clamp [expr {$qb + $dt * ($g + $g1) / 2}] -0.3 [expr {$vdd + 0.3}]]
         set t $next
         lappend path [list $t $q $qb]
         set split [expr {$sense * ($q - $qb)}]
@@ -544,6 +747,16 @@ proc ::blesize::rf_bitcell::write_path {setup data width ramp t q qb held} {
         }
     }
     return $path
+}
+
+proc ::blesize::rf_bitcell::clamp {value low high} {
+    if {$value < $low} {
+        return $low
+    }
+    if {$value > $high} {
+        return $high
+    }
+    return $value
 }
 
 proc ::blesize::rf_bitcell::path_at {path t} {
@@ -562,7 +775,7 @@ proc ::blesize::rf_bitcell::path_at {path t} {
 
 # Whether a pulse of the given 50% width writes the cell. A pulse of at least one ramp starts its fall from the
 # held path; a narrower one is integrated from the old state.
-proc ::blesize::rf_bitcell::pulse_writes {setup data width ramp held} {
+proc ::blesize::rf_bitcell::pulse_writes {setup data ramp held width} {
     set vdd [lindex $setup 1]
     set sense [expr {$data == 1 ? 1.0 : -1.0}]
     if {$width >= $ramp} {
@@ -576,10 +789,54 @@ proc ::blesize::rf_bitcell::pulse_writes {setup data width ramp held} {
     return [expr {$sense * ($q - $qb) > 0}]
 }
 
+# Split of Q and QB towards the new state, sense * (Q - QB), along the held path at time t, and the first time
+# at which the split reaches a level, or {} where it does not.
+proc ::blesize::rf_bitcell::split_at {held sense t} {
+    lassign [path_at $held $t] q qb
+    return [expr {$sense * ($q - $qb)}]
+}
+
+proc ::blesize::rf_bitcell::split_time {held sense level} {
+    set before {}
+    foreach point $held {
+        lassign $point t q qb
+        set split [expr {$sense * ($q - $qb)}]
+        if {$split >= $level} {
+            if {$before eq ""} {
+                return $t
+            }
+            lassign $before t0 split0
+            return [expr {$t0 + ($t - $t0) * ($level - $split0) / ($split - $split0)}]
+        }
+        set before [list $t $split]
+    }
+    return {}
+}
+
 # Predicted write time: the shortest 50% width of a wordline pulse with the edge of the settings (10 to 90%)
 # that leaves the cell written, bisected to 1 ps as the bench does in ngspice. The cell starts in the old
-# state with the port's bitline at the new value. Inf where even a held wordline does not write.
+# state with the port's bitline at the new value. Inf where even a held wordline does not write. The last write
+# time of the same corner, port and data gives the hint.
 proc ::blesize::rf_bitcell::write_time {entry sizes port data settings {shifts {}}} {
+    variable critical
+    set key [hint_key $entry $port $data]
+    set hint [expr {[info exists critical($key)] ? $critical($key) : ""}]
+    lassign [timed_write $entry $sizes $port $data $settings $shifts $hint] time split
+    if {$split ne ""} {
+        set critical($key) $split
+    }
+    return $time
+}
+
+proc ::blesize::rf_bitcell::hint_key {entry port data} {
+    return [list [dict get $entry corner] [dict get $entry vdd] $port $data]
+}
+
+# The write time and the split of the held path at it: {time split}, with no split where the time is Inf. A hint,
+# the split at an earlier write time, predicts the width, and two pulses 1.5 ps either side of the prediction are
+# tried first: the bisection's steps outside them are then known without a transient, and its result is the
+# same.
+proc ::blesize::rf_bitcell::timed_write {entry sizes port data settings shifts hint} {
     set vdd [dict get $entry vdd]
     set ramp [expr {[dict get $settings edge_ns] * 1e-9 / 0.8}]
     set setup [write_setup $entry $sizes $port $data $settings $shifts]
@@ -587,25 +844,38 @@ proc ::blesize::rf_bitcell::write_time {entry sizes port data settings {shifts {
     set held [write_path $setup $data 1.0 $ramp 0.0 $q [expr {$vdd - $q}] 1]
     lassign [lindex $held end] end q qb
     set sense [expr {$data == 1 ? 1.0 : -1.0}]
-    if {$sense * ($q - $qb) <= 0.9 * $vdd || ![pulse_writes $setup $data $end $ramp $held]} {
-        return Inf
+    if {$sense * ($q - $qb) <= 0.9 * $vdd} {
+        return {Inf {}}
+    }
+    set known {-Inf Inf}
+    set writes [list ::blesize::rf_bitcell::pulse_writes $setup $data $ramp $held]
+    if {$hint ne ""} {
+        set predicted [split_time $held $sense $hint]
+        if {$predicted ne ""} {
+            foreach width [list [expr {$predicted - 1.5e-12}] [expr {$predicted + 1.5e-12}]] {
+                ::blesize::search::known known $writes $width
+            }
+        }
+    }
+    if {![::blesize::search::known known $writes $end]} {
+        return {Inf {}}
     }
     set low 0.0
     set high $end
-    if {![pulse_writes $setup $data $ramp $ramp $held]} {
+    if {![::blesize::search::known known $writes $ramp]} {
         set low $ramp
     } else {
         set high $ramp
     }
     while {$high - $low > 1e-12} {
         set middle [expr {($low + $high) / 2}]
-        if {[pulse_writes $setup $data $middle $ramp $held]} {
+        if {[::blesize::search::known known $writes $middle]} {
             set high $middle
         } else {
             set low $middle
         }
     }
-    return $high
+    return [list $high [split_at $held $sense [expr {($low + $high) / 2}]]]
 }
 
 # Read stack current with RWL and QB at VDD and the bitline at the sense trip.
@@ -641,6 +911,14 @@ proc ::blesize::rf_bitcell::read_step {spec table sizes settings} {
     return [list $time [expr {[dict get $column bitline_step_ns] * 1e-9}] [dict get $column budget_corner] $sense]
 }
 
+# Whether read stacks of the given width meet the bitline and sense step.
+proc ::blesize::rf_bitcell::stack_meets {spec table sizes settings limit width} {
+    foreach name {r0_t r0_b r1_t r1_b} {
+        dict set sizes $name w [format %.2f $width]
+    }
+    return [expr {[lindex [read_step $spec $table $sizes $settings] 0] <= $limit}]
+}
+
 # SIZING
 
 proc ::blesize::rf_bitcell::widen {sizes names step} {
@@ -667,27 +945,6 @@ proc ::blesize::rf_bitcell::margin_of {entry sizes port data {shifts {}}} {
     return [dict get $margins_seen $key]
 }
 
-# Least guarded margin of one write over the corners: {value corner nominal sigma}. A corner whose nominal
-# margin lies more than 0.3 V above the least one is not guarded, since no guard point there came near.
-proc ::blesize::rf_bitcell::guarded {spec table sizes data guard} {
-    set nominal [dict create]
-    dict for {corner entry} $table {
-        dict set nominal $corner [margin_of $entry $sizes A $data]
-    }
-    set least [tcl::mathfunc::min {*}[dict values $nominal]]
-    set worst {}
-    dict for {corner value} $nominal {
-        if {$value > $least + 0.3} {
-            continue
-        }
-        lassign [margin_spread $spec [dict get $table $corner] $sizes A $data $guard] sigma guarded
-        if {$worst eq "" || $guarded < [lindex $worst 0]} {
-            set worst [list $guarded $corner $value $sigma]
-        }
-    }
-    return $worst
-}
-
 # Write time of one write, kept for the run like the margins.
 proc ::blesize::rf_bitcell::time_of {entry sizes data settings {shifts {}}} {
     variable times_seen
@@ -701,12 +958,26 @@ proc ::blesize::rf_bitcell::time_of {entry sizes data settings {shifts {}}} {
 # One sigma of the write time and the write time at the guard point, found as for the write margin but with
 # one-sided steps of 20 mV, since each point costs a transient. Returns {sigma guarded}.
 proc ::blesize::rf_bitcell::time_spread {spec entry sizes data settings} {
-    variable connections
-    set guard [dict get $settings guard_sigma]
     set nominal [time_of $entry $sizes $data $settings]
     if {$nominal == Inf} {
         return [list 0.0 Inf]
     }
+    lassign [guard_point $spec $entry $sizes $data $settings] spread shifts
+    if {$spread == Inf} {
+        return [list Inf Inf]
+    }
+    if {$spread == 0} {
+        return [list 0.0 $nominal]
+    }
+    return [list $spread [time_of $entry $sizes $data $settings $shifts]]
+}
+
+# One sigma of the write time and the threshold shifts of its guard point: {sigma shifts}, with sigma Inf where a
+# moved threshold leaves the cell unwritten.
+proc ::blesize::rf_bitcell::guard_point {spec entry sizes data settings} {
+    variable connections
+    set guard [dict get $settings guard_sigma]
+    set nominal [time_of $entry $sizes $data $settings]
     set delta 0.02
     set parts [dict create]
     set sum 0.0
@@ -714,7 +985,7 @@ proc ::blesize::rf_bitcell::time_spread {spec entry sizes data settings} {
         set type [lindex [dict get $connections $name] 0]
         set moved [time_of $entry $sizes $data $settings [dict create $name $delta]]
         if {$moved == Inf} {
-            return [list Inf Inf]
+            return [list Inf {}]
         }
         set sigma [::blesize::devices::sigma_vt $spec $type [dict get $sizes $name w] [dict get $sizes $name l]]
         set part [expr {($moved - $nominal) / $delta * $sigma}]
@@ -722,15 +993,76 @@ proc ::blesize::rf_bitcell::time_spread {spec entry sizes data settings} {
         set sum [expr {$sum + $part ** 2}]
     }
     set spread [expr {sqrt($sum)}]
-    if {$spread == 0} {
-        return [list 0.0 $nominal]
-    }
     set shifts [dict create]
-    dict for {name pair} $parts {
-        lassign $pair part sigma
-        dict set shifts $name [expr {$guard * $sigma * $part / $spread}]
+    if {$spread > 0} {
+        dict for {name pair} $parts {
+            lassign $pair part sigma
+            dict set shifts $name [expr {$guard * $sigma * $part / $spread}]
+        }
     }
-    return [list $spread [time_of $entry $sizes $data $settings $shifts]]
+    return [list $spread $shifts]
+}
+
+# Write times of many writes of port A at one size, each {corner data shifts}, for time_of to keep. Every job
+# takes its hint as it stood before the batch, and the hints are kept again in the order of the jobs, so that a
+# batch gives the same times on any number of workers.
+proc ::blesize::rf_bitcell::fetch_times {table sizes settings requests} {
+    variable critical
+    variable times_seen
+    set entries {}
+    foreach request $requests {
+        lassign $request corner data shifts
+        set hint_key [hint_key [dict get $table $corner] A $data]
+        set hint [expr {[info exists critical($hint_key)] ? $critical($hint_key) : ""}]
+        lappend entries [list $corner $sizes $data $settings $shifts] \
+            [list $corner ::blesize::rf_bitcell::timed_write $sizes A $data $settings $shifts $hint]
+    }
+    lassign [keep times_seen $table $entries] keys results
+    foreach key $keys result $results {
+        lassign $key corner - data
+        lassign $result time split
+        dict set times_seen $key $time
+        if {$split ne ""} {
+            set critical([hint_key [dict get $table $corner] A $data]) $split
+        }
+    }
+}
+
+# Write times that slowest_guarded takes for each of the data values, in three rounds: the nominal times, the
+# moved thresholds of the corners it guards, and their guard points.
+proc ::blesize::rf_bitcell::fetch_guarded {spec table sizes datas settings} {
+    set near [dict get $settings guard_near]
+    fetch_times $table $sizes $settings [concat {*}[lmap data $datas {
+        lmap corner [dict keys $table] {list $corner $data {}}
+    }]]
+    set guarded {}
+    foreach data $datas {
+        set nominal [dict create]
+        dict for {corner entry} $table {
+            dict set nominal $corner [time_of $entry $sizes $data $settings]
+        }
+        set slowest [tcl::mathfunc::max {*}[dict values $nominal]]
+        dict for {corner value} $nominal {
+            if {$value >= $near * $slowest && $value != Inf} {
+                lappend guarded $corner $data
+            }
+        }
+    }
+    set requests {}
+    foreach {corner data} $guarded {
+        foreach name {wa_n wa_p fb_n fb_p fwd_n fwd_p} {
+            lappend requests [list $corner $data [dict create $name 0.02]]
+        }
+    }
+    fetch_times $table $sizes $settings $requests
+    set requests {}
+    foreach {corner data} $guarded {
+        lassign [guard_point $spec [dict get $table $corner] $sizes $data $settings] spread shifts
+        if {$spread != Inf && $spread > 0} {
+            lappend requests [list $corner $data $shifts]
+        }
+    }
+    fetch_times $table $sizes $settings $requests
 }
 
 # Slowest guarded write time of one data value: {guarded corner nominal sigma}. Only the corners whose
@@ -738,6 +1070,7 @@ proc ::blesize::rf_bitcell::time_spread {spec entry sizes data settings} {
 # less than the rest of the spread between corners.
 proc ::blesize::rf_bitcell::slowest_guarded {spec table sizes data settings} {
     set near [dict get $settings guard_near]
+    fetch_guarded $spec $table $sizes [list $data] $settings
     set nominal [dict create]
     dict for {corner entry} $table {
         dict set nominal $corner [time_of $entry $sizes $data $settings]
@@ -756,27 +1089,36 @@ proc ::blesize::rf_bitcell::slowest_guarded {spec table sizes data settings} {
     return $worst
 }
 
-# Least value for which the test holds, searched from a value near it: coarse steps down while it holds or
-# up until it does, then halving down to the step. Returns {} where nothing up to high holds.
+# Least value for which the test holds, searched from a value near it: steps that double from one step, down
+# while it holds or up until it does, then halving down to the step. Returns {} where nothing up to high holds.
 proc ::blesize::rf_bitcell::least_from {start low high step test} {
-    set coarse [expr {10 * $step}]
-    set start [expr {min(max($start, $low), $high)}]
-    if {[{*}$test [format %.2f $start]]} {
-        set found $start
-        set below $start
-        while {$below > $low + 1e-9} {
-            set below [expr {max($below - $coarse, $low)}]
-            if {![{*}$test [format %.2f $below]]} {
-                break
-            }
-            set found $below
-        }
-        if {$found == $below} {
-            return [format %.2f $found]
-        }
-        return [halve $below $found $step $test]
+    if {![string is double -strict $start]} {
+        error "rf_bitcell: the search cannot start from '$start'"
     }
-    return [least $start $high $step $test 10]
+    set start [clamp $start $low $high]
+    set reach $step
+    if {[{*}$test [format %.2f $start]]} {
+        set holding $start
+        while {$holding > $low + 1e-9} {
+            set below [clamp [expr {$holding - $reach}] $low $high]
+            if {![{*}$test [format %.2f $below]]} {
+                return [halve $below $holding $step $test]
+            }
+            set holding $below
+            set reach [expr {2 * $reach}]
+        }
+        return [format %.2f $holding]
+    }
+    set failing $start
+    while {$failing < $high - 1e-9} {
+        set above [clamp [expr {$failing + $reach}] $low $high]
+        if {[{*}$test [format %.2f $above]]} {
+            return [halve $failing $above $step $test]
+        }
+        set failing $above
+        set reach [expr {2 * $reach}]
+    }
+    return {}
 }
 
 # Least value between a failing and a holding one for which the test holds, halved down to the step.
@@ -814,8 +1156,57 @@ proc ::blesize::rf_bitcell::least {low high step test {steps 25}} {
     return [halve $previous $found $step $test]
 }
 
+# Margins of many writes at one size, each {corner shifts}, for margin_of to keep.
+proc ::blesize::rf_bitcell::fetch_margins {table sizes port data requests} {
+    set entries {}
+    foreach request $requests {
+        lassign $request corner shifts
+        lappend entries [list $corner $sizes $port $data $shifts] \
+            [list $corner ::blesize::rf_bitcell::margin $sizes $port $data $shifts]
+    }
+    keep margins_seen $table $entries
+}
+
+# Guarded spreads at several corners for margin_spread to keep.
+proc ::blesize::rf_bitcell::fetch_spreads {spec table sizes port data guard corners} {
+    set entries {}
+    foreach corner $corners {
+        lappend entries [list $corner $sizes $port $data $guard] \
+            [list $corner ::blesize::rf_bitcell::spread_at $spec $sizes $port $data $guard]
+    }
+    keep spreads_seen $table $entries
+}
+
+# Whether the guarded margin of one write meets the limit at every corner. A corner whose nominal margin lies
+# more than 0.3 V above the least one is not guarded, since no guard point there came near. The others are tried
+# from the least nominal margin up, after the one that failed last, and the first failure ends the test. With
+# the pool's workers, the corners are taken as many at a time as there are workers.
 proc ::blesize::rf_bitcell::meets {spec table sizes data guard limit} {
-    return [expr {[lindex [guarded $spec $table $sizes $data $guard] 0] >= $limit}]
+    variable failed
+    fetch_margins $table $sizes A $data [lmap corner [dict keys $table] {list $corner {}}]
+    set nominal [dict create]
+    dict for {corner entry} $table {
+        dict set nominal $corner [margin_of $entry $sizes A $data]
+    }
+    set least [tcl::mathfunc::min {*}[dict values $nominal]]
+    set order [lsort -real -stride 2 -index 1 [dict filter $nominal script {corner value} {expr {$value <= $least + 0.3}}]]
+    set near [dict keys $order]
+    if {[info exists failed($data)] && $failed($data) in $near} {
+        set near [linsert [lsearch -all -inline -exact -not $near $failed($data)] 0 $failed($data)]
+    }
+    set wave [::blesize::pool::size]
+    for {set k 0} {$k < [llength $near]} {incr k} {
+        set corner [lindex $near $k]
+        if {$wave > 1 && $k % $wave == 0} {
+            fetch_spreads $spec $table $sizes A $data $guard [lrange $near $k [expr {$k + $wave - 1}]]
+        }
+        lassign [margin_spread $spec [dict get $table $corner] $sizes A $data $guard] sigma value
+        if {$value < $limit} {
+            set failed($data) $corner
+            return 0
+        }
+    }
+    return 1
 }
 
 proc ::blesize::rf_bitcell::meets_with {spec table sizes data guard limit names key value} {
@@ -882,6 +1273,7 @@ proc ::blesize::rf_bitcell::size {spec table {settings {}}} {
             set sizes [feedback $spec $table $sizes $settings]
             set slowest [dict create]
             set over {}
+            fetch_guarded $spec $table $sizes {1 0} $settings
             foreach data {1 0} {
                 dict set slowest $data [slowest_guarded $spec $table $sizes $data $settings]
                 if {[lindex [dict get $slowest $data] 0] > $target} {
@@ -947,21 +1339,21 @@ proc ::blesize::rf_bitcell::size {spec table {settings {}}} {
         if {$time <= $limit} {
             break
         }
+
+        # The width that missed bounds the search, and after the first pass one step wider is tried first.
         lassign [dict get $settings stack_um] low high
-        set wider $sizes
-        foreach name {r0_t r0_b r1_t r1_b} {
-            dict set wider $name w [format %.2f $high]
+        set test [list ::blesize::rf_bitcell::stack_meets $spec $table $sizes $settings $limit]
+        set known [list [dict get $sizes r0_t w] Inf]
+        if {$pass > 1} {
+            ::blesize::search::known known $test [expr {round(([dict get $sizes r0_t w] + $step) * 100) / 100.0}]
         }
-        if {[lindex [read_step $spec $table $wider $settings] 0] > $limit} {
+        if {![::blesize::search::known known $test $high]} {
             error "rf_bitcell: even read stacks of $high um miss the bitline and sense step of [format %.0f [expr {$limit * 1e12}]] ps at $corner"
         }
         set low [dict get $sizes r0_t w]
         while {$high - $low > 0.011} {
             set middle [format %.2f [expr {round(($low + $high) * 50) / 100.0}]]
-            foreach name {r0_t r0_b r1_t r1_b} {
-                dict set wider $name w $middle
-            }
-            if {[lindex [read_step $spec $table $wider $settings] 0] <= $limit} {
+            if {[::blesize::search::known known $test $middle]} {
                 set high $middle
             } else {
                 set low $middle
@@ -1116,8 +1508,13 @@ proc ::blesize::rf_bitcell::report {spec table sizes notes settings} {
         [{*}$mv $snm] mV there with the write bitlines at $wbl V, the worse level, and [{*}$mv $guarded] mV at the\
         guard point of $guard sigma (sigma [{*}$mv $sigma] mV), against the limit of [format %g [dict get $settings snm_mv]] mV." "" \
         "| corner | predicted hold SNM, write bitlines at 0 (mV) | at VDD (mV) |" "|---|---|---|"
+    set requests {}
+    foreach corner [dict keys $table] {
+        lappend requests [list $corner 0.0 {}] [list $corner $vdd {}]
+    }
+    fetch_snms $table $sizes $requests
     dict for {corner entry} $table {
-        lappend lines "| $corner | [{*}$mv [predicted_snm $entry $sizes 0.0]] | [{*}$mv [predicted_snm $entry $sizes $vdd]] |"
+        lappend lines "| $corner | [{*}$mv [snm_of $entry $sizes 0.0 {}]] | [{*}$mv [snm_of $entry $sizes $vdd {}]] |"
     }
 
     # STEP 3

@@ -99,8 +99,35 @@ proc ::blesize::rf_read_sense::restore_time {entry bitcell sizes settings} {
     return [::blesize::transient::crossing $entry $devices $caps $sources $initial RBL $level rise 5e-9 0.01 5e-12]
 }
 
-proc ::blesize::rf_read_sense::slowest_restore {table bitcell sizes settings} {
-    return [tcl::mathfunc::max {*}[lmap entry [dict values $table] {restore_time $entry $bitcell $sizes $settings}]]
+# Whether a precharge pfet of the given width restores the bitline within the limit at every corner. The corner
+# that missed it last is tried first, and the first miss ends the test; on the pool's workers all corners are
+# taken together.
+proc ::blesize::rf_read_sense::restores {table bitcell settings limit sizes width} {
+    variable missed
+    dict set sizes pre_p w [format %.2f $width]
+    set corners [dict keys $table]
+    if {[info exists missed] && $missed in $corners} {
+        set corners [linsert [lsearch -all -inline -exact -not $corners $missed] 0 $missed]
+    }
+    set times [dict create]
+    if {[::blesize::pool::active]} {
+        foreach corner $corners time [::blesize::pool::map $table [lmap corner $corners {
+            list $corner ::blesize::rf_read_sense::restore_time $bitcell $sizes $settings
+        }]] {
+            dict set times $corner $time
+        }
+    }
+    foreach corner $corners {
+        if {![dict exists $times $corner]} {
+            dict set times $corner [restore_time [dict get $table $corner] $bitcell $sizes $settings]
+        }
+        set time [dict get $times $corner]
+        if {$time > $limit} {
+            set missed $corner
+            return 0
+        }
+    }
+    return 1
 }
 
 # READ
@@ -210,26 +237,34 @@ proc ::blesize::rf_read_sense::head {table bitcell settings} {
     set input [expr {$nfet + [::blesize::transient::gate_cap $budget pfet $wp 0.35]}]
 
     # PRECHARGE
+    # The search tries the last width found and the step below it first; each test ends at the first corner that
+    # misses the limit.
+    variable precharge
     set limit [expr {[dict get $settings precharge_ns] * 1e-9}]
     set low 0.42
     set high 4.0
-    dict set sizes pre_p w [format %.2f $high]
-    if {[slowest_restore $table $bitcell $sizes $settings] > $limit} {
+    set known {-Inf Inf}
+    set test [list ::blesize::rf_read_sense::restores $table $bitcell $settings $limit $sizes]
+    if {[info exists precharge]} {
+        foreach width [list $precharge [expr {round(($precharge - 0.01) * 100) / 100.0}]] {
+            ::blesize::search::known known $test $width
+        }
+    }
+    if {![::blesize::search::known known $test $high]} {
         error "rf_read_sense: even a precharge pfet of $high um cannot restore the bitline within [dict get $settings precharge_ns] ns"
     }
-    dict set sizes pre_p w [format %.2f $low]
-    if {[slowest_restore $table $bitcell $sizes $settings] <= $limit} {
+    if {[::blesize::search::known known $test $low]} {
         set high $low
     }
     while {$high - $low > 0.011} {
         set middle [expr {round(($low + $high) / 2 * 100) / 100.0}]
-        dict set sizes pre_p w [format %.2f $middle]
-        if {[slowest_restore $table $bitcell $sizes $settings] <= $limit} {
+        if {[::blesize::search::known known $test $middle]} {
             set high $middle
         } else {
             set low $middle
         }
     }
+    set precharge $high
     dict set sizes pre_p w [format %.2f $high]
 
     # LATCH

@@ -24,8 +24,9 @@ On a fresh machine two commands do the whole set-up:
 
 `make test` runs the unit tests, then `make`, then `signoff run`. `make` reuses the cached device table, and
 the sizes of each cell whose spec, device table and sizing sources are unchanged, and prints the time that each
-cell took. A rebuild with nothing changed takes seconds, while the bitcell's sizing takes most of a clean build;
-`doc/budget.md` gives the times. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+cell took. A rebuild with nothing changed takes seconds. The sizing of the bitcell and of the column heads hands
+its corners to worker processes, one for each core (`blesize worker`, started by `make` and stopped when it ends),
+and gives the same sizes on any number of workers; `doc/budget.md` gives the times. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 
 Other targets:
 
@@ -38,6 +39,7 @@ Other targets:
 | `make column` | the column read study on the extracted rf_array and rf_read_heads at every corner, beside blesize's prediction |
 | `make slice` | the read slice, from RCLK and the read addresses to the output pins on the extracted read path, with `signoff sim` at every corner, beside blesize's prediction |
 | `make budget` | the ngspice timing of a generated stand-in netlist of about 3,000 devices |
+| `make sizing` | times rf_bitcell's sizing from scratch; `benches/sizing_time.tcl -repo DIR -profile yes` times another checkout and counts the time of its sizing procs |
 | `make clean` | removes build/ |
 
 ## Tools
@@ -62,7 +64,7 @@ datasheets.
 
 | Path | Contents |
 |---|---|
-| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell`, `measure droop`, `measure slice` |
+| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell`, `measure droop`, `measure slice`, and `worker` for the sizing's worker processes |
 | `lib/blesize/` | the Tcl package: spec reader, device table, ngspice runs, xschem and Magic writers, bench measurements |
 | `lib/blesize/cells/` | one sizing and layout recipe for each cell |
 | `spec/rf16x8.spec` | the spec of rf16x8 |
