@@ -136,13 +136,15 @@ proc ::blesize::rf_bitcell::threshold {entry sizes {shifts {}}} {
     return [dict get $thresholds $key]
 }
 
+# The forward inverter's resolved devices and their shifts: {nfet pfet nfet_shift pfet_shift}.
+proc ::blesize::rf_bitcell::forward_devices {entry sizes shifts} {
+    set devices [resolved $entry $sizes]
+    return [list [dict get $devices fwd_n] [dict get $devices fwd_p] [shift $shifts fwd_n] [shift $shifts fwd_p]]
+}
+
 proc ::blesize::rf_bitcell::switching_point {entry sizes shifts} {
     set vdd [dict get $entry vdd]
-    set devices [resolved $entry $sizes]
-    set fwd_n [dict get $devices fwd_n]
-    set fwd_p [dict get $devices fwd_p]
-    set sn [shift $shifts fwd_n]
-    set sp [shift $shifts fwd_p]
+    lassign [forward_devices $entry $sizes $shifts] fwd_n fwd_p sn sp
     set low 0.0
     set high $vdd
     for {set i 0} {$i < 24} {incr i} {
@@ -169,11 +171,7 @@ proc ::blesize::rf_bitcell::feedback_current {entry sizes vq vqb {shifts {}}} {
 # Output of the forward inverter with Q at vq.
 proc ::blesize::rf_bitcell::forward {entry sizes vq shifts} {
     set vdd [dict get $entry vdd]
-    set devices [resolved $entry $sizes]
-    set fwd_n [dict get $devices fwd_n]
-    set fwd_p [dict get $devices fwd_p]
-    set sn [shift $shifts fwd_n]
-    set sp [shift $shifts fwd_p]
+    lassign [forward_devices $entry $sizes $shifts] fwd_n fwd_p sn sp
     set low 0.0
     set high $vdd
     for {set i 0} {$i < 24} {incr i} {
@@ -316,21 +314,8 @@ proc ::blesize::rf_bitcell::margin_moves {port} {
 
 # One sigma of the write margin and the threshold shifts of its guard point: {sigma shifts}.
 proc ::blesize::rf_bitcell::margin_guard {spec entry sizes port data guard} {
-    variable connections
-    set delta 0.02
-    set parts [dict create]
-    set sum 0.0
-    foreach {up_shift down_shift} [margin_moves $port] {
-        set name [lindex $up_shift 0]
-        set type [lindex [dict get $connections $name] 0]
-        set up [margin_of $entry $sizes $port $data $up_shift]
-        set down [margin_of $entry $sizes $port $data $down_shift]
-        set sigma [::blesize::devices::sigma_vt $spec $type [dict get $sizes $name w] [dict get $sizes $name l]]
-        set part [expr {($up - $down) / (2 * $delta) * $sigma}]
-        dict set parts $name [list $part $sigma]
-        set sum [expr {$sum + $part ** 2}]
-    }
-    set spread [expr {sqrt($sum)}]
+    lassign [spread_parts $spec $sizes [margin_moves $port] [list ::blesize::rf_bitcell::margin_of $entry $sizes $port $data]] \
+        spread parts
     set shifts [dict create]
     if {$spread != 0} {
         dict for {name pair} $parts {
@@ -339,6 +324,26 @@ proc ::blesize::rf_bitcell::margin_guard {spec entry sizes port data guard} {
         }
     }
     return [list $spread $shifts]
+}
+
+# One sigma of a figure from its central differences at the threshold moves {up down ...}, which value gives
+# with the moved shifts appended, and each device's part and threshold sigma: {sigma {name {part sigma} ...}}.
+proc ::blesize::rf_bitcell::spread_parts {spec sizes moves value} {
+    variable connections
+    set delta 0.02
+    set parts [dict create]
+    set sum 0.0
+    foreach {up_shift down_shift} $moves {
+        set name [lindex $up_shift 0]
+        set type [lindex [dict get $connections $name] 0]
+        set up [{*}$value $up_shift]
+        set down [{*}$value $down_shift]
+        set sigma [::blesize::devices::sigma_vt $spec $type [dict get $sizes $name w] [dict get $sizes $name l]]
+        set part [expr {($up - $down) / (2 * $delta) * $sigma}]
+        dict set parts $name [list $part $sigma]
+        set sum [expr {$sum + $part ** 2}]
+    }
+    return [list [expr {sqrt($sum)}] $parts]
 }
 
 # Worst guarded margin over ports, data values and corners: {value corner port data nominal sigma}.
@@ -445,22 +450,8 @@ proc ::blesize::rf_bitcell::snm_moves {} {
 
 # The nominal hold SNM at one bitline level, its sigma and the shifts of its guard point: {snm sigma shifts}.
 proc ::blesize::rf_bitcell::snm_guard {spec entry sizes guard wbl} {
-    variable connections
     set nominal [snm_of $entry $sizes $wbl {}]
-    set delta 0.02
-    set parts [dict create]
-    set sum 0.0
-    foreach {up_shift down_shift} [snm_moves] {
-        set name [lindex $up_shift 0]
-        set type [lindex [dict get $connections $name] 0]
-        set up [snm_of $entry $sizes $wbl $up_shift]
-        set down [snm_of $entry $sizes $wbl $down_shift]
-        set sigma [::blesize::devices::sigma_vt $spec $type [dict get $sizes $name w] [dict get $sizes $name l]]
-        set part [expr {($up - $down) / (2 * $delta) * $sigma}]
-        dict set parts $name [list $part $sigma]
-        set sum [expr {$sum + $part ** 2}]
-    }
-    set spread [expr {sqrt($sum)}]
+    lassign [spread_parts $spec $sizes [snm_moves] [list ::blesize::rf_bitcell::snm_of $entry $sizes $wbl]] spread parts
     set shifts [dict create]
     dict for {name pair} $parts {
         lassign $pair part sigma
@@ -676,28 +667,25 @@ proc ::blesize::rf_bitcell::write_rates {setup q qb wl slope} {
     set intob [expr {$intob - [::blesize::devices::drain [lindex $fwd_p 7] $q $qb $vdd $vdd [lindex $fwd_p 3]]}]
 
     # CAPACITANCE
-    lassign [gate_caps $fwd_n $q $qb 0.0] source drain body
-    set cq [expr {$cq + $source + $body}]
-    set cm [expr {$cm + $drain}]
-    lassign [gate_caps $fwd_p $q $qb $vdd] source drain body
-    set cq [expr {$cq + $source + $body}]
-    set cm [expr {$cm + $drain}]
-    lassign [gate_caps $fb_n $qb $q 0.0] source drain body
-    set cqb [expr {$cqb + $source + $body}]
-    set cm [expr {$cm + $drain}]
-    lassign [gate_caps $fb_p $qb $q $vdd] source drain body
-    set cqb [expr {$cqb + $source + $body}]
-    set cm [expr {$cm + $drain}]
-    lassign [gate_caps $read0 $qb 0.0 0.0] source drain body
-    set cqb [expr {$cqb + ($source + $drain + $body)}]
-    lassign [gate_caps $read1 $qb 0.0 0.0] source drain body
-    set cqb [expr {$cqb + ($source + $drain + $body)}]
-    set c [lindex [gate_caps $pass_n $wl $line $q] 0]
-    set cq [expr {$cq + $c}]
-    set into [expr {$into + 1.0 * $c * $slope}]
-    set c [lindex [gate_caps $pass_p $wlb $line $q] 0]
-    set cq [expr {$cq + $c}]
-    set into [expr {$into + -1.0 * $c * $slope}]
+    foreach device [list $fwd_n $fwd_p] rail [list 0.0 $vdd] {
+        lassign [gate_caps $device $q $qb $rail] source drain body
+        set cq [expr {$cq + $source + $body}]
+        set cm [expr {$cm + $drain}]
+    }
+    foreach device [list $fb_n $fb_p] rail [list 0.0 $vdd] {
+        lassign [gate_caps $device $qb $q $rail] source drain body
+        set cqb [expr {$cqb + $source + $body}]
+        set cm [expr {$cm + $drain}]
+    }
+    foreach device [list $read0 $read1] {
+        lassign [gate_caps $device $qb 0.0 0.0] source drain body
+        set cqb [expr {$cqb + ($source + $drain + $body)}]
+    }
+    foreach device [list $pass_n $pass_p] gate [list $wl $wlb] sense {1.0 -1.0} {
+        set c [lindex [gate_caps $device $gate $line $q] 0]
+        set cq [expr {$cq + $c}]
+        set into [expr {$into + $sense * $c * $slope}]
+    }
     set cq [expr {$cq + $cm}]
     set cqb [expr {$cqb + $cm}]
     set determinant [expr {$cq * $cqb - $cm * $cm}]

@@ -241,3 +241,110 @@ HOME took 13.4 minutes of wall time and 26 CPU-minutes on 8 cores: the unit test
 scratch in 474 s, drc, lvs and pex of the nine cells in 9, 5 and 5 s, the spec rows in 90 s and the faults in
 94 s. The read slice is outside CI: `signoff sim signoff/rf16x8.toml read_slice` at the ten corners took 4.5
 minutes of wall time and 22 CPU-minutes on 8 cores, about 2.2 CPU-minutes a corner for its 2,225 transistors.
+
+## The bitcell's sizing
+
+The bitcell's sizing from scratch was the longest step of CI and of every rebuild that touched its model, and it
+ran on one core. We profiled it, made each evaluation cheaper, evaluated less, and handed the corners to worker
+processes. Its sizes and its whole size report came out the same as before, byte for byte after the report's
+first line, which names the spec's path.
+
+### Profile before the change
+
+The profile wraps each named sizing proc in a Tcl counter of its calls and of its time, its callees included.
+With a worktree of ecb3e78 in /tmp/base and the device table cached in build/:
+
+    tclsh benches/sizing_time.tcl -repo /tmp/base -workers 1 -profile yes
+
+It took 541.6 s with the counters, on 8 cores shared with three clean `make` runs of ecb3e78.
+
+| Proc | Calls | Seconds |
+|---|---|---|
+| rf_bitcell::size | 1 | 535 |
+| rf_bitcell::feedback, meets, guarded (write margin searches) | 8, 182, 182 | 291 |
+| rf_bitcell::margin | 20,034 | 289 |
+| rf_bitcell::margin_spread | 1,926 | 270 |
+| rf_bitcell::slowest_guarded, write_time | 16, 552 | 190 |
+| rf_bitcell::pulse_writes | 6,352 | 177 |
+| rf_bitcell::time_spread | 63 | 146 |
+| rf_bitcell::span | 20,034 | 61 |
+| rf_bitcell::read_step, rf_read_sense::head | 18, 18 | 41 |
+| transient::crossings | 1,918 | 39 |
+| rf_bitcell::predicted_snm | 80 | 16 |
+
+Two findings set the work. The device table's lookup took 16 to 22 us a call, and most of it was Tcl's `min`
+and `max`, which Tcl 8.6 implements as Tcl procs. The searches evaluated far more than their answers needed: a
+margin took 13 evaluations of the least net current over its stretch, a write time 11.5 pulse transients after
+its held one, and each read stack tried about 106 runs of the column's solver, most of them in the precharge
+search.
+
+### What changed
+
+- The lookup clamps with plain comparisons, and each device size is resolved once into the list that
+  `devices::drain` reads (4.7 us a call). The transient solver of the column runs on lists indexed by node
+  rather than on dicts. The write transient's gate capacitances take their constant parts from the device
+  record. Every one of these gives the same numbers as before; tests compare the currents and the solver's
+  times with those that ecb3e78 printed.
+- The margin's bisection is replaced by a search on its own grid (lib/blesize/search.tcl): the least net
+  current is interpolated between the ends of a bracket of grid points, by the Anderson and Bjorck rule, until the
+  bracket closes on one cell, and the cell's ends are computed step by step as the bisection computes them. It
+  takes 7 to 8 evaluations where the bisection took 13, and gives its result to the last bit.
+- The write time, the precharge width and the read stack width keep their bisections, but each first tries two
+  points around a hint (the held path's split at the last write time of the same corner, the last precharge
+  width, one step above the last stack width). A step of the bisection that falls outside the bracket found is
+  then answered without a transient. Since a wider pulse or device never writes or restores less, the result is
+  the same.
+- The corner tests stop at the first corner that fails, trying the one that failed last first. The feedback
+  lengths are searched from the present length in steps that double, so that a length that does not move costs
+  two margin tests.
+- `make` starts one worker process for each core (`blesize worker`, lib/blesize/pool.tcl). Each loads the device
+  table once and takes jobs of one corner: a write time, a guarded margin, a restore or a hold SNM. The write
+  times of a round go out in three batches (the nominal times of both data values, the moved thresholds of the
+  corners that are guarded, their guard points), and the margin tests go out as many corners at a time as there
+  are workers. A write time's hint travels with its job and is kept again in the order of the jobs, so the
+  sizes do not depend on the count of workers; a test sizes the slowest guarded write on two workers and in
+  one process and compares them.
+
+The profile of the change on one worker (`tclsh benches/sizing_time.tcl -workers 1 -profile yes`), taken beside
+the same three runs of `make` on the working tree just before ede1d26, whose later edits moved no evaluation,
+took 108.0 s with the counters: the write transients took 57 s (4,982 paths, 4,430 pulses), the margins
+35 s (10,169 margins in 131 tests), the read stack 7 s (13 read steps, 595 solver runs) and the hold SNM 4 s.
+
+### Benchmark
+
+`tclsh benches/sizing_time.tcl` times the bitcell's sizing from scratch with the device table cached. Both
+sides ran at the same time on this machine of 8 cores: three runs of ecb3e78 on one worker each, and beside them
+three runs of ede1d26, one after another, on five workers so that the eight cores were not oversubscribed.
+
+| Commit | Command | Runs (s) | Best (s) |
+|---|---|---|---|
+| ecb3e78 | `tclsh benches/sizing_time.tcl -repo /tmp/base -workers 1` | 618.3, 628.9, 625.9 | 618.3 |
+| ede1d26 | `tclsh benches/sizing_time.tcl -workers 5` | 58.9, 59.0, 50.4 | 50.4 |
+
+The best runs differ by a factor of 12.3. On the machine with nothing else running, ede1d26 sized the cell in
+41.0, 44.9 and 48.4 s on its 8 workers, in 71.9 s on two workers and in 127.5 s in one process.
+
+A clean `make` in a fresh clone, device table included:
+
+| Commit | Runs (s) | Best (s) | Of which the bitcell's sizing (s) |
+|---|---|---|---|
+| ecb3e78, three runs side by side, with the profiled run above and the unit tests beside them | 603.7, 608.0, 609.9 | 603.7 | 536.6 |
+| ede1d26, one run at a time beside the three sizing runs of ecb3e78 above | 98.3, 90.5, 125.0 | 90.5 | 44.4 |
+
+The best clean `make` of ede1d26 takes 15% of the wall time of ecb3e78's, with the read decode's sizing and views
+that ecb3e78 did not have. The column's sizing fell from about 18 s to 7 s, since its precharge search uses the
+same bracketed bisection and the workers.
+
+The workers trade CPU time for wall time: the margin tests of a batch run to the end where one process would
+stop at the first failing corner, and each worker keeps its own cache of transfer curves. The sizing took about
+160 CPU-seconds on eight workers against 108 to 128 s in one process. On a machine of 2 cores, `make` starts two
+workers.
+
+### CI
+
+`.ci/run` on a clean clone of ede1d26 with an empty HOME took 6.6 minutes of wall time and 25.4 CPU-minutes on
+8 cores, against 12.8 minutes and 25 CPU-minutes on a2b3df6. The unit tests took 1.5 minutes, the device table
+14.9 s, the bitcell's sizing from scratch 29.1 s on eight workers, the column's 4.8 s and the read path's 8.0 s;
+signoff's drc, lvs and pex of the nine cells took 9, 6 and 6 s, the spec rows 119 s and the faults 118 s. The
+bitcell's rows hold_snm, hold_snm_corners, write_margin, write_margin_corners and bitcell_write_time pass, and the
+fault passgate_min_width is caught.
