@@ -252,9 +252,10 @@ first line, which names the spec's path.
 ### Profile before the change
 
 The profile wraps each named sizing proc in a Tcl counter of its calls and of its time, its callees included.
-With a worktree of ecb3e78 in /tmp/base and the device table cached in build/:
+`-repo` names a worktree of ecb3e78, for example one made by `git worktree add ../base ecb3e78`, and the device
+table is cached in build/:
 
-    tclsh benches/sizing_time.tcl -repo /tmp/base -workers 1 -profile yes
+    tclsh benches/sizing_time.tcl -repo ../base -workers 1 -profile yes
 
 It took 541.6 s with the counters, on 8 cores shared with three clean `make` runs of ecb3e78.
 
@@ -318,7 +319,7 @@ three runs of ede1d26, one after another, on five workers so that the eight core
 
 | Commit | Command | Runs (s) | Best (s) |
 |---|---|---|---|
-| ecb3e78 | `tclsh benches/sizing_time.tcl -repo /tmp/base -workers 1` | 618.3, 628.9, 625.9 | 618.3 |
+| ecb3e78 | `tclsh benches/sizing_time.tcl -repo ../base -workers 1` | 618.3, 628.9, 625.9 | 618.3 |
 | ede1d26 | `tclsh benches/sizing_time.tcl -workers 5` | 58.9, 59.0, 50.4 | 50.4 |
 
 The best runs differ by a factor of 12.3. On the machine with nothing else running, ede1d26 sized the cell in
