@@ -16,6 +16,15 @@ foreach {key value} $argv {
     }
     dict set options $key $value
 }
+if {[dict get $options -profile] ni {yes no}} {
+    puts stderr "sizing_time.tcl: -profile takes yes or no, not '[dict get $options -profile]'"
+    exit 2
+}
+if {[dict get $options -workers] ne "cores" && (![string is integer -strict [dict get $options -workers]]
+        || [dict get $options -workers] < 1)} {
+    puts stderr "sizing_time.tcl: -workers takes a positive whole number or cores, not '[dict get $options -workers]'"
+    exit 2
+}
 set repo [file normalize [dict get $options -repo]]
 set build [file normalize [dict get $options -build]]
 set work [file normalize [dict get $options -work]]

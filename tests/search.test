@@ -182,6 +182,10 @@ test search-4.4.1 {workers that cannot load the device table fail the map, and n
     }
 } -result {1 1 0}
 
+test search-4.4.2 {a garbled or zero count of workers fails} -body {
+    list [catch {::blesize::pool::prepare $spec $scratch many} one] $one [catch {::blesize::pool::prepare $spec $scratch 0} two] $two
+} -result {1 {the count of sizing workers 'many' is not a positive whole number} 1 {the count of sizing workers '0' is not a positive whole number}}
+
 test search-4.5 {a single worker runs the jobs in this process} -body {
     ::blesize::pool::prepare $spec $scratch 1
     list [::blesize::pool::active] [::blesize::pool::size] [expr {[::blesize::pool::map $table [lrange $jobs 0 1]] eq [lrange $here 0 1]}]

@@ -19,6 +19,9 @@ proc ::blesize::pool::cores {} {
 # jobs. With fewer than two, every job runs in this process.
 proc ::blesize::pool::prepare {spec build count} {
     variable wanted
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the count of sizing workers '$count' is not a positive whole number"
+    }
     stop
     set wanted [expr {$count < 2 ? {} : [list $spec [file normalize $build] $count]}]
 }

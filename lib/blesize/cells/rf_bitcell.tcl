@@ -960,6 +960,11 @@ proc ::blesize::rf_bitcell::time_spread {spec entry sizes data settings} {
     return [list $spread [time_of $entry $sizes $data $settings $shifts]]
 }
 
+# Threshold moves of the write time's sensitivities: each device of port A and both inverters up by 20 mV.
+proc ::blesize::rf_bitcell::time_moves {} {
+    return [lmap name {wa_n wa_p fb_n fb_p fwd_n fwd_p} {dict create $name 0.02}]
+}
+
 # One sigma of the write time and the threshold shifts of its guard point: {sigma shifts}, with sigma Inf where a
 # moved threshold leaves the cell unwritten.
 proc ::blesize::rf_bitcell::guard_point {spec entry sizes data settings} {
@@ -969,9 +974,10 @@ proc ::blesize::rf_bitcell::guard_point {spec entry sizes data settings} {
     set delta 0.02
     set parts [dict create]
     set sum 0.0
-    foreach name {wa_n wa_p fb_n fb_p fwd_n fwd_p} {
+    foreach move [time_moves] {
+        set name [lindex $move 0]
         set type [lindex [dict get $connections $name] 0]
-        set moved [time_of $entry $sizes $data $settings [dict create $name $delta]]
+        set moved [time_of $entry $sizes $data $settings $move]
         if {$moved == Inf} {
             return [list Inf {}]
         }
@@ -1038,8 +1044,8 @@ proc ::blesize::rf_bitcell::fetch_guarded {spec table sizes datas settings} {
     }
     set requests {}
     foreach {corner data} $guarded {
-        foreach name {wa_n wa_p fb_n fb_p fwd_n fwd_p} {
-            lappend requests [list $corner $data [dict create $name 0.02]]
+        foreach move [time_moves] {
+            lappend requests [list $corner $data $move]
         }
     }
     fetch_times $table $sizes $settings $requests
