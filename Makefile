@@ -4,15 +4,17 @@ CONFIG := signoff/rf16x8.toml
 TCLSH := tclsh
 VIEWS := rf_bitcell.sch rf_bitcell.sym rf_bitcell.spice rf_bitcell_layout.tcl sizes.md
 ARRAY_VIEWS := rf_array.sch rf_array.sym rf_array.spice rf_array_layout.tcl
-LEAF_CELLS := rf_read_sense rf_read_latch rf_read_wordline rf_read_predecode rf_read_control
-STRIPS := rf_read_heads rf_read_rows
+LEAF_CELLS := rf_read_sense rf_read_latch rf_read_wordline rf_read_predecode rf_read_control \
+	rf_dual_rail rf_decoder_nor4 rf_write_wordline rf_write_driver
+STRIPS := rf_read_heads rf_read_rows rf_write_rows rf_write_drivers
 
-.PHONY: all test unit signoff views mc crosscheck coupling column slice budget sizing clean
+.PHONY: all test unit signoff views mc crosscheck coupling column slice decode budget sizing clean
 
 all:
 	$(TCLSH) bin/blesize build --spec $(SPEC) --build $(BUILD)
 	mkdir -p $(BUILD)/benches
 	$(TCLSH) benches/read_slice.tcl -spec $(SPEC) -out $(BUILD)/benches/read_slice.spice
+	$(TCLSH) benches/write_decode.tcl -spec $(SPEC) -out $(BUILD)/benches/write_decode.spice
 
 test: unit all signoff
 
@@ -37,7 +39,7 @@ views: all
 		cp $(BUILD)/cells/$$cell/$$cell.sch $(BUILD)/cells/$$cell/$$cell.sym $(BUILD)/cells/$$cell/$$cell.spice \
 			$(BUILD)/cells/$$cell/$${cell}_layout.tcl cells/$$cell/ || exit 1; \
 	done
-	cp $(BUILD)/benches/read_slice.spice benches/
+	cp $(BUILD)/benches/read_slice.spice $(BUILD)/benches/write_decode.spice benches/
 
 mc: all
 	signoff sim $(CONFIG) bitcell --corner tt_m40 --samples 500
@@ -61,6 +63,11 @@ column: all
 slice: all
 	signoff sim $(CONFIG) read_slice
 	$(TCLSH) benches/read_slice_table.tcl
+
+# The write decode on the extracted write path at every corner, its timing inputs from sources, outside CI.
+decode: all
+	signoff sim $(CONFIG) write_decode
+	$(TCLSH) benches/write_decode_table.tcl
 
 # The bitcell's sizing from scratch, timed, outside CI.
 sizing:

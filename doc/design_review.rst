@@ -31,7 +31,12 @@ First review
      - blocking
      - RESET clears WEA and WEB1 first, then precharges rails, decoders and wordline nodes; READY clears CUT.
      - write bench and pattern, counting every pulse on an unaddressed word
-     - open, in rf_write_control
+     - decode part done: each precharged node of rf_dual_rail, rf_decoder_nor4 and rf_write_wordline is
+       precharged through a local inverter of RESET, and the decoder is footed by its own precharge signal. The
+       write decode study (``make decode``, every corner) clears the enables as RESET rises, as rf_write_control
+       must, and finds the addressed wordline node precharged 0.30 to 0.48 ns after the enables' fall and the
+       decoders' feet opened 0.60 to 0.86 ns after the last rail fell, with no pulse on an unaddressed word.
+       The enables' clearing and READY are open, in rf_write_control.
    * - 2
      - An address and its timing edge arrive together at a footed domino gate, and a stale rail fires.
      - blocking
@@ -39,7 +44,10 @@ First review
      - write bench and pattern, changing addresses at the timing edge in both directions; the read slice's phase A
      - read side done: rf_read_control makes RCLK_D through a copy of the predecoder's path, and the read slice
        (``make slice``, every corner) changes each read address as RCLK rises, every bit in both directions, with
-       no error. Write side open, in rf_write_control.
+       no error. Write side in part: the write decode study (``make decode``, every corner) changes every write
+       address bit in both directions as WATS rises and raises TP 0.6 ns later; the address reaches the rail
+       gates 0.127 ns or more before TP at every corner, with no error. WATS_D itself is open, in
+       rf_write_control.
    * - 3
      - The pattern bench is too long for the CI budget.
      - blocking
@@ -73,7 +81,9 @@ First review
      - serious
      - CUT_A is CUT_B delayed through a copy of the element that delays WEA.
      - write bench, both ports at six WATS widths
-     - open, in rf_write_control
+     - open, in rf_write_control. The write decode study (``make decode``) gives CUT_A the same delay after WEA
+       as CUT_B after WEB1 and measures both ports' widths at every corner: 0.80 to 1.00 ns, with the least and
+       the greatest widths of the two ports within 0.04 ns of each other at each corner.
    * - 8
      - The write reset does not complete on its own.
      - serious
@@ -121,7 +131,9 @@ First review
      - minor
      - The mechanism is stated and simulated at 0.3 ns.
      - write bench at every corner
-     - open, in rf_dual_rail
+     - rf_dual_rail built: the write decode study (``make decode``, every corner) writes six times with TP of
+       0.3 ns, so the fired rail's node floats 2.85 ns until the reset, and no rail falls early and no write is
+       lost at any corner, fs_85 included. The write bench at 0.3 ns is open, in rf_write_control.
    * - 15
      - The work items were too large.
      - minor
@@ -158,7 +170,10 @@ Second review and review of the revision
        leakiest corner of the device table and bounded by its contention.
      - write cases bench and read slice, each after an idle of 100 us
      - read wordlines done: each rf_read_wordline has its keeper, and the read slice reads correctly after 100 us
-       with every timing input low. Write path open, pending as ``unbuilt:case_idle_keepers``.
+       with every timing input low. Write decode in part: every precharged node of rf_dual_rail,
+       rf_decoder_nor4 and rf_write_wordline has its keeper, and the write decode study (``make decode``, every
+       corner) writes correctly after 100 us with every timing input low, with no wordline pulse through the
+       idle. The write cases bench is open, pending as ``unbuilt:case_idle_keepers``.
    * - 18
      - READY's fall is not defined. If it falls with the last chopper stage, a WATS of 10 ns starts the timing
        pulse again after the reset and writes twice. If it falls only with RESET, a second WATS during the
@@ -283,5 +298,5 @@ Second review and review of the revision
        every corner
      - done
 
-Of rows 17 to 29, only 23, the shielding of 24 and 29 are in built cells. Every other row waits for a cell or a
+Of rows 17 to 29, only 23, the shielding of 24 and 29 are in built cells, and 17 in part. Every other row waits for a cell or a
 bench that is not built.

@@ -20,6 +20,9 @@ namespace eval ::blesize::build {
         read_path {devices.tcl transient.tcl search.tcl pool.tcl effort.tcl gates.tcl read_path.tcl cells/rf_bitcell.tcl
             cells/rf_bitcell_layout.tcl cells/rf_read_sense_model.tcl cells/rf_read_latch.tcl cells/rf_read_sense.tcl
             cells/rf_read_wordline.tcl cells/rf_read_predecode.tcl cells/rf_read_control.tcl}
+        write_path {devices.tcl transient.tcl effort.tcl gates.tcl read_path.tcl write_path.tcl cells/rf_bitcell.tcl
+            cells/rf_bitcell_layout.tcl cells/rf_dual_rail.tcl cells/rf_decoder_nor4.tcl cells/rf_write_wordline.tcl
+            cells/rf_write_driver.tcl}
     }
 }
 
@@ -81,6 +84,19 @@ proc ::blesize::build::size_read_path {spec table bitcell sense latch folder} {
             rf_read_predecode [::blesize::read_path::predecode_report $spec $result] \
             rf_read_control [::blesize::read_path::control_report $spec $result]]
         dict set result predicted [::blesize::read_path::predictions $spec $table $bitcell $sense $latch $result]
+        set result
+    }]
+}
+
+proc ::blesize::build::size_write_path {spec table bitcell folder} {
+    set key [recipe_key $spec write_path [list $bitcell [::blesize::write_path::defaults]]]
+    return [cached $folder $key {
+        set result [::blesize::write_path::size $spec $table $bitcell]
+        dict set result reports [dict create \
+            rf_write_wordline [::blesize::write_path::wordline_report $spec $result] \
+            rf_decoder_nor4 [::blesize::write_path::decoder_report $spec $result] \
+            rf_dual_rail [::blesize::write_path::rail_report $spec $result] \
+            rf_write_driver [::blesize::write_path::driver_report $spec $result]]
         set result
     }]
 }
@@ -296,9 +312,59 @@ proc ::blesize::build::run {spec_path build} {
     lassign [::blesize::read_path::slowest [dict get $decode predicted]] corner access
     puts [format "read path: predicted access %.0f ps at %s, the slowest corner" [expr {$access * 1e12}] $corner]
 
+    # WRITE DECODE
+    set start [clock milliseconds]
+    set write [size_write_path $spec $table $sizes [file join $build sizing write_path]]
+    puts "rf_dual_rail, rf_decoder_nor4, rf_write_wordline and rf_write_driver: sized together ([seconds $start])"
+    set write_count 0
+    foreach cell {rf_dual_rail rf_decoder_nor4 rf_write_wordline rf_write_driver} key {rail decoder wordline driver} {
+        set cell_start [clock milliseconds]
+        set cell_sizes [dict get $write $key]
+        set folder [file join $build cells $cell]
+        file mkdir $folder
+        update [file join $folder sizes.md] [dict get $write reports $cell]
+        if {$cell in {rf_write_wordline rf_write_driver}} {
+            set cell_gates [dict get $write ${key}_gates]
+            set devices [::blesize::${cell}::devices $cell_gates $cell_sizes]
+            set schematic [::blesize::${cell}::schematic $cell_gates $cell_sizes $note]
+            set script [::blesize::${cell}::layout $cell_gates $cell_sizes .]
+        } else {
+            set devices [::blesize::${cell}::devices $cell_sizes]
+            set schematic [::blesize::${cell}::schematic $cell_sizes $note]
+            set script [::blesize::${cell}::layout $cell_sizes .]
+        }
+        views $folder $cell [ports_of $cell] $schematic $note {} $devices
+        update [file join $folder ${cell}_layout.tcl] $script
+        run_magic $folder $cell
+        set instances [dict get {rf_dual_rail 8 rf_decoder_nor4 32 rf_write_wordline 16 rf_write_driver 16} $cell]
+        incr write_count [expr {$instances * [llength $devices]}]
+        puts "$cell: [llength $devices] transistors, $instances in rf16x8 ([seconds $cell_start])"
+    }
+
+    # WRITE STRIPS
+    set cell_start [clock milliseconds]
+    set rows [file join $build cells rf_write_rows]
+    file mkdir $rows
+    views $rows rf_write_rows [::blesize::rf_write_rows::ports $words] [::blesize::rf_write_rows::schematic $words $note] $note \
+        [list [file join $build cells rf_decoder_nor4] [file join $build cells rf_write_wordline]]
+    update [file join $rows rf_write_rows_layout.tcl] [::blesize::rf_write_rows::layout [dict get $write decoder] \
+        [dict get $write wordline_gates] [dict get $write wordline] $sizes $words .]
+    run_magic $rows rf_write_rows {rf_decoder_nor4 rf_write_wordline}
+    puts "rf_write_rows: $words words of both write ports ([seconds $cell_start])"
+    set cell_start [clock milliseconds]
+    set drivers [file join $build cells rf_write_drivers]
+    file mkdir $drivers
+    views $drivers rf_write_drivers [::blesize::rf_write_drivers::ports $bits] [::blesize::rf_write_drivers::schematic $bits $note] \
+        $note [list [file join $build cells rf_write_driver]]
+    update [file join $drivers rf_write_drivers_layout.tcl] [::blesize::rf_write_drivers::layout [dict get $write driver_gates] \
+        [dict get $write driver] $sizes $bits .]
+    run_magic $drivers rf_write_drivers rf_write_driver
+    puts "rf_write_drivers: $bits columns of both write ports ([seconds $cell_start])"
+
     # SUMMARY
-    set total [expr {$words * $bits * $count + $heads + $decode_count}]
-    puts "rf16x8: $total transistors in the array, the column heads and the read decode so far; the write path is not built yet"
+    set total [expr {$words * $bits * $count + $heads + $decode_count + $write_count}]
+    puts "rf16x8: $total transistors in the array, the column heads, the read decode and the write path so far;\
+          rf_write_control is not built yet"
 }
 
 proc ::blesize::build::seconds {start} {
@@ -333,7 +399,7 @@ proc ::blesize::measure_droop {folder} {
 }
 
 proc ::blesize::main {arguments} {
-    set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell|droop|slice ?RUN_FOLDER?"
+    set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell|droop|slice|decode ?RUN_FOLDER?"
     set command [lindex $arguments 0]
     if {$command eq "worker" && [llength $arguments] == 1} {
         ::blesize::pool::serve
@@ -341,7 +407,7 @@ proc ::blesize::main {arguments} {
     }
     if {$command eq "measure"} {
         set bench [lindex $arguments 1]
-        if {$bench ni {bitcell droop slice} || [llength $arguments] > 3} {
+        if {$bench ni {bitcell droop slice decode} || [llength $arguments] > 3} {
             puts stderr $usage
             return 2
         }

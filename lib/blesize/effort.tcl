@@ -24,6 +24,9 @@ proc ::blesize::effort::logical {entry kind} {
         nand2 {
             return [expr {(2 * $cn + $ratio * $cp) / ($cn + $ratio * $cp)}]
         }
+        nor2 {
+            return [expr {($cn + 2 * $ratio * $cp) / ($cn + $ratio * $cp)}]
+        }
         default {
             error "no logical effort for a gate of kind $kind"
         }
@@ -48,6 +51,12 @@ proc ::blesize::effort::gate_sizes {entry kind cin} {
             set wn [expr {$cin / (2 * $cn + $ratio * $cp)}]
             set n [dict create w [round_width [expr {2 * $wn}]] l 0.15]
             set p [dict create w [round_width [expr {$ratio * $wn}]] l 0.35]
+            return [dict create na $n nb $n pa $p pb $p]
+        }
+        nor2 {
+            set wn [expr {$cin / ($cn + 2 * $ratio * $cp)}]
+            set n [dict create w [round_width $wn] l 0.15]
+            set p [dict create w [round_width [expr {2 * $ratio * $wn}]] l 0.35]
             return [dict create na $n nb $n pa $p pb $p]
         }
         default {
@@ -125,4 +134,53 @@ proc ::blesize::effort::delay {effort kinds} {
         set total [expr {$total + [dict get $parasitic $kind]}]
     }
     return $total
+}
+
+# KEEPER
+proc ::blesize::effort::keeper_current {entry keeper v} {
+    set vdd [dict get $entry vdd]
+    return [expr {-[::blesize::devices::current $entry pfet [dict get $keeper w] [dict get $keeper l] 0.0 $v $vdd $vdd]}]
+}
+
+# A half-latch keeper holds a precharged node against its off pull-down: with the node keeper_droop below the
+# supply it must carry keeper_hold_margin times the pull-down's leakage at the leakiest corner of the table.
+# Its contention with the pull-down switched on, at half the supply, must stay within keeper_share at the
+# corner with the largest pfet to nfet current ratio. The keeper is the least width at the shortest length of
+# keeper_lengths that keeps both. leakage and current are command prefixes that take a table entry.
+proc ::blesize::effort::keeper {cell table settings leakage current} {
+    set leakiest ""
+    set ratio_corner ""
+    dict for {corner entry} $table {
+        set leak [{*}$leakage $entry]
+        if {$leakiest eq "" || $leak > $worst_leak} {
+            set leakiest $corner
+            set worst_leak $leak
+        }
+        set ratio [expr {[dict get $entry pfet ion] / [dict get $entry nfet ion]}]
+        if {$ratio_corner eq "" || $ratio > $worst_ratio} {
+            set ratio_corner $corner
+            set worst_ratio $ratio
+        }
+    }
+    set leaky [dict get $table $leakiest]
+    set strong [dict get $table $ratio_corner]
+    set need [expr {[dict get $settings keeper_hold_margin] * $worst_leak}]
+    set droop_v [expr {(1 - [dict get $settings keeper_droop]) * [dict get $leaky vdd]}]
+    set stack [{*}$current $strong]
+    set allowed [expr {[dict get $settings keeper_share] * $stack}]
+    foreach l [dict get $settings keeper_lengths] {
+        set keeper [dict create w 0.42 l $l]
+        set hold [keeper_current $leaky $keeper $droop_v]
+        set contention [keeper_current $strong $keeper [expr {[dict get $strong vdd] / 2}]]
+        if {$hold < $need} {
+            error "$cell: a keeper of 0.42 / $l um carries [format %.3g $hold] A at $leakiest, under the\
+                   [format %.3g $need] A that holding the node asks"
+        }
+        if {$contention <= $allowed} {
+            return [list $keeper [dict create leakiest $leakiest leak $worst_leak need $need hold $hold \
+                ratio_corner $ratio_corner stack $stack allowed $allowed contention $contention]]
+        }
+    }
+    error "$cell: no keeper of 0.42 um at lengths [dict get $settings keeper_lengths] keeps its contention\
+           within [dict get $settings keeper_share] of the stack current at $ratio_corner"
 }

@@ -3,12 +3,17 @@ namespace eval ::blesize::gates::drawing {}
 # Coordinates are integer nanometres on the 5 nm grid, as in ::blesize::magic.
 
 # SIZES
+# A domino gate's keeper may be long, so that it holds its node against leakage without fighting the stack.
 proc ::blesize::gates::drawing::limits {gates} {
     set ranges {nfet {w {0.42 8.0} l {0.15 0.5}} pfet {w {0.42 16.0} l {0.35 0.7}}}
+    set keepers [lmap gate $gates {expr {[dict get $gate kind] eq "domino" ? "[dict get $gate name]_keep" : [continue]}}]
     set limits [dict create]
     dict for {device connection} [::blesize::gates::connections $gates] {
         set type [lindex $connection 0]
         dict set limits $device [dict merge [dict create type $type] [dict get $ranges $type]]
+        if {$device in $keepers} {
+            dict set limits $device l {0.35 4.0}
+        }
     }
     return $limits
 }
@@ -18,13 +23,18 @@ proc ::blesize::gates::drawing::check_sizes {cell gates sizes} {
 }
 
 # FINGERS
-# The widest finger of each row. A clock driver of 6 and 12 um takes three fingers in both rows.
-proc ::blesize::gates::drawing::finger_limit {type} {
+# The widest finger of each row, unless a frame gives it as widest {n NM p NM}. A clock driver of 6 and 12 um
+# takes three fingers in both rows.
+proc ::blesize::gates::drawing::finger_limit {type {widest {}}} {
+    set row [expr {$type eq "nfet_01v8_lvt" ? "n" : "p"}]
+    if {[dict exists $widest $row]} {
+        return [dict get $widest $row]
+    }
     return [dict get {nfet_01v8_lvt 2000 pfet_01v8_lvt 4000} $type]
 }
 
-proc ::blesize::gates::drawing::needed {sizes device} {
-    set limit [finger_limit [dict get $sizes $device type]]
+proc ::blesize::gates::drawing::needed {sizes device {widest {}}} {
+    set limit [finger_limit [dict get $sizes $device type] $widest]
     return [expr {([dict get $sizes $device w] + $limit - 1) / $limit}]
 }
 
@@ -39,7 +49,8 @@ proc ::blesize::gates::drawing::fingered {sizes device columns} {
 # A unit is one gate drawn as columns side by side. Each column is a poly line on one input through an nfet
 # finger, a pfet finger or both; nets lists, for the nfet and the pfet row, the net contacted at each boundary
 # of the columns ("" for none), and pads each input with the place of its gate contact: a boundary with no
-# signal contact, or left or right of the columns.
+# signal contact, left or right of the columns, or {slot K}: in a space widened at boundary K, against the
+# column on its left, which must be on the input.
 proc ::blesize::gates::drawing::blank {inputs} {
     return [lmap input $inputs {dict create input $input n "" p ""}]
 }
@@ -66,8 +77,8 @@ proc ::blesize::gates::drawing::alternate {count first fingers even odd} {
     return $nets
 }
 
-proc ::blesize::gates::drawing::inverter {name in out sizes} {
-    set count [expr {max([needed $sizes ${name}_n], [needed $sizes ${name}_p])}]
+proc ::blesize::gates::drawing::inverter {name in out sizes {widest {}}} {
+    set count [expr {max([needed $sizes ${name}_n $widest], [needed $sizes ${name}_p $widest])}]
     set n [fingered $sizes ${name}_n $count]
     set p [fingered $sizes ${name}_p $count]
     set columns [fill [fill [blank [lrepeat $count $in]] n 0 $n] p 0 $p]
@@ -79,10 +90,10 @@ proc ::blesize::gates::drawing::inverter {name in out sizes} {
 # Input a's nfets end and input b's start at the boundary between the inputs, so that the middle node is
 # contacted only where a device has more than one finger. The pfets alternate from VDD at that boundary, so
 # that a pfet's output never meets the middle node's contact.
-proc ::blesize::gates::drawing::nand {name a b out sizes} {
+proc ::blesize::gates::drawing::nand {name a b out sizes {widest {}}} {
     set middle [string toupper $name]_S
-    set count_a [expr {max([needed $sizes ${name}_na], [needed $sizes ${name}_pa])}]
-    set count_b [expr {max([needed $sizes ${name}_nb], [needed $sizes ${name}_pb])}]
+    set count_a [expr {max([needed $sizes ${name}_na $widest], [needed $sizes ${name}_pa $widest])}]
+    set count_b [expr {max([needed $sizes ${name}_nb $widest], [needed $sizes ${name}_pb $widest])}]
     set na [fingered $sizes ${name}_na $count_a]
     set pa [fingered $sizes ${name}_pa $count_a]
     set nb [fingered $sizes ${name}_nb $count_b]
@@ -109,10 +120,10 @@ proc ::blesize::gates::drawing::nand {name a b out sizes} {
 }
 
 # A gate load: devices of each type with the gate on the input and the rest on the type's rail.
-proc ::blesize::gates::drawing::load {name in types sizes} {
+proc ::blesize::gates::drawing::load {name in types sizes {widest {}}} {
     set count 1
     foreach type $types {
-        set count [expr {max($count, [needed $sizes ${name}_[string index $type 0]])}]
+        set count [expr {max($count, [needed $sizes ${name}_[string index $type 0] $widest])}]
     }
     set columns [blank [lrepeat $count $in]]
     set nets [dict create n [lrepeat [expr {$count + 1}] ""] p [lrepeat [expr {$count + 1}] ""]]
@@ -128,18 +139,249 @@ proc ::blesize::gates::drawing::load {name in types sizes} {
     return [dict create kind cap name $name columns $columns nets $nets fingers $fingers pads [list [list $in 0]]]
 }
 
-proc ::blesize::gates::drawing::unit {cell gate sizes} {
+# The NOR's pfets stand in series as the NAND's nfets do, A next to VDD: input a's pfets end and input b's
+# start at the boundary between the inputs, and the nfets alternate from VSS at that boundary.
+proc ::blesize::gates::drawing::nor {name a b out sizes {widest {}}} {
+    set middle [string toupper $name]_S
+    set count_a [expr {max([needed $sizes ${name}_na $widest], [needed $sizes ${name}_pa $widest])}]
+    set count_b [expr {max([needed $sizes ${name}_nb $widest], [needed $sizes ${name}_pb $widest])}]
+    set na [fingered $sizes ${name}_na $count_a]
+    set pa [fingered $sizes ${name}_pa $count_a]
+    set nb [fingered $sizes ${name}_nb $count_b]
+    set pb [fingered $sizes ${name}_pb $count_b]
+    set count [expr {$count_a + $count_b}]
+    set first [expr {$count_a - [dict size $pa]}]
+    set columns [blank [concat [lrepeat $count_a $a] [lrepeat $count_b $b]]]
+    set columns [fill [fill $columns p $first $pa] p $count_a $pb]
+    set columns [fill [fill $columns n 0 $na] n $count_a $nb]
+
+    # NETS
+    set left [alternate $count $first $pa [expr {[dict size $pa] % 2 ? "VDD" : $middle}] \
+        [expr {[dict size $pa] % 2 ? $middle : "VDD"}]]
+    set right [alternate $count $count_a $pb $middle $out]
+    set p [lmap one $left other $right {expr {$one ne "" ? $one : $other}}]
+    if {[llength [lsearch -all -exact $p $middle]] == 1} {
+        lset p $count_a ""
+    }
+    set lower [alternate $count 0 $na [expr {$count_a % 2 ? $out : "VSS"}] [expr {$count_a % 2 ? "VSS" : $out}]]
+    set upper [alternate $count $count_a $nb VSS $out]
+    set n [lmap one $lower other $upper {expr {$one ne "" ? $one : $other}}]
+    return [dict create kind nor2 name $name columns $columns nets [dict create n $n p $p] \
+        fingers [dict merge $na $nb $pa $pb] pads [list [list $a left] [list $b right]]]
+}
+
+# DOMINO
+# The precharge and keeper pfets share one diffusion, alternating from VDD so that it ends on VDD where the
+# nfets start. A series stack runs from the node to VSS with its inner nodes between the devices, so that a
+# device between two inner nodes takes an odd number of fingers. A parallel stack alternates between the node
+# and VSS or the foot, whose fingers end on the foot's net where the stack starts. A foot on the precharge net
+# shares the precharge's columns, unless their rows would put two signals on one boundary, and stands next to
+# them otherwise; the keeper comes first then, so that the precharge net's columns stay side by side.
+proc ::blesize::gates::drawing::domino {gate sizes {widest {}}} {
+    dict with gate {}
+    set node $out
+    set stem [string toupper $name]
+    set count [llength $in]
+    set pre_count [needed $sizes ${name}_pre $widest]
+    set keep [fingered $sizes ${name}_keep [needed $sizes ${name}_keep $widest]]
+
+    # STACK
+    # Each group is an input, its fingers and the nets that they alternate between from their first boundary.
+    set groups {}
+    if {$form eq "series"} {
+        for {set k 1} {$k <= $count} {incr k} {
+            set device ${name}_n$k
+            set near [expr {$k == 1 ? $node : "${stem}_S[expr {$k - 1}]"}]
+            set far [expr {$k == $count ? "VSS" : "${stem}_S$k"}]
+            set middle [expr {$k > 1 && $k < $count}]
+            set columns [needed $sizes $device $widest]
+            if {$middle && $columns % 2 == 0} {
+                incr columns
+            }
+            set these [fingered $sizes $device $columns]
+            if {$middle && [dict size $these] % 2 == 0} {
+                error "gate $name: $device of [dict get $sizes $device w] nm cannot take an odd number of fingers"
+            }
+            if {$k == 1 && [dict size $these] % 2 == 0} {
+                lassign [list $far $near] near far
+            }
+            lappend groups [list [lindex $in $k-1] $these $near $far]
+        }
+    } else {
+        for {set k 1} {$k <= $count} {incr k} {
+            set device ${name}_n$k
+            lappend groups [list [lindex $in $k-1] [fingered $sizes $device [needed $sizes $device $widest]] "" ""]
+        }
+    }
+
+    # ARRANGEMENT
+    if {[info exists foot] && $foot eq $precharge} {
+        set shared [expr {max($pre_count, [needed $sizes ${name}_foot $widest])}]
+        set unit [domino_unit $gate $sizes $widest $keep $pre_count $groups shared $shared]
+        if {[agree $unit]} {
+            return $unit
+        }
+    }
+    return [domino_unit $gate $sizes $widest $keep $pre_count $groups apart 0]
+}
+
+proc ::blesize::gates::drawing::domino_unit {gate sizes widest keep pre_count groups arrangement shared} {
+    dict with gate {}
+    set node $out
+    set stem [string toupper $name]
+    set inputs {}
+    set p_fingers {}
+    set fingers $keep
+
+    # PFETS AND FOOT
+    if {$arrangement eq "shared"} {
+        set pre [fingered $sizes ${name}_pre $shared]
+        set feet [fingered $sizes ${name}_foot $shared]
+        lappend inputs {*}[lrepeat [dict size $keep] $keeper] {*}[lrepeat $shared $precharge]
+        lappend p_fingers [list 0 $keep] [list [dict size $keep] $pre]
+        set foot_first [expr {[dict size $keep] + $shared - [dict size $feet]}]
+    } elseif {[info exists foot] && $foot eq $precharge} {
+        set pre [fingered $sizes ${name}_pre $pre_count]
+        lappend inputs {*}[lrepeat [dict size $keep] $keeper] {*}[lrepeat [dict size $pre] $precharge]
+        lappend p_fingers [list 0 $keep] [list [dict size $keep] $pre]
+    } else {
+        set pre [fingered $sizes ${name}_pre $pre_count]
+        lappend inputs {*}[lrepeat [dict size $pre] $precharge] {*}[lrepeat [dict size $keep] $keeper]
+        lappend p_fingers [list 0 $pre] [list [dict size $pre] $keep]
+    }
+    if {$arrangement ne "shared" && [info exists foot]} {
+        set feet [fingered $sizes ${name}_foot [needed $sizes ${name}_foot $widest]]
+        set foot_first [llength $inputs]
+        lappend inputs {*}[lrepeat [dict size $feet] $foot]
+    }
+    set fingers [dict merge $fingers $pre]
+    set stack_first [llength $inputs]
+    foreach group $groups {
+        lassign $group input these
+        lappend inputs {*}[lrepeat [dict size $these] $input]
+        set fingers [dict merge $fingers $these]
+    }
+    set count [llength $inputs]
+    set columns [blank $inputs]
+    foreach piece $p_fingers {
+        set columns [fill $columns p {*}$piece]
+    }
+
+    # NETS
+    set pfets [dict merge $keep $pre]
+    set total [dict size $pfets]
+    set p [alternate $count 0 $pfets [expr {$total % 2 ? $node : "VDD"}] [expr {$total % 2 ? "VDD" : $node}]]
+    set n [lrepeat [expr {$count + 1}] ""]
+    if {[info exists feet]} {
+        set columns [fill $columns n $foot_first $feet]
+        set fingers [dict merge $fingers $feet]
+        set size [dict size $feet]
+        set n [merge_nets $n [alternate $count $foot_first $feet [expr {$size % 2 ? "VSS" : "${stem}_F"}] \
+            [expr {$size % 2 ? "${stem}_F" : "VSS"}]]]
+    }
+    set first $stack_first
+    if {$form eq "series"} {
+        foreach group $groups {
+            lassign $group input these start other
+            set columns [fill $columns n $first $these]
+            set n [merge_nets $n [alternate $count $first $these $start $other]]
+            incr first [dict size $these]
+        }
+        for {set k 1} {$k < [llength $groups]} {incr k} {
+            set places [lsearch -all -exact $n ${stem}_S$k]
+            if {[llength $places] == 1} {
+                lset n [lindex $places 0] ""
+            }
+        }
+    } else {
+        set stack [dict create]
+        foreach group $groups {
+            set stack [dict merge $stack [lindex $group 1]]
+        }
+        set columns [fill $columns n $first $stack]
+        set source [expr {[info exists foot] ? "${stem}_F" : "VSS"}]
+        set n [merge_nets $n [alternate $count $first $stack $source $node]]
+    }
+    set unit [dict create kind domino name $name columns $columns nets [dict create n $n p $p] fingers $fingers]
+    return [dict set unit pads [gate_pads $unit]]
+}
+
+proc ::blesize::gates::drawing::merge_nets {ones others} {
+    return [lmap one $ones other $others {expr {$one ne "" ? $one : $other}}]
+}
+
+# Whether the rows never hold two different signals at one boundary, which would share a riser.
+proc ::blesize::gates::drawing::agree {unit} {
+    foreach n [dict get $unit nets n] p [dict get $unit nets p] {
+        if {$n ni {"" VDD VSS} && $p ni {"" VDD VSS} && $n ne $p} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The place of each input's gate contact: the first boundary of the unit, or a boundary between two of the
+# input's columns, where neither row holds a signal; else right of the last column, or a slot after the
+# input's columns.
+proc ::blesize::gates::drawing::gate_pads {unit} {
+    set columns [dict get $unit columns]
+    set count [llength $columns]
+    set spans [dict create]
+    set index 0
+    foreach column $columns {
+        set input [dict get $column input]
+        if {[dict exists $spans $input]} {
+            dict set spans $input [list [lindex [dict get $spans $input] 0] $index]
+        } else {
+            dict set spans $input [list $index $index]
+        }
+        incr index
+    }
+    set pads {}
+    dict for {input span} $spans {
+        lassign $span first last
+        set place ""
+        for {set k [expr {$first == 0 ? 0 : $first + 1}]} {$k <= $last} {incr k} {
+            if {![signal_at $unit $k]} {
+                set place $k
+                break
+            }
+        }
+        if {$place eq ""} {
+            set place [expr {$first == 0 ? "left" : $last == $count - 1 ? "right" : [list slot [expr {$last + 1}]]}]
+        }
+        lappend pads [list $input $place]
+    }
+    return $pads
+}
+
+proc ::blesize::gates::drawing::signal_at {unit boundary} {
+    foreach row {n p} {
+        if {[lindex [dict get $unit nets $row] $boundary] ni {"" VDD VSS}} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc ::blesize::gates::drawing::unit {cell gate sizes {widest {}}} {
     set name [dict get $gate name]
     set in [dict get $gate in]
     switch [dict get $gate kind] {
         inv {
-            return [inverter $name $in [dict get $gate out] $sizes]
+            return [inverter $name $in [dict get $gate out] $sizes $widest]
         }
         nand2 {
-            return [nand $name {*}$in [dict get $gate out] $sizes]
+            return [nand $name {*}$in [dict get $gate out] $sizes $widest]
+        }
+        nor2 {
+            return [nor $name {*}$in [dict get $gate out] $sizes $widest]
+        }
+        domino {
+            return [domino $gate $sizes $widest]
         }
         cap {
-            return [load $name $in [dict get $gate types] $sizes]
+            return [load $name $in [dict get $gate types] $sizes $widest]
         }
         wire {
             if {![dict exists $gate length_um]} {
@@ -170,6 +412,13 @@ proc ::blesize::gates::drawing::arrange {unit} {
     set columns [dict get $unit columns]
     set fingers [dict get $unit fingers]
     set count [llength $columns]
+    check_columns $unit
+    set slots [dict create]
+    foreach pad [dict get $unit pads] {
+        if {[lindex $pad 1 0] eq "slot"} {
+            dict set slots [lindex $pad 1 1] [slot_space [signal_at $unit [lindex $pad 1 1]]]
+        }
+    }
     set x [list 0]
     set c [list -225]
     set ends [dict create n "" p ""]
@@ -191,6 +440,9 @@ proc ::blesize::gates::drawing::arrange {unit} {
                 set place [expr {max($place, [lindex $c [dict get $ends $row]] + 560 + 225)}]
             }
         }
+        if {[dict exists $slots [expr {$k + 1}]]} {
+            set place [expr {max($place, $left + [longest $fingers $column] + [dict get $slots [expr {$k + 1}]])}]
+        }
         lappend x $place
         lappend c [expr {$place - 225}]
     }
@@ -200,19 +452,64 @@ proc ::blesize::gates::drawing::arrange {unit} {
     set pads {}
     foreach pad [dict get $unit pads] {
         lassign $pad input place
-        set licon [switch $place {
+        set licon [switch [lindex $place 0] {
             left {expr {[lindex $c 0] - $pitch}}
             right {expr {[lindex $c end] + $pitch}}
+            slot {expr {[lindex $x [lindex $place 1]-1] + [longest $fingers [lindex $columns [lindex $place 1]-1]] + 50}}
             default {lindex $c $place}
         }]
         foreach row {n p} {
-            if {$place ni {left right} && [lindex [dict get $unit nets $row] $place] ni {"" VDD VSS}} {
+            if {[lindex $place 0] ni {left right slot} && [lindex [dict get $unit nets $row] $place] ni {"" VDD VSS}} {
                 error "gate [dict get $unit name]: the gate contact of $input falls on a signal contact"
             }
         }
         lappend pads [list $input $licon]
     }
     return [dict merge $unit [dict create x $x c $c licons $pads]]
+}
+
+# A pad in a slot stands against the column on its left with its poly from that column's edge. The column on
+# its right keeps a poly space off the pad, and a riser pitch off it where the slot's boundary holds a signal
+# contact, which lies next to that column.
+proc ::blesize::gates::drawing::slot_space {signal} {
+    if {$signal} {
+        return [expr {50 + 85 + [riser_pitch] + 140}]
+    }
+    return [expr {270 + [lindex [dict get [spaces] poly] 0]}]
+}
+
+# Each input's columns stand side by side, since its poly bridge spans them; a pad at a boundary or in a slot
+# touches only its input's columns; the rows never hold two signals at one boundary.
+proc ::blesize::gates::drawing::check_columns {unit} {
+    set name [dict get $unit name]
+    set inputs [lmap column [dict get $unit columns] {dict get $column input}]
+    set seen {}
+    set last ""
+    foreach input $inputs {
+        if {$input ne $last && $input in $seen} {
+            error "gate $name: the columns of $input are not side by side"
+        }
+        lappend seen $input
+        set last $input
+    }
+    foreach pad [dict get $unit pads] {
+        lassign $pad input place
+        if {[lindex $place 0] eq "slot"} {
+            set touched [list [expr {[lindex $place 1] - 1}]]
+        } elseif {[string is integer -strict $place]} {
+            set touched [expr {$place == 0 ? {0} : [list [expr {$place - 1}] $place]}]
+        } else {
+            continue
+        }
+        foreach index $touched {
+            if {[lindex $inputs $index] ne $input} {
+                error "gate $name: the gate contact of $input at $place touches a column of [lindex $inputs $index]"
+            }
+        }
+    }
+    if {![agree $unit]} {
+        error "gate $name: its rows put two signals on one boundary"
+    }
 }
 
 # The runs of columns with a finger in a row, as {first last} pairs.
@@ -402,9 +699,8 @@ proc ::blesize::gates::drawing::wire_span {height length} {
 }
 
 # PLAN
-# The rows' levels: the nfets over the VSS rail and the substrate tap band, the gate contacts in the channel
-# above them, the pfets under the n-well tap band and the VDD rail.
-proc ::blesize::gates::drawing::levels {units} {
+# The widest finger of each row, as {n NM p NM}.
+proc ::blesize::gates::drawing::widest {units} {
     set widest [dict create n 0 p 0]
     foreach unit $units {
         if {[dict get $unit kind] eq "wire"} {
@@ -419,6 +715,13 @@ proc ::blesize::gates::drawing::levels {units} {
             }
         }
     }
+    return $widest
+}
+
+# The rows' levels: the nfets over the VSS rail and the substrate tap band, the gate contacts in the channel
+# above them, the pfets under the n-well tap band and the VDD rail. A frame's rows give the rows' widths.
+proc ::blesize::gates::drawing::levels {units {rows {}}} {
+    set widest [expr {[dict size $rows] ? $rows : [widest $units]}]
     set n_y [::blesize::periphery::edge_reach bottom]
     set n_top [expr {$n_y + [dict get $widest n]}]
     set gate_y [expr {$n_top + [::blesize::periphery::contact_clearance nfet_01v8_lvt]}]
@@ -435,8 +738,8 @@ proc ::blesize::gates::drawing::lowest_track {} {
 
 # The units from left to right in the order of the gate list, each as close to the last as its layers allow.
 # Returns the cell's width, the units with their offsets and rows, the drawn rows, the pins and the gates
-# tied to a supply.
-proc ::blesize::gates::drawing::place {units levels} {
+# tied to a supply. A margin {left NM right NM} widens the cell on its sides.
+proc ::blesize::gates::drawing::place {units levels {margin {left 0 right 0}}} {
     set arranged {}
     foreach unit $units {
         if {[dict get $unit kind] eq "wire"} {
@@ -450,8 +753,8 @@ proc ::blesize::gates::drawing::place {units levels} {
     set spaces [spaces]
     set reach [dict create]
     dict for {layer space} $spaces {
-        lassign $space gap margin
-        dict set reach $layer [expr {$margin - $gap}]
+        lassign $space gap inset
+        dict set reach $layer [expr {[dict get $margin left] + $inset - $gap}]
     }
     set offsets {}
     foreach unit $arranged {
@@ -469,7 +772,7 @@ proc ::blesize::gates::drawing::place {units levels} {
     dict for {layer right} $reach {
         set width [expr {max($width, $right + [lindex [dict get $spaces $layer] 1])}]
     }
-    set width [expr {($width + 9) / 10 * 10}]
+    set width [expr {($width + [dict get $margin right] + 9) / 10 * 10}]
 
     # ROWS AND PINS
     set rows {}
@@ -514,8 +817,12 @@ proc ::blesize::gates::drawing::place {units levels} {
 }
 
 # Each net with pins at two places, and each port, takes a metal3 track from its first pin to its last, a
-# port's on to the nearer side. Tracks are packed into lanes from the left; returns net -> {lane x1 x2}.
-proc ::blesize::gates::drawing::lanes {pins ports width} {
+# port's on to its side in sides (port -> left|right) or else the nearer side. A side with a margin stops the
+# port's track half a metal3 space short of the edge, so that the tracks of cells abutted there never touch.
+# Tracks are packed into lanes from the left; returns net -> {lane x1 x2}.
+proc ::blesize::gates::drawing::lanes {pins ports width {sides {}} {margin {left 0 right 0}}} {
+    set left_end [expr {[dict get $margin left] > 0 ? 150 : 0}]
+    set right_end [expr {$width - ([dict get $margin right] > 0 ? 150 : 0)}]
     set half [expr {[track_width] / 2}]
     set spans {}
     dict for {net xs} [places $pins] {
@@ -525,12 +832,12 @@ proc ::blesize::gates::drawing::lanes {pins ports width} {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
         if {$net in $ports} {
-            if {$x1 < $width - $x2} {
-                set x1 0
-                set x2 [expr {max($x2, [shortest_track])}]
+            if {[dict exists $sides $net] ? [dict get $sides $net] eq "left" : $x1 < $width - $x2} {
+                set x1 $left_end
+                set x2 [expr {max($x2, $left_end + [shortest_track])}]
             } else {
-                set x2 $width
-                set x1 [expr {min($x1, $width - [shortest_track])}]
+                set x2 $right_end
+                set x1 [expr {min($x1, $right_end - [shortest_track])}]
             }
         }
         lappend spans [list $net $x1 $x2]
@@ -553,27 +860,114 @@ proc ::blesize::gates::drawing::lanes {pins ports width} {
     return $lanes
 }
 
+# FRAME
+# A frame draws cells that stand side by side in a strip at one pitch: height (nm, the rails at 0 and there),
+# rows {n NM p NM} (the rows' widths, so that every cell of the frame has the same levels, wells and
+# implants), fingers {n NM p NM} (the widest finger of each row), sides (port -> left|right, where its track
+# ends), margin {left NM right NM} (width on each side with only rails, taps, wells, implants and the ports'
+# tracks) and labels (yes: each inner net's track is labelled with its name). Returns the frame with every key.
+proc ::blesize::gates::drawing::frame {cell ports frame} {
+    set checked [dict create height "" rows {} fingers {} sides {} margin {left 0 right 0} labels no]
+    if {[catch {dict size $frame}]} {
+        error "$cell: the frame '$frame' is not a dict"
+    }
+    dict for {key value} $frame {
+        switch $key {
+            height {
+                frame_length $cell height $value 10
+            }
+            rows - fingers {
+                if {[catch {dict size $value}] || [lsort [dict keys $value]] ne {n p}} {
+                    error "$cell: frame $key '$value' is not {n NM p NM}"
+                }
+                dict for {row width} $value {
+                    frame_length $cell "$key $row" $width 5
+                    if {$width < 420} {
+                        error "$cell: frame $key $row $width nm is under the least width of 420 nm"
+                    }
+                }
+            }
+            sides {
+                if {[catch {dict size $value}]} {
+                    error "$cell: frame sides '$value' is not a dict of port and side"
+                }
+                dict for {port side} $value {
+                    if {$port ni $ports || $port in {VDD VSS}} {
+                        error "$cell: frame sides names $port, which is no signal port"
+                    }
+                    if {$side ni {left right}} {
+                        error "$cell: frame side of $port '$side' is not left or right"
+                    }
+                }
+            }
+            margin {
+                if {[catch {dict size $value}] || [lsort [dict keys $value]] ne {left right}} {
+                    error "$cell: frame margin '$value' is not {left NM right NM}"
+                }
+                dict for {side width} $value {
+                    frame_length $cell "margin $side" $width 10 0
+                }
+            }
+            labels {
+                if {$value ni {yes no}} {
+                    error "$cell: frame labels '$value' is not yes or no"
+                }
+            }
+            default {
+                error "$cell: the frame has the unknown key $key"
+            }
+        }
+        dict set checked $key $value
+    }
+    return $checked
+}
+
+proc ::blesize::gates::drawing::frame_length {cell what value grid {least 1}} {
+    if {![string is integer -strict $value] || $value < $least || $value % $grid != 0} {
+        error "$cell: frame $what '$value' is not a [expr {$least ? "positive" : "whole"}] length in nm on the $grid nm grid"
+    }
+}
+
 # The cell is as tall as its rows or its tracks need, whichever is more, with the tracks spread evenly over
 # it. The wire's slot depends on the height and the tracks on the slot, so a cell that its tracks make taller
-# is placed again with the wire on the new height.
-proc ::blesize::gates::drawing::plan {cell ports gates sizes} {
-    set units [lmap gate [::blesize::gates::check $gates] {unit $cell $gate $sizes}]
+# is placed again with the wire on the new height. A frame's height is kept or refused.
+proc ::blesize::gates::drawing::plan {cell ports gates sizes {frame {}}} {
+    set frame [frame $cell $ports $frame]
+    set widest [dict get $frame fingers]
+    set units [lmap gate [::blesize::gates::check $gates] {unit $cell $gate $sizes $widest}]
     foreach port $ports {
         if {$port ni {VDD VSS} && ![net_exists $units $port]} {
             error "$cell: port $port is on no gate"
         }
     }
-    set levels [levels $units]
+    set rows [dict get $frame rows]
+    dict for {row width} $rows {
+        if {[dict get [widest $units] $row] > $width} {
+            error "$cell: a finger of [dict get [widest $units] $row] nm is wider than the frame's $row row of $width nm"
+        }
+    }
+    set levels [levels $units $rows]
     set height [dict get $levels height]
+    set fixed [dict get $frame height]
+    if {$fixed ne ""} {
+        if {$height > $fixed} {
+            error "$cell: the rows need a height of $height nm, more than the frame's $fixed nm"
+        }
+        set height $fixed
+    }
     while 1 {
         dict set levels height $height
         dict set levels ceiling [expr {$height - [lowest_track]}]
-        set placed [place $units $levels]
-        set lanes [lanes [dict get $placed pins] $ports [dict get $placed width]]
+        set placed [place $units $levels [dict get $frame margin]]
+        set lanes [lanes [dict get $placed pins] $ports [dict get $placed width] [dict get $frame sides] \
+            [dict get $frame margin]]
         set count [tcl::mathfunc::max 0 {*}[lmap {net lane} $lanes {expr {[lindex $lane 0] + 1}}]]
         set needed [expr {($count * [track_pitch] + 9) / 10 * 10}]
         if {$needed <= $height} {
             break
+        }
+        if {$fixed ne ""} {
+            error "$cell: $count tracks need a height of $needed nm, more than the frame's $fixed nm"
         }
         set height $needed
     }
@@ -586,7 +980,8 @@ proc ::blesize::gates::drawing::plan {cell ports gates sizes} {
         lassign $lane index x1 x2
         dict set tracks $net [list [expr {$lowest + $index * $step}] $x1 $x2]
     }
-    return [dict merge $placed [dict create cell $cell ports $ports height $height tracks $tracks levels $levels]]
+    return [dict merge $placed [dict create cell $cell ports $ports height $height tracks $tracks levels $levels \
+        frame $frame]]
 }
 
 proc ::blesize::gates::drawing::net_exists {units net} {
@@ -830,19 +1225,30 @@ proc ::blesize::gates::drawing::pins {plan} {
             continue
         }
         lassign [dict get $plan tracks $port] y x1 x2
-        set x [expr {$x1 == 0 ? 40 : $x2 - 280}]
+        set x [expr {$x1 <= [dict get $plan width] - $x2 ? $x1 + 40 : $x2 - 280}]
         dict set labels $port [list m3 $x [expr {$y - 100}] [expr {$x + 240}] [expr {$y + 100}]]
     }
     return $labels
 }
 
+# With the frame's labels, each inner net with a track is also labelled on it, not as a port.
 proc ::blesize::gates::drawing::label_ports {plan} {
-    return [::blesize::periphery::label_ports [dict get $plan ports] [pins $plan]]
+    set text [::blesize::periphery::label_ports [dict get $plan ports] [pins $plan]]
+    if {[dict get $plan frame labels] eq "yes"} {
+        dict for {net track} [dict get $plan tracks] {
+            if {$net ni [dict get $plan ports]} {
+                lassign $track y x1
+                append text [::blesize::magic::label $net m3 [expr {$x1 + 40}] [expr {$y - 100}] [expr {$x1 + 280}] [expr {$y + 100}]]
+            }
+        }
+    }
+    return $text
 }
 
 # SCRIPT
-proc ::blesize::gates::layout {cell title ports gates sizes folder} {
-    set plan [drawing::plan $cell $ports $gates [drawing::check_sizes $cell $gates $sizes]]
+# The frame is the plan's, a dict of height, rows, fingers, sides, margin and labels.
+proc ::blesize::gates::layout {cell title ports gates sizes folder {frame {}}} {
+    set plan [drawing::plan $cell $ports $gates [drawing::check_sizes $cell $gates $sizes] $frame]
     set steps {}
     foreach step {place_devices connect_gates route_signals route_supplies mark_wells label_ports} {
         lappend steps [string map {_ " "} $step] [drawing::$step $plan]

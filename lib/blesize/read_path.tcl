@@ -127,7 +127,7 @@ proc ::blesize::read_path::size_wordline {table bitcell settings} {
 
 # KEEPER
 # The leakage of an unselected word's stack with one device off and the others on, which leaks most.
-proc ::blesize::read_path::stack_leakage {entry sizes} {
+proc ::blesize::read_path::stack_leakage {sizes entry} {
     set vdd [dict get $entry vdd]
     set worst 0.0
     foreach name {top_n mid_n foot_n} {
@@ -139,7 +139,7 @@ proc ::blesize::read_path::stack_leakage {entry sizes} {
 }
 
 # The stack's current with every device on and the node at half the supply, as one nfet of width W_eq.
-proc ::blesize::read_path::stack_current {entry sizes} {
+proc ::blesize::read_path::stack_current {sizes entry} {
     set vdd [dict get $entry vdd]
     set inverse 0.0
     foreach name {top_n mid_n foot_n} {
@@ -149,51 +149,12 @@ proc ::blesize::read_path::stack_current {entry sizes} {
 }
 
 proc ::blesize::read_path::keeper_current {entry keeper v} {
-    set vdd [dict get $entry vdd]
-    return [expr {-[::blesize::devices::current $entry pfet [dict get $keeper w] [dict get $keeper l] 0.0 $v $vdd $vdd]}]
+    return [::blesize::effort::keeper_current $entry $keeper $v]
 }
 
-# The half-latch keeper holds the domino node of an unselected word against its off stack: with the node
-# keeper_droop below the supply it must carry keeper_hold_margin times the stack's leakage at the leakiest
-# corner of the table. Its contention with a selected word's stack, at half the supply, must stay within
-# keeper_share at the corner with the largest pfet to nfet current ratio. The keeper is the least width at the
-# shortest length of keeper_lengths that keeps both.
 proc ::blesize::read_path::size_keeper {table sizes settings} {
-    set leakiest ""
-    set ratio_corner ""
-    dict for {corner entry} $table {
-        set leak [stack_leakage $entry $sizes]
-        if {$leakiest eq "" || $leak > $worst_leak} {
-            set leakiest $corner
-            set worst_leak $leak
-        }
-        set ratio [expr {[dict get $entry pfet ion] / [dict get $entry nfet ion]}]
-        if {$ratio_corner eq "" || $ratio > $worst_ratio} {
-            set ratio_corner $corner
-            set worst_ratio $ratio
-        }
-    }
-    set leaky [dict get $table $leakiest]
-    set strong [dict get $table $ratio_corner]
-    set need [expr {[dict get $settings keeper_hold_margin] * $worst_leak}]
-    set droop_v [expr {(1 - [dict get $settings keeper_droop]) * [dict get $leaky vdd]}]
-    set stack [stack_current $strong $sizes]
-    set allowed [expr {[dict get $settings keeper_share] * $stack}]
-    foreach l [dict get $settings keeper_lengths] {
-        set keeper [dict create w 0.42 l $l]
-        set hold [keeper_current $leaky $keeper $droop_v]
-        set contention [keeper_current $strong $keeper [expr {[dict get $strong vdd] / 2}]]
-        if {$hold < $need} {
-            error "rf_read_wordline: a keeper of 0.42 / $l um carries [format %.3g $hold] A at $leakiest, under the\
-                   [format %.3g $need] A that holding the node asks"
-        }
-        if {$contention <= $allowed} {
-            return [list $keeper [dict create leakiest $leakiest leak $worst_leak need $need hold $hold \
-                ratio_corner $ratio_corner stack $stack allowed $allowed contention $contention]]
-        }
-    }
-    error "rf_read_wordline: no keeper of 0.42 um at lengths [dict get $settings keeper_lengths] keeps its contention\
-           within [dict get $settings keeper_share] of the stack current at $ratio_corner"
+    return [::blesize::effort::keeper rf_read_wordline $table $settings \
+        [list ::blesize::read_path::stack_leakage $sizes] [list ::blesize::read_path::stack_current $sizes]]
 }
 
 # PREDECODER
