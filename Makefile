@@ -8,13 +8,17 @@ LEAF_CELLS := rf_read_sense rf_read_latch rf_read_wordline rf_read_predecode rf_
 	rf_dual_rail rf_decoder_nor4 rf_write_wordline rf_write_driver
 STRIPS := rf_read_heads rf_read_rows rf_write_rows rf_write_drivers
 
-.PHONY: all test unit signoff views mc crosscheck coupling column slice decode budget sizing clean
+.PHONY: all bitcell test unit signoff views mc crosscheck coupling column slice decode budget sizing clean
 
 all:
 	$(TCLSH) bin/blesize build --spec $(SPEC) --build $(BUILD)
 	mkdir -p $(BUILD)/benches
 	$(TCLSH) benches/read_slice.tcl -spec $(SPEC) -out $(BUILD)/benches/read_slice.spice
 	$(TCLSH) benches/write_decode.tcl -spec $(SPEC) -out $(BUILD)/benches/write_decode.spice
+
+# The bitcell alone, for a fault that leaves no room for the rest at the bitcell's pitch.
+bitcell:
+	$(TCLSH) bin/blesize build --spec $(SPEC) --build $(BUILD) --through rf_bitcell
 
 test: unit all signoff
 

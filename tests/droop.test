@@ -208,7 +208,7 @@ test droop-5.4 {the entry point fails and prints no figure when a read did not d
 
 test droop-5.5 {an unknown bench is a usage error} -body {
     list [catch {blesize measure nothing} output] $output
-} -result {1 {usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell|droop|slice|decode ?RUN_FOLDER?}}
+} -result {1 {usage: blesize build|table|check ?--spec FILE? ?--build DIR? ?--through all|rf_bitcell?, or blesize measure bitcell|droop|slice|decode ?RUN_FOLDER?}}
 
 file delete -force $scratch
 cleanupTests

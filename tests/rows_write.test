@@ -301,11 +301,13 @@ namespace eval ::rows_write_test {
         ::blesize::rf_write_rows::layout $decoder $gates $wordline $bitcell 15
     } -returnCodes error -result "rf_write_rows: words '15' is not an even number from 2 to 16"
 
-    test rows_write-plans-height "a tile of another height than the cells' frame is refused" -body {
+    test rows_write-plans-height "the cells follow the tile's height, and a tile too low for their tracks is refused" -body {
         variable tile
         lassign [least] decoder gates wordline
-        ::blesize::rf_write_rows::plans $decoder $gates $wordline [dict replace $tile height 6750]
-    } -returnCodes error -result "rf_write_rows: rf_decoder_nor4 is 6740 nm high, the bitcell row 6750 nm"
+        set taller [::blesize::rf_write_rows::plans $decoder $gates $wordline [dict replace $tile height 6750]]
+        list [dict get $taller rf_decoder_nor4 height] [dict get $taller rf_write_wordline height] \
+            [catch {::blesize::rf_write_rows::plans $decoder $gates $wordline [dict replace $tile height 5660]} message] $message
+    } -match glob -result {6750 6750 1 {rf_decoder_nor4: * tracks need a height of * nm, more than the frame's 5660 nm}}
 
     cleanupTests
 }

@@ -154,4 +154,9 @@ test write-4.2 {a write driver of an odd or garbled count is refused} -body {
     lmap count {3 0 x 2} {catch {::blesize::rf_write_driver::gates $count}}
 } -result {1 1 1 0}
 
+# BUILD
+test write-5.1 {a build through a cell other than all or rf_bitcell is refused before anything is read} -body {
+    list [catch {::blesize::build::run nowhere.spec nowhere rf_array} message] $message
+} -result {1 {the build runs through all cells or through rf_bitcell, not 'rf_array'}}
+
 cleanupTests

@@ -173,7 +173,10 @@ proc ::blesize::build::ports_of {namespace} {
     return [lmap port $ports {list $port [dict get $directions $port]}]
 }
 
-proc ::blesize::build::run {spec_path build} {
+proc ::blesize::build::run {spec_path build {through all}} {
+    if {$through ni {all rf_bitcell}} {
+        error "the build runs through all cells or through rf_bitcell, not '$through'"
+    }
     set spec [::blesize::spec::read $spec_path]
     set note "from [dict get $spec file]"
     set words [dict get $spec words]
@@ -216,6 +219,11 @@ proc ::blesize::build::run {spec_path build} {
     } else {
         puts [format "%s: predicted write margin with the passgate test sizes %.0f mV, write of %s on port %s at %s" \
             $cell [expr {$weak * 1000}] $weak_data $weak_port $weak_corner]
+    }
+
+    if {$through eq "rf_bitcell"} {
+        puts "rf_bitcell: the build stops here, as asked"
+        return
     }
 
     # ARRAY
@@ -271,9 +279,6 @@ proc ::blesize::build::run {spec_path build} {
     foreach cell {rf_read_wordline rf_read_predecode rf_read_control} key {wordline predecode control} {
         set cell_start [clock milliseconds]
         set cell_sizes [dict get $decode $key]
-        set folder [file join $build cells $cell]
-        file mkdir $folder
-        update [file join $folder sizes.md] [dict get $decode reports $cell]
         if {$cell eq "rf_read_control"} {
             set devices [::blesize::rf_read_control::devices $gates $cell_sizes]
             set schematic [::blesize::rf_read_control::schematic $gates $cell_sizes $note]
@@ -287,12 +292,9 @@ proc ::blesize::build::run {spec_path build} {
                 set script [::blesize::rf_read_predecode::layout $cell_sizes .]
             }
         }
-        views $folder $cell [ports_of $cell] $schematic $note {} $devices
-        update [file join $folder ${cell}_layout.tcl] $script
-        run_magic $folder $cell
         set instances [dict get {rf_read_wordline 32 rf_read_predecode 4 rf_read_control 1} $cell]
-        incr decode_count [expr {$instances * [llength $devices]}]
-        puts "$cell: [llength $devices] transistors, $instances in rf16x8 ([seconds $cell_start])"
+        incr decode_count [leaf $build $cell [dict get $decode reports $cell] $devices $schematic $script $note \
+            $instances $cell_start]
     }
 
     # READ ROW STRIP
@@ -316,29 +318,25 @@ proc ::blesize::build::run {spec_path build} {
     set start [clock milliseconds]
     set write [size_write_path $spec $table $sizes [file join $build sizing write_path]]
     puts "rf_dual_rail, rf_decoder_nor4, rf_write_wordline and rf_write_driver: sized together ([seconds $start])"
+    set write_tile [::blesize::rf_write_rows::tile $sizes]
     set write_count 0
     foreach cell {rf_dual_rail rf_decoder_nor4 rf_write_wordline rf_write_driver} key {rail decoder wordline driver} {
         set cell_start [clock milliseconds]
         set cell_sizes [dict get $write $key]
-        set folder [file join $build cells $cell]
-        file mkdir $folder
-        update [file join $folder sizes.md] [dict get $write reports $cell]
+        set shape [expr {$cell in {rf_decoder_nor4 rf_write_wordline} ? [list $write_tile] : {}}]
         if {$cell in {rf_write_wordline rf_write_driver}} {
             set cell_gates [dict get $write ${key}_gates]
             set devices [::blesize::${cell}::devices $cell_gates $cell_sizes]
             set schematic [::blesize::${cell}::schematic $cell_gates $cell_sizes $note]
-            set script [::blesize::${cell}::layout $cell_gates $cell_sizes .]
+            set script [::blesize::${cell}::layout $cell_gates $cell_sizes {*}$shape .]
         } else {
             set devices [::blesize::${cell}::devices $cell_sizes]
             set schematic [::blesize::${cell}::schematic $cell_sizes $note]
-            set script [::blesize::${cell}::layout $cell_sizes .]
+            set script [::blesize::${cell}::layout $cell_sizes {*}$shape .]
         }
-        views $folder $cell [ports_of $cell] $schematic $note {} $devices
-        update [file join $folder ${cell}_layout.tcl] $script
-        run_magic $folder $cell
         set instances [dict get {rf_dual_rail 8 rf_decoder_nor4 32 rf_write_wordline 16 rf_write_driver 16} $cell]
-        incr write_count [expr {$instances * [llength $devices]}]
-        puts "$cell: [llength $devices] transistors, $instances in rf16x8 ([seconds $cell_start])"
+        incr write_count [leaf $build $cell [dict get $write reports $cell] $devices $schematic $script $note \
+            $instances $cell_start]
     }
 
     # WRITE STRIPS
@@ -365,6 +363,18 @@ proc ::blesize::build::run {spec_path build} {
     set total [expr {$words * $bits * $count + $heads + $decode_count + $write_count}]
     puts "rf16x8: $total transistors in the array, the column heads, the read decode and the write path so far;\
           rf_write_control is not built yet"
+}
+
+# A leaf cell's size report, views and layout; returns its transistors in the macro.
+proc ::blesize::build::leaf {build cell report devices schematic script note instances start} {
+    set folder [file join $build cells $cell]
+    file mkdir $folder
+    update [file join $folder sizes.md] $report
+    views $folder $cell [ports_of $cell] $schematic $note {} $devices
+    update [file join $folder ${cell}_layout.tcl] $script
+    run_magic $folder $cell
+    puts "$cell: [llength $devices] transistors, $instances in rf16x8 ([seconds $start])"
+    return [expr {$instances * [llength $devices]}]
 }
 
 proc ::blesize::build::seconds {start} {
@@ -399,7 +409,7 @@ proc ::blesize::measure_droop {folder} {
 }
 
 proc ::blesize::main {arguments} {
-    set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR?, or blesize measure bitcell|droop|slice|decode ?RUN_FOLDER?"
+    set usage "usage: blesize build|table|check ?--spec FILE? ?--build DIR? ?--through all|rf_bitcell?, or blesize measure bitcell|droop|slice|decode ?RUN_FOLDER?"
     set command [lindex $arguments 0]
     if {$command eq "worker" && [llength $arguments] == 1} {
         ::blesize::pool::serve
@@ -417,7 +427,7 @@ proc ::blesize::main {arguments} {
         }
         return 0
     }
-    set options [dict create --spec spec/rf16x8.spec --build build]
+    set options [dict create --spec spec/rf16x8.spec --build build --through all]
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key] || $value eq ""} {
             puts stderr $usage
@@ -431,7 +441,7 @@ proc ::blesize::main {arguments} {
         switch -- $command {
             build {
                 try {
-                    ::blesize::build::run $spec_path $build
+                    ::blesize::build::run $spec_path $build [dict get $options --through]
                 } finally {
                     ::blesize::pool::stop 1
                 }

@@ -44,18 +44,8 @@ proc ::blesize::decode::windows {path plan times} {
         error "$path: the file ends at [::blesize::measure::nanoseconds [lindex $times end]] ns, before the plan's end at\
                [format %.3f $stop] ns"
     }
-    set windows [list [list [lindex $times 0] [expr {[lindex $starts 0] * 1e-9}]]]
-    foreach start $starts next [lrange $starts 1 end] {
-        if {$next eq ""} {
-            set end [lindex $times end]
-            set sample $end
-        } else {
-            set end [expr {$next * 1e-9}]
-            set sample [expr {($next - $sample_before) * 1e-9}]
-        }
-        lappend windows [list [expr {$start * 1e-9}] $sample $end]
-    }
-    return $windows
+    return [list [list [lindex $times 0] [expr {[lindex $starts 0] * 1e-9}]] \
+        {*}[::blesize::measure::windows_from $starts $times $sample_before]]
 }
 
 # Every timing input must cross half the supply where the plan says, and nowhere else.

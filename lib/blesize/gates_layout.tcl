@@ -87,36 +87,41 @@ proc ::blesize::gates::drawing::inverter {name in out sizes {widest {}}} {
         pads [list [list $in 0]]]
 }
 
-# Input a's nfets end and input b's start at the boundary between the inputs, so that the middle node is
-# contacted only where a device has more than one finger. The pfets alternate from VDD at that boundary, so
-# that a pfet's output never meets the middle node's contact.
-proc ::blesize::gates::drawing::nand {name a b out sizes {widest {}}} {
+# A NAND's nfets and a NOR's pfets stand in series, input a's fingers ending and input b's starting at the
+# boundary between the inputs, so that the middle node is contacted only where a device has more than one
+# finger. The series row runs from the output (NAND) or VDD (NOR) through a to b and on to VSS or the output.
+# The other row alternates from its rail at that boundary, so that its output never meets the middle node's
+# contact.
+proc ::blesize::gates::drawing::pair {kind name a b out sizes {widest {}}} {
     set middle [string toupper $name]_S
+    lassign [dict get {nand2 {n p} nor2 {p n}} $kind] series parallel
+    set rail [dict get {n VSS p VDD} $parallel]
+    lassign [expr {$kind eq "nand2" ? [list $out VSS] : [list VDD $out]}] head tail
     set count_a [expr {max([needed $sizes ${name}_na $widest], [needed $sizes ${name}_pa $widest])}]
     set count_b [expr {max([needed $sizes ${name}_nb $widest], [needed $sizes ${name}_pb $widest])}]
-    set na [fingered $sizes ${name}_na $count_a]
-    set pa [fingered $sizes ${name}_pa $count_a]
-    set nb [fingered $sizes ${name}_nb $count_b]
-    set pb [fingered $sizes ${name}_pb $count_b]
+    foreach row {n p} {
+        set fingers(${row}a) [fingered $sizes ${name}_${row}a $count_a]
+        set fingers(${row}b) [fingered $sizes ${name}_${row}b $count_b]
+    }
     set count [expr {$count_a + $count_b}]
-    set first [expr {$count_a - [dict size $na]}]
+    set first [expr {$count_a - [dict size $fingers(${series}a)]}]
     set columns [blank [concat [lrepeat $count_a $a] [lrepeat $count_b $b]]]
-    set columns [fill [fill $columns n $first $na] n $count_a $nb]
-    set columns [fill [fill $columns p 0 $pa] p $count_a $pb]
+    set columns [fill [fill $columns $series $first $fingers(${series}a)] $series $count_a $fingers(${series}b)]
+    set columns [fill [fill $columns $parallel 0 $fingers(${parallel}a)] $parallel $count_a $fingers(${parallel}b)]
 
     # NETS
-    set lower [alternate $count $first $na [expr {[dict size $na] % 2 ? $out : $middle}] \
-        [expr {[dict size $na] % 2 ? $middle : $out}]]
-    set upper [alternate $count $count_a $nb $middle VSS]
-    set n [lmap one $lower other $upper {expr {$one ne "" ? $one : $other}}]
-    if {[llength [lsearch -all -exact $n $middle]] == 1} {
-        lset n $count_a ""
+    set odd [expr {[dict size $fingers(${series}a)] % 2}]
+    set lower [alternate $count $first $fingers(${series}a) [expr {$odd ? $head : $middle}] [expr {$odd ? $middle : $head}]]
+    set upper [alternate $count $count_a $fingers(${series}b) $middle $tail]
+    set nets($series) [lmap one $lower other $upper {expr {$one ne "" ? $one : $other}}]
+    if {[llength [lsearch -all -exact $nets($series) $middle]] == 1} {
+        lset nets($series) $count_a ""
     }
-    set left [alternate $count 0 $pa [expr {$count_a % 2 ? $out : "VDD"}] [expr {$count_a % 2 ? "VDD" : $out}]]
-    set right [alternate $count $count_a $pb VDD $out]
-    set p [lmap one $left other $right {expr {$one ne "" ? $one : $other}}]
-    return [dict create kind nand2 name $name columns $columns nets [dict create n $n p $p] \
-        fingers [dict merge $na $nb $pa $pb] pads [list [list $a left] [list $b right]]]
+    set left [alternate $count 0 $fingers(${parallel}a) [expr {$count_a % 2 ? $out : $rail}] [expr {$count_a % 2 ? $rail : $out}]]
+    set right [alternate $count $count_a $fingers(${parallel}b) $rail $out]
+    set nets($parallel) [lmap one $left other $right {expr {$one ne "" ? $one : $other}}]
+    return [dict create kind $kind name $name columns $columns nets [dict create n $nets(n) p $nets(p)] \
+        fingers [dict merge $fingers(na) $fingers(nb) $fingers(pa) $fingers(pb)] pads [list [list $a left] [list $b right]]]
 }
 
 # A gate load: devices of each type with the gate on the input and the rest on the type's rail.
@@ -137,37 +142,6 @@ proc ::blesize::gates::drawing::load {name in types sizes {widest {}}} {
         set fingers [dict merge $fingers $these]
     }
     return [dict create kind cap name $name columns $columns nets $nets fingers $fingers pads [list [list $in 0]]]
-}
-
-# The NOR's pfets stand in series as the NAND's nfets do, A next to VDD: input a's pfets end and input b's
-# start at the boundary between the inputs, and the nfets alternate from VSS at that boundary.
-proc ::blesize::gates::drawing::nor {name a b out sizes {widest {}}} {
-    set middle [string toupper $name]_S
-    set count_a [expr {max([needed $sizes ${name}_na $widest], [needed $sizes ${name}_pa $widest])}]
-    set count_b [expr {max([needed $sizes ${name}_nb $widest], [needed $sizes ${name}_pb $widest])}]
-    set na [fingered $sizes ${name}_na $count_a]
-    set pa [fingered $sizes ${name}_pa $count_a]
-    set nb [fingered $sizes ${name}_nb $count_b]
-    set pb [fingered $sizes ${name}_pb $count_b]
-    set count [expr {$count_a + $count_b}]
-    set first [expr {$count_a - [dict size $pa]}]
-    set columns [blank [concat [lrepeat $count_a $a] [lrepeat $count_b $b]]]
-    set columns [fill [fill $columns p $first $pa] p $count_a $pb]
-    set columns [fill [fill $columns n 0 $na] n $count_a $nb]
-
-    # NETS
-    set left [alternate $count $first $pa [expr {[dict size $pa] % 2 ? "VDD" : $middle}] \
-        [expr {[dict size $pa] % 2 ? $middle : "VDD"}]]
-    set right [alternate $count $count_a $pb $middle $out]
-    set p [lmap one $left other $right {expr {$one ne "" ? $one : $other}}]
-    if {[llength [lsearch -all -exact $p $middle]] == 1} {
-        lset p $count_a ""
-    }
-    set lower [alternate $count 0 $na [expr {$count_a % 2 ? $out : "VSS"}] [expr {$count_a % 2 ? "VSS" : $out}]]
-    set upper [alternate $count $count_a $nb VSS $out]
-    set n [lmap one $lower other $upper {expr {$one ne "" ? $one : $other}}]
-    return [dict create kind nor2 name $name columns $columns nets [dict create n $n p $p] \
-        fingers [dict merge $na $nb $pa $pb] pads [list [list $a left] [list $b right]]]
 }
 
 # DOMINO
@@ -372,10 +346,10 @@ proc ::blesize::gates::drawing::unit {cell gate sizes {widest {}}} {
             return [inverter $name $in [dict get $gate out] $sizes $widest]
         }
         nand2 {
-            return [nand $name {*}$in [dict get $gate out] $sizes $widest]
+            return [pair nand2 $name {*}$in [dict get $gate out] $sizes $widest]
         }
         nor2 {
-            return [nor $name {*}$in [dict get $gate out] $sizes $widest]
+            return [pair nor2 $name {*}$in [dict get $gate out] $sizes $widest]
         }
         domino {
             return [domino $gate $sizes $widest]

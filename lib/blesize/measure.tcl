@@ -521,6 +521,23 @@ proc ::blesize::measure::window_values {times values start end} {
     return [list [interpolate $times $values $start] {*}$inside [interpolate $times $values $end]]
 }
 
+# The windows from each start in ns to the next, the last to the file's end, each {start sample end} in
+# seconds; a window is sampled before ns before the next start, or at the file's end.
+proc ::blesize::measure::windows_from {starts times before} {
+    set windows {}
+    foreach start $starts next [lrange $starts 1 end] {
+        if {$next eq ""} {
+            set end [lindex $times end]
+            set sample $end
+        } else {
+            set end [expr {$next * 1e-9}]
+            set sample [expr {($next - $before) * 1e-9}]
+        }
+        lappend windows [list [expr {$start * 1e-9}] $sample $end]
+    }
+    return $windows
+}
+
 proc ::blesize::measure::nanoseconds {seconds} {
     return [format %.3f [expr {$seconds * 1e9}]]
 }

@@ -425,6 +425,17 @@ proc ::blesize::periphery::label_ports {ports pins} {
     return $text
 }
 
+# Labels a strip's pins in order, each a list of name, layer, x1 y1 x2 y2 and use.
+proc ::blesize::periphery::pin_labels {pins} {
+    set text ""
+    set index 0
+    foreach pin $pins {
+        lassign $pin name layer x1 y1 x2 y2 use
+        append text [::blesize::magic::port $name [incr index] $layer $x1 $y1 $x2 $y2 $use]
+    }
+    return $text
+}
+
 # SCRIPT
 # A cell's Magic script from its named steps, each a {title text} pair, ending with the fixed box
 # and the saved cell and GDS, written from inside the folder.

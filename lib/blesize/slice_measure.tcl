@@ -118,18 +118,7 @@ proc ::blesize::slice::windows {path schedule words times} {
                ends at [format %.3f $reach] ns"
     }
 
-    set windows {}
-    foreach rise $rises next [lrange $rises 1 end] {
-        if {$next eq ""} {
-            set end [lindex $times end]
-            set sample $end
-        } else {
-            set end [expr {$next * 1e-9}]
-            set sample [expr {($next - $sample_before) * 1e-9}]
-        }
-        lappend windows [list [expr {$rise * 1e-9}] $sample $end]
-    }
-    return $windows
+    return [::blesize::measure::windows_from $rises $times $sample_before]
 }
 
 # RCLK must rise once in each cycle, where the schedule says.

@@ -135,12 +135,7 @@ proc ::blesize::rf_array::layout {sizes words bits {folder .}} {
     }
 
     # LABEL PINS
-    append text "\n# LABEL PINS\n"
-    set index 0
-    foreach pin [pins $plan $words $bits] {
-        lassign $pin name layer x1 y1 x2 y2 use
-        append text [::blesize::magic::port $name [incr index] $layer $x1 $y1 $x2 $y2 $use]
-    }
+    append text "\n# LABEL PINS\n" [::blesize::periphery::pin_labels [pins $plan $words $bits]]
 
     append text "\n# SAVE\n"
     set width [expr {$bits * [dict get $plan width]}]

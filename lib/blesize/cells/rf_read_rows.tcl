@@ -200,13 +200,7 @@ proc ::blesize::rf_read_rows::layout {wordline_sizes bitcell_sizes words {folder
     lappend steps "join bands" [join_bands $plan $tile $words]
 
     # LABEL PINS
-    set text ""
-    set index 0
-    foreach pin [pins $plan $tile $words] {
-        lassign $pin name layer x1 y1 x2 y2 use
-        append text [::blesize::magic::port $name [incr index] $layer $x1 $y1 $x2 $y2 $use]
-    }
-    lappend steps "label pins" $text
+    lappend steps "label pins" [::blesize::periphery::pin_labels [pins $plan $tile $words]]
 
     return [::blesize::periphery::script rf_read_rows "the read wordline drivers of both ports, $words words" \
         [expr {2 * $width}] [expr {$words * [dict get $tile height]}] $steps $folder {../rf_read_wordline}]

@@ -216,13 +216,7 @@ proc ::blesize::rf_write_drivers::layout {gates sizes bitcell bits {folder .}} {
     lappend steps "route metal2" $text
 
     # LABEL PINS
-    set text ""
-    set index 0
-    foreach pin [pins $heights $bits] {
-        lassign $pin name layer x1 y1 x2 y2 use
-        append text [::blesize::magic::port $name [incr index] $layer $x1 $y1 $x2 $y2 $use]
-    }
-    lappend steps "label pins" $text
+    lappend steps "label pins" [::blesize::periphery::pin_labels [pins $heights $bits]]
 
     return [::blesize::periphery::script rf_write_drivers "the write drivers of both ports, $bits columns" \
         [expr {$bits * $width}] [dict get $heights top] $steps $folder {../rf_write_driver}]

@@ -2,10 +2,10 @@ namespace eval ::blesize::rf_write_rows {}
 
 # FRAME
 # The row cells are drawn to the bitcell row pitch with the same row levels, so that they abut with their
-# wells and implants meeting; the strip refuses a tile of another height. A decoder's right margin keeps its
+# wells and implants meeting. A decoder's right margin keeps its
 # inner tracks a metal3 space off the next cell's ports. CUT_A and CUT_B, used only far right in the wordline
 # cell, reach its right edge and the spacer's lines: tracks from its left edge would need an eleventh lane.
-proc ::blesize::rf_write_rows::frame {cell} {
+proc ::blesize::rf_write_rows::frame {cell height} {
     set sides [dict create]
     foreach port [set ::blesize::${cell}::ports] {
         if {$port in {VDD VSS}} {
@@ -15,7 +15,7 @@ proc ::blesize::rf_write_rows::frame {cell} {
         set right [expr {$cell eq "rf_write_wordline" && (!$input || [dict exists [dict get [spacer] lines] $port])}]
         dict set sides $port [expr {$right ? "right" : "left"}]
     }
-    return [dict create height 6740 rows {n 1200 p 1800} fingers {n 1200 p 1800} labels yes sides $sides margin [margin $cell]]
+    return [dict create height $height rows {n 1200 p 1800} fingers {n 1200 p 1800} labels yes sides $sides margin [margin $cell]]
 }
 
 # Centres of the strip's metal2 lines in the left margin of each cell, in nm from the cell's left edge. The
@@ -164,7 +164,7 @@ proc ::blesize::rf_write_rows::plans {decoder_sizes wordline_gates wordline_size
             sizes [list $decoder_sizes $wordline_sizes] {
         set ports [set ::blesize::${cell}::ports]
         set checked [::blesize::gates::drawing::check_sizes $cell $gates $sizes]
-        set frame [frame $cell]
+        set frame [frame $cell [dict get $tile height]]
         set plan [::blesize::gates::drawing::plan $cell $ports $gates $checked $frame]
         if {[dict get $plan height] != [dict get $tile height]} {
             error "rf_write_rows: $cell is [dict get $plan height] nm high, the bitcell row [dict get $tile height] nm"
@@ -499,13 +499,7 @@ proc ::blesize::rf_write_rows::layout {decoder_sizes wordline_gates wordline_siz
     lappend steps "route wordlines" [route_outputs $plans $tile $words]
 
     # LABEL PINS
-    set text ""
-    set index 0
-    foreach pin [pins $plans $tile $words] {
-        lassign $pin name layer x1 y1 x2 y2 use
-        append text [::blesize::magic::port $name [incr index] $layer $x1 $y1 $x2 $y2 $use]
-    }
-    lappend steps "label pins" $text
+    lappend steps "label pins" [::blesize::periphery::pin_labels [pins $plans $tile $words]]
 
     return [::blesize::periphery::script rf_write_rows "the write decoders and wordline drivers of both ports, $words words" \
         [width $plans] [expr {$words * $height}] $steps $folder {../rf_decoder_nor4 ../rf_write_wordline}]

@@ -12,8 +12,10 @@ dynamic read ports. Its specification is `signoff/rf16x8.limits.toml`, a copy of
 0.35 ns at every corner. So far the read half is built and signed off: the bitcell rf_bitcell, the array
 rf_array of 16 by 8 bitcells, the read column heads rf_read_sense and rf_read_latch with their strip
 rf_read_heads above the array, and the read decode, rf_read_predecode, rf_read_wordline with its strip
-rf_read_rows beside the array, and rf_read_control. Every other cell, bench, fault and view of the macro stands in
-`signoff/pending`.
+rf_read_rows beside the array, and rf_read_control. The write path is built but for its control: the dual-rail
+generators rf_dual_rail, the decoders rf_decoder_nor4 and the wordline cells rf_write_wordline with their strip
+rf_write_rows beside the array, and the write drivers rf_write_driver with their strip rf_write_drivers below
+it. Every other cell, bench, fault and view of the macro stands in `signoff/pending`.
 
 ## Set-up
 
@@ -33,11 +35,13 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make views` | copies the rebuilt views of build/ over the committed ones in cells/ |
+| `make bitcell` | builds rf_bitcell alone, for the passgate fault, whose bitcell row is too low for the write decode's cells |
 | `make mc` | 500 mismatch samples of the bitcell bench at tt_m40 and tt_85 with `signoff sim` |
 | `make crosscheck` | the second-method checks of the hold SNM and write margin on the extracted bitcell at tt_85 |
 | `make coupling` | the read bitline coupling study on the extracted rf_array at tt_85 |
 | `make column` | the column read study on the extracted rf_array and rf_read_heads at every corner, beside blesize's prediction |
 | `make slice` | the read slice, from RCLK and the read addresses to the output pins on the extracted read path, with `signoff sim` at every corner, beside blesize's prediction |
+| `make decode` | the write decode study, from TP, the enables, CUT and RESET driven by sources to the stored words on the extracted write path, with `signoff sim` at every corner |
 | `make budget` | the ngspice timing of a generated stand-in netlist of about 3,000 devices |
 | `make sizing` | times rf_bitcell's sizing from scratch; `benches/sizing_time.tcl -repo DIR -profile yes` times another checkout and counts the time of its sizing procs |
 | `make clean` | removes build/ |
@@ -64,7 +68,7 @@ datasheets.
 
 | Path | Contents |
 |---|---|
-| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell`, `measure droop`, `measure slice`, and `worker` for the sizing's worker processes |
+| `bin/blesize` | command-line entry: `build`, `table`, `check`, `measure bitcell`, `measure droop`, `measure slice`, `measure decode`, and `worker` for the sizing's worker processes |
 | `lib/blesize/` | the Tcl package: spec reader, device table, ngspice runs, xschem and Magic writers, bench measurements |
 | `lib/blesize/cells/` | one sizing and layout recipe for each cell |
 | `spec/rf16x8.spec` | the spec of rf16x8 |

@@ -103,7 +103,8 @@ because each row holds 65 transistors in one row of devices.
 
 The driver strip sits below rf_array. Each column holds port A's driver in the lower row and port B's above it,
 at the column pitch of 4.49 um. The data inputs enter at the bottom edge and the bitlines leave at the top edge
-on the array's WBLA and WBLB tracks. The strip leaves the read bitlines and their shields alone.
+on the array's WBLA and WBLB tracks. The strip leaves the read bitlines and their shields alone, so its VDD
+does not meet the array's at the shared edge, and the macro must join the two.
 
 | Port | Direction | Function |
 |---|---|---|
