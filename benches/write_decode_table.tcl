@@ -33,11 +33,11 @@ proc ::blesize::decode::table_main {argv} {
         puts "| [join $row { | }] |"
     }
     puts ""
-    puts "| Corner | Address settled before TP (ns) | Decoders discharged before WEB1 (ns) | Enables low before wordline precharge (ns) | Rails low before decoder feet open (ns) | Largest rail skew (ns) |"
-    puts "|---|---|---|---|---|---|"
+    puts "| Corner | Address settled before TP (ns) | Decoders discharged before WEB1 (ns) | Enables low before wordline precharge (ns) | Rails low before decoder feet open (ns) | Data to bitline settled (ns) | Bitline settled before wordline (ns) | Largest rail skew (ns) |"
+    puts "|---|---|---|---|---|---|---|---|"
     dict for {name result} $results {
         set row [list $name]
-        foreach key {margin_address_ns margin_decoder_ns margin_precharge_ns margin_foot_ns} {
+        foreach key {margin_address_ns margin_decoder_ns margin_precharge_ns margin_foot_ns data_bitline_ns margin_bitline_ns} {
             lappend row [format %.3f [dict get $result $key]]
         }
         set skews [dict values [dict get $result rail_skew_ns]]

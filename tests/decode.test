@@ -157,8 +157,16 @@ test decode-3.1 {four writes without an error, and the decode's figures} -body {
         [decode_near [dict get $decode_result enable_wordline_ns] 0.2] [decode_near [dict get $decode_result wordline_flip_ns] 0.15] \
         [decode_near [dict get $decode_result margin_address_ns] 0.14] [decode_near [dict get $decode_result margin_decoder_ns] 0.12] \
         [decode_near [dict get $decode_result margin_precharge_ns] 0.15] [decode_near [dict get $decode_result margin_foot_ns] 0.75] \
-        [lmap {rail skew} [dict get $decode_result rail_skew_ns] {list $rail [decode_near $skew 0.02]}]
-} -result {4 0 {} 1 1 1 1 1 1 1 1 {{a0 1} {a1 1} {b0 1} {b1 1}}}
+        [lmap {rail skew} [dict get $decode_result rail_skew_ns] {list $rail [decode_near $skew 0.02]}] \
+        [decode_near [dict get $decode_result data_bitline_ns] 0.34] [decode_near [dict get $decode_result margin_bitline_ns] 0.76]
+} -result {4 0 {} 1 1 1 1 1 1 1 1 {{a0 1} {a1 1} {b0 1} {b1 1}} 1 1}
+
+# Port B's bitline 1 keeps its first level, so it fails to settle in every write that changes it.
+test decode-3.1.1 {a write bitline that does not follow its data is an error} -body {
+    set decode_result [decode_measure stuck.txt]
+    list [dict get $decode_result errors] [lsort -unique [lmap decode_text [dict get $decode_result error_list] {
+        regsub {^write \d+ at [0-9.]+ ns: } $decode_text {}}]]
+} -result {3 {{wblb1 does not settle at 0} {wblb1 does not settle at 1}}}
 
 test decode-3.2 {a pulse of 0.301 V on an unaddressed wordline is an error} -body {
     set decode_result [decode_measure stray.txt]
@@ -243,8 +251,8 @@ proc decode_bench_folder {name {changes {}}} {
 }
 
 # The cases' wordlines rise 0.2 ns after their enable and fall 0.2 ns after their CUT, the true address rail
-# settles 0.16 ns after the pin and the slowest decoder output falls 0.6 ns after TP, so the width and two
-# margins follow the bench's timing settings.
+# settles 0.16 ns after the pin, the slowest decoder output falls 0.6 ns after TP and a write bitline settles
+# 0.34 ns after its pin, so the width and three margins follow the bench's timing settings.
 test decode-5.3 {the entry point prints the figures of the bench's eleven writes} -body {
     ::blesize::measure_decode [decode_bench_folder entry]
 } -output [join [list \
@@ -253,7 +261,9 @@ test decode-5.3 {the entry point prints the figures of the bench's eleven writes
     "tp_rail_ns = 0.2200" "rail_decoder_ns = 0.3900" "enable_wordline_ns = 0.2000" "wordline_flip_ns = 0.1500" \
     [format "margin_address_ns = %.4f" [expr {[dict get $::blesize::decode::times wats_d] - 0.16}]] \
     [format "margin_decoder_ns = %.4f" [expr {[dict get $::blesize::decode::times enable] - 0.6}]] \
-    "margin_precharge_ns = 0.1500" "margin_foot_ns = 0.7500" "rail_skew_a0_ns = 0.0200" "rail_skew_a1_ns = 0.0200" \
+    "margin_precharge_ns = 0.1500" "margin_foot_ns = 0.7500" "data_bitline_ns = 0.3400" \
+    [format "margin_bitline_ns = %.4f" [expr {[dict get $::blesize::decode::times wats_d] + [dict get $::blesize::decode::times enable] - 0.14}]] \
+    "rail_skew_a0_ns = 0.0200" "rail_skew_a1_ns = 0.0200" \
     "rail_skew_a2_ns = 0.0200" "rail_skew_a3_ns = 0.0200" "rail_skew_b0_ns = 0.0200" "rail_skew_b1_ns = 0.0200" \
     "rail_skew_b2_ns = 0.0200" "rail_skew_b3_ns = 0.0200"] \n]\n
 

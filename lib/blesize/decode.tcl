@@ -196,6 +196,11 @@ proc ::blesize::decode::signals {words bits} {
             dict set signals $stem$word [list net ${stem}_$word]
         }
     }
+    foreach port {a b} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            dict set signals wbl$port$bit [list net wbl${port}_$bit]
+        }
+    }
     for {set word 0} {$word < $words} {incr word} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             dict set signals q${word}_$bit [list cell $word $bit]

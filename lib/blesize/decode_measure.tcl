@@ -115,11 +115,15 @@ proc ::blesize::decode::measure {path plan words bits} {
     set problems {}
     set figures [dict create]
     foreach key {tp_rail rail_decoder enable_wordline wordline_flip margin_address margin_decoder margin_precharge
-                 margin_foot width_a width_b} {
+                 margin_foot width_a width_b data_bitline margin_bitline} {
         dict set figures $key {}
     }
     set rail_delays [dict create]
     set old [dict get $plan contents]
+    set old_data [dict create]
+    foreach port {a b} {
+        dict set old_data $port [dict get [lindex [dict get $plan writes] 0] ports $port data]
+    }
 
     # POWER-UP
     lassign [lindex $windows 0] start end
@@ -265,6 +269,36 @@ proc ::blesize::decode::measure {path plan words bits} {
             }
         }
 
+        # BITLINES
+        # A bitline that changes settles within 10% of its new rail, and the port's wordline must rise after
+        # the last of its bitlines has.
+        foreach port {a b} {
+            set data [dict get $write ports $port data]
+            set settled {}
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                set one [expr {($data >> $bit) & 1}]
+                if {$one == (([dict get $old_data $port] >> $bit) & 1)} {
+                    continue
+                }
+                set level [expr {($one ? 0.9 : 0.1) * $rail}]
+                set crossing [first_crossing $time [dict get $curve wbl$port$bit] $level [expr {$one ? 1 : -1}] $start $end]
+                if {$crossing eq ""} {
+                    lappend problems "$where: wbl$port$bit does not settle at $one"
+                } else {
+                    lappend settled $crossing
+                }
+            }
+            dict set old_data $port $data
+            if {![llength $settled]} {
+                continue
+            }
+            set last [tcl::mathfunc::max {*}$settled]
+            dict lappend figures data_bitline [expr {($last - $start) * 1e9}]
+            if {[dict exists $rises $port]} {
+                dict lappend figures margin_bitline [expr {([dict get $rises $port] - $last) * 1e9}]
+            }
+        }
+
         # FEET
         set opened [first_crossing $time [dict get $curve pb] $half 1 $at_reset $end]
         if {$opened eq ""} {
@@ -314,6 +348,7 @@ proc ::blesize::decode::measure {path plan words bits} {
         tp_rail max tp_rail_ns rail_decoder max rail_decoder_ns enable_wordline max enable_wordline_ns
         wordline_flip max wordline_flip_ns margin_address min margin_address_ns margin_decoder min margin_decoder_ns
         margin_precharge min margin_precharge_ns margin_foot min margin_foot_ns
+        data_bitline max data_bitline_ns margin_bitline min margin_bitline_ns
         width_a min width_a_min_ns width_a max width_a_max_ns width_b min width_b_min_ns width_b max width_b_max_ns
     } {
         set values [dict get $figures $key]
@@ -365,7 +400,7 @@ proc ::blesize::measure_decode {folder {words 16} {bits 8}} {
     puts "errors = [dict get $result errors]"
     foreach key {width_a_min_ns width_a_max_ns width_b_min_ns width_b_max_ns tp_rail_ns rail_decoder_ns
                  enable_wordline_ns wordline_flip_ns margin_address_ns margin_decoder_ns margin_precharge_ns
-                 margin_foot_ns} {
+                 margin_foot_ns data_bitline_ns margin_bitline_ns} {
         puts [format "$key = %.4f" [dict get $result $key]]
     }
     dict for {rail skew} [dict get $result rail_skew_ns] {

@@ -1,6 +1,6 @@
 namespace eval ::blesize::effort {
     # Parasitic delays in units of an inverter's, for the choice of stage count.
-    variable parasitic {inv 1.0 nand2 2.0 domino 3.0}
+    variable parasitic {inv 1.0 nand2 2.0 nor2 2.0 domino 3.0}
 }
 
 # UNIT GATES

@@ -176,7 +176,7 @@ proc ::blesize::write_path::wordline_path {entry loads stack settings keeper_inv
             }
         }
         set longest [tcl::mathfunc::max [dict get $legs true] [dict get $legs complement]]
-        set delay [expr {2 * $effort + 3.0 + 2.0 + $longest * ($effort + 1.0)}]
+        set delay [expr {[::blesize::effort::delay $effort {domino nor2}] + $longest * ($effort + 1.0)}]
         lappend tried [dict create legs $legs effort $effort delay $delay]
         if {$best eq "" || $delay < [dict get $best delay]} {
             set best [dict create legs $legs effort $effort delay $delay \

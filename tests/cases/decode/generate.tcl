@@ -18,7 +18,7 @@ namespace eval ::decode_cases {
     # Delays in ns after the edge that starts each step.
     variable delays {
         ab 0.08 at 0.16 rt 0.2 rf 0.22 rail_fall 0.3 decoder 0.45 decoder_word 0.01 decoder_rise 0.5
-        pb 0.05 node 0.1 node_rise 0.15 wordline 0.2 wordline_fall 0.2 flip 0.15
+        pb 0.05 node 0.1 node_rise 0.15 wordline 0.2 wordline_fall 0.2 flip 0.15 bitline 0.3
     }
 }
 
@@ -52,8 +52,8 @@ proc ::decode_cases::value {list t} {
 
 # The points of every column. The changes are keyed by kind: width,WRITE,PORT (the wordline's width in ns),
 # lost,WRITE,PORT (the port's cells keep their values), pulse,WRITE,PORT (the port's wordline pulses on its
-# word though it is not addressed), and stray,NET,T0,T1,T2 (a pulse of a net from t0 up to the value at t1 and
-# down at t2).
+# word though it is not addressed), stray,NET,T0,T1,T2 (a pulse of a net from t0 up to the value at t1 and
+# down at t2) and stuck,PORT,BIT (the write bitline keeps its first level).
 proc ::decode_cases::waveforms {changes} {
     variable rail
     variable words
@@ -83,6 +83,19 @@ proc ::decode_cases::waveforms {changes} {
             foreach time $times {
                 edge ab_$port$bit [expr {$time + $ab}] [expr {$high ? 0 : $rail}] [expr {$high ? $rail : 0}]
                 edge at_$port$bit [expr {$time + $at}] [expr {$high ? $rail : 0}] [expr {$high ? 0 : $rail}]
+                set high [expr {!$high}]
+            }
+        }
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        foreach port {a b} {
+            lassign [::blesize::decode::bit_changes $plan $port data $bit] high times
+            level wbl$port$bit [expr {$high ? $rail : 0}]
+            if {[dict exists $changes stuck,$port,$bit]} {
+                continue
+            }
+            foreach time $times {
+                edge wbl$port$bit [expr {$time + $bitline}] [expr {$high ? $rail : 0}] [expr {$high ? 0 : $rail}]
                 set high [expr {!$high}]
             }
         }
@@ -210,6 +223,7 @@ foreach {name changes} {
     pulse_a.txt {pulse,1,a 1}
     narrow_first.txt {width,0,a 0.9 width,2,a 1.1 width,0,b 0.8 width,3,b 1.2}
     narrow_last.txt {width,0,a 1.1 width,2,a 0.9 width,0,b 1.2 width,3,b 0.8}
+    stuck.txt {stuck,b,1 1}
 } {
     ::blesize::write_file [file join $folder $name] [::decode_cases::text $changes]
 }

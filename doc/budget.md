@@ -242,6 +242,15 @@ scratch in 474 s, drc, lvs and pex of the nine cells in 9, 5 and 5 s, the spec r
 94 s. The read slice is outside CI: `signoff sim signoff/rf16x8.toml read_slice` at the ten corners took 4.5
 minutes of wall time and 22 CPU-minutes on 8 cores, about 2.2 CPU-minutes a corner for its 2,225 transistors.
 
+With the write path but for its control, `make` also sizes and builds rf_dual_rail, rf_decoder_nor4,
+rf_write_wordline and rf_write_driver (2 s of sizing) and the strips rf_write_rows and rf_write_drivers, and signoff
+checks 15 cells. `.ci/run` on a clean clone of 140d411 with an empty HOME took 6.8 minutes of wall time and 24
+CPU-minutes on 8 cores: the bitcell's sizing from scratch in 39 s, drc, lvs and pex of the 15 cells in 12, 9 and
+9 s, the spec rows in 101 s and the faults in 88 s. The write path counts 1,248 transistors, so the macro will
+hold about 3,500 with rf_write_control, more than the stand-in's 3,082. The write decode study is outside CI:
+`signoff sim signoff/rf16x8.toml write_decode` at the ten corners took 6.2 minutes of wall time on 8 cores, and
+one corner about 4 CPU-minutes at tt_85 for its 2,784 transistors and 100 us of idle.
+
 ## The bitcell's sizing
 
 The bitcell's sizing from scratch was the longest step of CI and of every rebuild that touched its model, and it

@@ -17,7 +17,7 @@ word's decoder output stays high. The wordline cell ANDs it with the port's enab
 its complement for the 8 passgates of the row.
 
 Every precharged node of the decode has a precharge pfet on a local inverter of RESET and a half-latch keeper,
-a long pfet driven by the node's own inverter. The keepers are sized at the leakiest corner of the device
+a pfet driven by the node's own inverter. The keepers are sized at the leakiest corner of the device
 table against the node's off pull-down and bounded by their contention at the corner of the largest pfet to
 nfet current ratio.
 
@@ -25,7 +25,7 @@ nfet current ratio.
 
 A receiver inverts the address bit and a second inverter gives it back true. Two footed domino AND gates, one
 of TP with the true bit and one with the complement, drive the rails RT and RF through their output inverters.
-Both gates have the same sizes and the same drawing, so that either rail rises as fast as the other. TP sits at
+Both gates have the same sizes and the same device arrangement, so that either rail rises as fast as the other. TP sits at
 the foot. Once TP falls, the node of the rail that fired has no path to either supply, and it holds its state
 on its own charge until the reset precharges it.
 
@@ -34,7 +34,7 @@ on its own charge until the reset precharges it.
 | A | in | one write address bit |
 | TP | in | the internal timing pulse |
 | RESET | in | high to precharge |
-| RT, RF | out | true and complement rails, high while TP is high and A is 1 or 0 |
+| RT, RF | out | true and complement rails: RT rises with TP when A is 1, RF when A is 0, and stays high until the reset |
 | VDD, VSS | inout | supplies |
 
 ### rf_decoder_nor4
@@ -154,8 +154,8 @@ every wordline or complement that pulses on a word it does not address or misses
 rail or decoder output that fails to fire or to hold.
 
 The table comes from `make decode`, which runs `signoff sim signoff/rf16x8.toml write_decode` at every corner and
-`benches/write_decode_table.tcl`. Delays are the worst over the writes, from the 50% points of TP, the rails, the
-slowest unselected decoder output, the enable and the wordline to the first cell that flips.
+`benches/write_decode_table.tcl`. Delays are the worst over the writes, between the 50% points of TP, the rails,
+the slowest unselected decoder output, the enable, the wordline and the slowest cell that flips.
 
 | Corner | Errors | TP to rail (ns) | Rail to slowest decoder (ns) | Enable to wordline (ns) | Wordline to cell (ns) | Width A (ns) | Width B (ns) |
 |---|---|---|---|---|---|---|---|
@@ -170,8 +170,8 @@ slowest unselected decoder output, the enable and the wordline to the first cell
 | fs_m40 | 0 | 0.283 | 0.550 | 0.923 | 0.179 | 0.936 to 0.988 | 0.915 to 0.951 |
 | fs_85 | 0 | 0.294 | 0.634 | 1.031 | 0.167 | 0.886 to 0.964 | 0.889 to 0.920 |
 
-Every corner writes every word correctly, port B wins both equal-address writes at both TP widths, port A's
-wordline does not pulse on them, and the write after the idle is correct. No wordline pulses on a word that is
+Every corner writes every word correctly, port B wins all four equal-address writes, two at each TP width, port
+A's wordline does not pulse on them, and the write after the idle is correct. No wordline pulses on a word that is
 not addressed, at power-up, through the idle or in any write. The wordline widths lie between 0.80 and 1.00 ns
 for a CUT 1.2 ns after its enable, because the wordline rises through the domino gate and falls from CUT through
 the NOR only. The chopper in rf_write_control must allow for that difference.
@@ -189,19 +189,22 @@ Each margin below is the worst over the writes, measured against the times of th
   inverter.
 - Rails low before the decoders' feet open: from the last rail's fall in the reset to the rise of the local
   precharge signal of word 0's port A decoder, which opens its foot as RESET falls.
+- Bitline settled before the wordline: from the last changing write bitline of a port within 10% of its new
+  rail to the port's wordline rising through half the supply. Data change as WATS rises, so the driver has the
+  whole decode to settle its bitline.
 
-| Corner | Address settled before TP (ns) | Decoders discharged before WEB1 (ns) | Enables low before wordline precharge (ns) | Rails low before decoder feet open (ns) | Largest rail skew (ns) |
-|---|---|---|---|---|---|
-| tt_m40 | 0.250 | 0.764 | 0.369 | 0.779 | 0.056 |
-| tt_85 | 0.257 | 0.690 | 0.381 | 0.709 | 0.070 |
-| ss_m40 | 0.127 | 0.504 | 0.480 | 0.746 | 0.096 |
-| ss_85 | 0.154 | 0.449 | 0.483 | 0.643 | 0.088 |
-| ff_m40 | 0.325 | 0.896 | 0.296 | 0.799 | 0.057 |
-| ff_85 | 0.323 | 0.845 | 0.313 | 0.734 | 0.039 |
-| sf_m40 | 0.205 | 0.721 | 0.407 | 0.861 | 0.088 |
-| sf_85 | 0.244 | 0.716 | 0.398 | 0.796 | 0.078 |
-| fs_m40 | 0.251 | 0.672 | 0.383 | 0.677 | 0.073 |
-| fs_85 | 0.242 | 0.572 | 0.399 | 0.600 | 0.069 |
+| Corner | Address settled before TP (ns) | Decoders discharged before WEB1 (ns) | Enables low before wordline precharge (ns) | Rails low before decoder feet open (ns) | Data to bitline settled (ns) | Bitline settled before wordline (ns) | Largest rail skew (ns) |
+|---|---|---|---|---|---|---|---|
+| tt_m40 | 0.250 | 0.764 | 0.369 | 0.779 | 0.353 | 2.470 | 0.056 |
+| tt_85 | 0.257 | 0.690 | 0.381 | 0.709 | 0.389 | 2.502 | 0.070 |
+| ss_m40 | 0.127 | 0.504 | 0.480 | 0.746 | 0.440 | 2.594 | 0.096 |
+| ss_85 | 0.154 | 0.449 | 0.483 | 0.643 | 0.459 | 2.612 | 0.088 |
+| ff_m40 | 0.325 | 0.896 | 0.296 | 0.799 | 0.297 | 2.383 | 0.057 |
+| ff_85 | 0.323 | 0.845 | 0.313 | 0.734 | 0.335 | 2.404 | 0.039 |
+| sf_m40 | 0.205 | 0.721 | 0.407 | 0.861 | 0.415 | 2.470 | 0.088 |
+| sf_85 | 0.244 | 0.716 | 0.398 | 0.796 | 0.416 | 2.471 | 0.078 |
+| fs_m40 | 0.251 | 0.672 | 0.383 | 0.677 | 0.345 | 2.519 | 0.073 |
+| fs_85 | 0.242 | 0.572 | 0.399 | 0.600 | 0.386 | 2.569 | 0.069 |
 
 The rail skew is the spread of a bit's rail delay from TP over all writes, both rails together. Most of it is the
 rail's load, which changes with how many decoders discharge in the write: at ss_m40 all eight complement rails of
@@ -216,7 +219,16 @@ because its foot is off and its keeper is off while the rail is high. The leakag
 pfets pulls it up, fastest at fs_85, where the pfets leak most. A rail that fell before the reset would count as
 an error. None did at any corner, in six writes with TP of 0.3 ns.
 
-### Second simulation
+### Checks by hand and by a second simulation
+
+The rail gate's delay follows logical effort. Its path from TP takes a stage effort of 2.09 through the domino
+gate and its output inverter, about (2.09 + 2) + (2.09 + 1) = 7.2 inverter delays, taking the two-high stack's
+parasitic delay as a NAND2's. With an inverter delay of a fifth of the FO4 of 0.20 ns at tt that the design review measured, that is about
+0.29 ns, against 0.281 ns from TP to the slowest rail at tt_85 in the table.
+
+The driver's two inverters take a stage effort of 2.29 into the write bitline, 2 (2.29 + 1) = 6.6 inverter
+delays or about 0.26 ns to the bitline's 50% point at tt. The bitline's edge of about two stage delays puts its
+90% point about 0.13 ns later, about 0.39 ns after the data pin, against 0.389 ns at tt_85 in the table.
 
 One extracted rf_write_wordline with 8 extracted bitcells on its port A wordlines, WEA and CUT_A 1 ns apart, was
 timed with ngspice's own `.meas` at tt_85 and set beside the bench run at the same timing (an earlier setting of
@@ -225,5 +237,5 @@ bench, and the delay from WEA to WWLA 0.911 ns alone against 0.924 ns in the ben
 
 ### Cost
 
-One corner costs about 4 CPU-minutes through `signoff sim` at tt_85 and about 1.9 GB of memory, most of it in the
-100 us idle. All ten corners took 8.6 minutes of wall time on 8 cores. No row uses the bench, so CI does not run it.
+One corner costs about 4 CPU-minutes through `signoff sim` at tt_85 and about 1.9 GB of memory. All ten corners
+took 6.2 minutes of wall time on 8 cores for the table above. No row uses the bench, so CI does not run it.
