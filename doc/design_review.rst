@@ -5,9 +5,9 @@ This is our own table of the findings of "Design review of the rf16x8 plan", one
 numbered as the review numbers them, so that row n follows section n of the review. Rows 1 to 16 are the
 findings of the first review of the plan. Rows 17 to 22 come from a second reading of the plan against the
 specification, and rows 25 to 28 from the review of the revision that answered them. Rows 23, 24 and 29 come
-from checks of the landed bitcell, alone and as an array. Each row says what fails, how serious it is, what we
-do about it, which test or run covers it and where it stands now. The two points that the review notes without
-counting them have no row.
+from checks of the landed bitcell, alone and as an array, and row 30 from a check of the landed read path. Each
+row says what fails, how serious it is, what we do about it, which test or run covers it and where it stands
+now. The two points that the review notes without counting them have no row.
 
 A status of *done* means that the fix is in the built cells and the named check runs in CI. *Open* means that
 the fix belongs to a part that is not built yet. Every such part stands in ``signoff/pending`` under a name that
@@ -297,6 +297,13 @@ Second review and review of the revision
      - the own row bitcell_write_time of the bitcell bench, which bisects the write on the extracted cell at
        every corner
      - done
+   * - 30
+     - The documents gave 0.5 ns as the least RCLK low time. PCHB falls only after RCLK_D and the latch copy, so
+       the bitlines are not restored and a read of 1 after a 0 fails.
+     - serious
+     - The read access note asks for 3 ns.
+     - read slice, RCLK low 3 ns
+     - done
 
-Of rows 17 to 29, only 23, the shielding of 24 and 29 are in built cells, and 17 in part. Every other row waits for a cell or a
+Of rows 17 to 30, rows 23, 24, 29 and 30 are done, and 17, 22 and 27 in part. Every other row waits for a cell or a
 bench that is not built.

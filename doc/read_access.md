@@ -74,6 +74,10 @@ strip. Each port then has its own three clocks:
   on the latch clock, loaded as the latch's CLKB. The bitlines are restored only once RCLK is low and the copy
   reads the latches closed (review finding 9).
 
+RCLK must stay low for at least 3 ns, because PCHB falls only once RCLK_D has fallen and the latch copy reads the
+latches closed. With a shorter low time the bitlines are not restored at the slow corners, and a read of 1 after a
+read of 0 fails. Every corner reads correctly with RCLK high for 4 ns and low for 3 ns, the cycle of the read slice.
+
 | Port | Direction | Function |
 |---|---|---|
 | RCLK | in | read clock, high to read |
@@ -154,8 +158,8 @@ blesize sizes the column from its device table and picks each worst case from th
 
 - the sense inverter's input as 15% of the bitline's capacitance, with the nfet at the least size and the pfet
   taking the rest, which puts the trip at 0.63 VDD at ss_85;
-- the precharge pfet as the least width that restores a discharged bitline to 90% of VDD within 0.5 ns at every
-  corner, which sets the least RCLK low time;
+- the precharge pfet as the least width that restores a discharged bitline to 90% of VDD within 0.5 ns of PCHB's
+  fall at every corner, in blesize's model;
 - the latch and its output inverter by logical effort from the latch's input to the 50 fF of the pin, over three
   stages with a stage effort of 2.76;
 - the keeper between its two bounds, as described below;

@@ -25,7 +25,7 @@ The sense inverter's input takes 15% of the bitline's capacitance apart from the
 
 ## Precharge
 
-The precharge pfet must lift a fully discharged bitline to 90% of VDD within the precharge time of 0.5 ns, the least time that RCLK must stay low, at every corner. It is the least width to 0.01 um that does.
+The precharge pfet must lift a fully discharged bitline to 90% of VDD within the precharge time of 0.5 ns at every corner. It is the least width to 0.01 um that does.
 
     C_RBL dV_RBL/dt = I_pre(V_RBL) + I_keeper(V_RBL, V_SENSE),  t(V_RBL = 0.9 VDD) <= 0.5 ns
 
