@@ -302,8 +302,9 @@ Second review and review of the revision
        the bitlines are not restored and a read of 1 after a 0 fails.
      - serious
      - The read access note asks for 3 ns.
-     - read slice, RCLK low 3 ns
-     - done
+     - read slice, RCLK low 3 ns, and later the pattern bench
+     - documents done. The read slice, a study outside CI, reads correctly at every corner with this cycle. The
+       pattern bench, pending as ``unbuilt:bench_pattern``, will run in CI.
 
-Of rows 17 to 30, rows 23, 24, 29 and 30 are done, and 17, 22 and 27 in part. Every other row waits for a cell or a
+Of rows 17 to 30, rows 23, 24 and 29 are done, and 17, 22, 27 and 30 in part. Every other row waits for a cell or a
 bench that is not built.

@@ -220,7 +220,8 @@ proc ::blesize::rf_read_sense::report {spec table bitcell sizes latch notes sett
     lassign [dict get $notes precharge] restore corner
     lappend lines "" "## Precharge" "" \
         "The precharge pfet must lift a fully discharged bitline to [format %g [expr {100 * [dict get $settings restore_share]}]]%\
-         of VDD within the precharge time of [dict get $settings precharge_ns] ns at every corner. It is the least width to 0.01 um that does." "" \
+         of VDD within the precharge time of [dict get $settings precharge_ns] ns at every corner. It is the\
+         least width to 0.01 um that does." "" \
         "    C_RBL dV_RBL/dt = I_pre(V_RBL) + I_keeper(V_RBL, V_SENSE),  t(V_RBL = [format %g [dict get $settings restore_share]] VDD) <= [dict get $settings precharge_ns] ns" "" \
         "With W = [dict get $sizes pre_p w] um the slowest restore takes [{*}$ps $restore] ps, at $corner."
 
